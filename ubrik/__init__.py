@@ -1,0 +1,1 @@
+"""UBRIK: hardened infrastructure cells for IHP SG13G2 rows."""

@@ -2,8 +2,10 @@
 
 from dataclasses import dataclass, field
 
+from ubrik.errors import UbrikError
 
-class NetlistError(Exception):
+
+class NetlistError(UbrikError):
     """A netlist that can't be read; the message starts with FILE:LINE."""
 
 

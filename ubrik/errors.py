@@ -1,0 +1,5 @@
+"""Errors that stop a build with a named cause."""
+
+
+class UbrikError(Exception):
+    pass

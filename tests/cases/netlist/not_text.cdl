@@ -1,0 +1,3 @@
+.SUBCKT ub_bytes A
+* café
+.ENDS

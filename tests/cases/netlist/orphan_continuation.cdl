@@ -1,0 +1,3 @@
++ VDD VSS
+.SUBCKT ub_headless A
+.ENDS

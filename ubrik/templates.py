@@ -1,0 +1,124 @@
+"""Cells without a transistor chain: the tap and the decap, drawn from the rule table."""
+
+from ubrik.errors import UbrikError
+from ubrik.layout import Label, contact_column, frame, guard_tap
+
+
+def tap_gr(ctx, name, sites=2):
+    """Well and substrate tap whose guard taps span the whole device band of each well."""
+    if sites < 2:
+        raise UbrikError(f"{name}: a guard-ring tap needs at least two sites")
+    cell = frame(ctx, name, sites, substrate="ptap")
+    cell.cell_class = "CORE WELLTAP"
+    edge = ctx.row.keep_out
+    x1, x2 = edge, cell.width - edge
+    guard_tap(ctx, cell, x1, x2, "p", ctx.ptap_guard_top, substrate="ptap")
+    guard_tap(ctx, cell, x1, x2, "n", ctx.ntap_guard_bottom)
+
+    # the kit's LVS deck takes a ptap1 only under a sub! text
+    x = cell.width // 2
+    y = (ctx.row.tie_half + ctx.ptap_guard_top) // 2
+    y -= y % 5
+    cell.labels.append(Label("sub!", "text", (x, y, x, y)))
+    return cell
+
+
+def mos_caps(subckt):
+    caps = {}
+    for device in subckt.devices:
+        if device.kind != "mos" or device.drain != device.source or device.gate == device.drain:
+            raise UbrikError(f"{subckt.path}:{device.line}: {device.name} is not a MOS capacitor")
+        if device.polarity in caps:
+            raise UbrikError(f"{subckt.path}:{device.line}: a decap takes one nMOS and one pMOS capacitor")
+        caps[device.polarity] = device
+    if set(caps) != {"nmos", "pmos"}:
+        raise UbrikError(f"{subckt.path}: a decap takes one nMOS and one pMOS capacitor")
+    if caps["nmos"].drain != "VSS" or caps["pmos"].drain != "VDD":
+        raise UbrikError(f"{subckt.path}: the capacitors' diffusions must be on VSS (nMOS) and VDD (pMOS)")
+    return caps
+
+
+def decap(ctx, subckt, sites):
+    """One nMOS and one pMOS capacitor, gates split between the rows and each diffusion contacted at both ends.
+
+    The nMOS gate reaches VDD through the pMOS diffusion strap on the right, and the pMOS gate
+    reaches VSS through the nMOS diffusion strap on the left, so the two straps never cross.
+    """
+    from ubrik.rules import check_bands, to_grid
+
+    caps = mos_caps(subckt)
+    check_bands(subckt, ctx.bands)
+    nmos, pmos = caps["nmos"], caps["pmos"]
+    if nmos.m * nmos.ng != 1 or pmos.m * pmos.ng != 1:
+        raise UbrikError(f"{subckt.path}: decap capacitors are drawn as single fingers")
+    nwidth, nlength = to_grid(nmos.w * 1e6), to_grid(nmos.l * 1e6)
+    pwidth, plength = to_grid(pmos.w * 1e6), to_grid(pmos.l * 1e6)
+    if nlength != plength:
+        raise UbrikError(f"{subckt.path}: the decap's two gate lengths must be equal")
+
+    cell = frame(ctx, subckt.name, sites)
+    edge, guard = ctx.row.keep_out, ctx.hardening.guard_width
+    cont, enclosure, space = ctx.cont, ctx.cont_enclosure, ctx.metal_space
+
+    # columns: guard, diffusion end with contacts, gate, diffusion end, guard
+    left_diff = edge + guard + ctx.active_space
+    right_diff = cell.width - left_diff
+    left_cont = left_diff + enclosure
+    right_cont = right_diff - enclosure - cont
+    gate = (left_cont + cont + ctx.cont_gate, right_cont - ctx.cont_gate)
+    if gate[1] - gate[0] != nlength:
+        raise UbrikError(f"{subckt.path}: {sites} sites give {gate[1] - gate[0]} nm gates, the netlist asks {nlength} nm")
+
+    # rows
+    nbottom, ptop = ctx.bands.nmos_bottom, ctx.bands.pmos_top
+    ntop, pbottom = nbottom + nwidth, ptop - pwidth
+    if ntop > ctx.nmos_top:
+        raise UbrikError(f"{subckt.path}:{nmos.line}: {nmos.name} reaches {ntop} nm, above the guard tap limit {ctx.nmos_top} nm")
+    cell.add("ndiff", left_diff, nbottom, right_diff, ntop, "VSS")
+    cell.add("nmos", gate[0], nbottom, gate[1], ntop, "VDD")
+    cell.add("pdiff", left_diff, pbottom, right_diff, ptop, "VDD")
+    cell.add("pmos", gate[0], pbottom, gate[1], ptop, "VSS")
+    for x1 in (edge, cell.width - edge - guard):
+        guard_tap(ctx, cell, x1, x1 + guard, "p", ctx.ptap_guard_top)
+        guard_tap(ctx, cell, x1, x1 + guard, "n", ctx.ntap_guard_bottom)
+
+    # gate contacts in the gap between the rows, under the straps they join
+    pad = cont + 2 * ctx.poly_enclosure
+    ncont_y = ntop + ctx.cont_poly_active
+    pcont_y = pbottom - ctx.cont_poly_active - cont
+    if (pcont_y - ctx.poly_enclosure) - (ncont_y + cont + ctx.poly_enclosure) < ctx.poly_space:
+        raise UbrikError(f"{subckt.path}: the split poly ends come closer than Gat.b")
+    endcap = ctx.endcap
+    cell.add("poly", gate[0], nbottom - endcap, gate[1], nbottom)
+    cell.add("poly", gate[0], ntop, gate[1], ncont_y - ctx.poly_enclosure)
+    cell.add("poly", gate[0], ncont_y - ctx.poly_enclosure, right_cont - ctx.poly_enclosure + pad,
+             ncont_y - ctx.poly_enclosure + pad, "VDD")
+    cell.add("pc", right_cont, ncont_y, right_cont + cont, ncont_y + cont, "VDD")
+    cell.add("poly", gate[0], ptop, gate[1], ptop + endcap)
+    cell.add("poly", gate[0], pcont_y + cont + ctx.poly_enclosure, gate[1], pbottom)
+    cell.add("poly", left_cont - ctx.poly_enclosure, pcont_y - ctx.poly_enclosure, gate[1],
+             pcont_y - ctx.poly_enclosure + pad, "VSS")
+    cell.add("pc", left_cont, pcont_y, left_cont + cont, pcont_y + cont, "VSS")
+
+    # diffusion contacts, kept a Metal1 space off the other net's gate contact
+    nlow, nhigh = nbottom + enclosure, ntop - enclosure
+    plow, phigh = pbottom + enclosure, ptop - enclosure
+    vss_top = pcont_y + cont + ctx.metal_end
+    vdd_bottom = ncont_y - ctx.metal_end
+    columns = [
+        (left_cont, "ndc", nlow, nhigh, "VSS"),
+        (right_cont, "ndc", nlow, min(nhigh, vdd_bottom - space - ctx.metal_end), "VSS"),
+        (left_cont, "pdc", max(plow, vss_top + space + ctx.metal_end), phigh, "VDD"),
+        (right_cont, "pdc", plow, phigh, "VDD"),
+    ]
+    for x, layer, low, high, net in columns:
+        bottoms = contact_column(ctx, low, high)
+        for bottom in bottoms:
+            cell.add(layer, x, bottom, x + cont, bottom + cont, net)
+        if net == "VSS":
+            top = bottoms[-1] + cont + ctx.metal_end
+            cell.add("metal1", x, 0, x + cont, vss_top if x == left_cont else top, net)
+        else:
+            bottom = bottoms[0] - ctx.metal_end
+            cell.add("metal1", x, vdd_bottom if x == right_cont else bottom, x + cont, ctx.row.height, net)
+    return cell

@@ -236,7 +236,7 @@ def _antenna(cell, name, pin_region, other_pins, layers):
             _area(cell, diffusion) if not diffusion.is_empty() else None)
 
 
-def write_lef(gds_path, cell, out_path, cell_class="CORE", directions=None, source_note=None):
+def write_lef(gds_path, cell, out_path, cell_class="CORE", directions=None, source_note=None, order=None):
     directions = dict(directions or {})
     if cell_class not in CELL_CLASSES:
         raise LefError(f"{gds_path}: cell {cell}: class {cell_class!r} is not one of {', '.join(CELL_CLASSES)}")
@@ -285,8 +285,14 @@ def write_lef(gds_path, cell, out_path, cell_class="CORE", directions=None, sour
         "  SITE CoreSite ;",
     ]
 
-    # pins
-    for name in sorted(pins):
+    # pins, in the schematic's port order where one is given
+    if order is not None:
+        if sorted(order) != sorted(pins):
+            source.fail(f"pins {' '.join(sorted(pins))} differ from the port order {' '.join(order)}")
+        names = list(order)
+    else:
+        names = sorted(pins)
+    for name in names:
         polygons = [metal[index] for index in pins[name]]
         pin_region = pin_regions[name]
         lines.append(f"  PIN {name}")

@@ -1,0 +1,34 @@
+# UBRIK cells: `make` rebuilds every listed cell into build/, `make check` tests and signs off.
+
+PYTHON ?= python3
+UBRIK := $(PYTHON) -m ubrik.cli
+
+.PHONY: all layout gds lef views check test signoff clean
+
+all: layout gds lef
+
+layout:
+	$(UBRIK) build
+
+gds:
+	$(UBRIK) magic
+
+lef: gds
+	$(UBRIK) lef
+
+# Copy the generated views over the committed ones, after a change to the generator or a CDL
+views: layout
+	cp build/layout/*.tcl layout/
+	$(MAKE) gds lef
+	cp build/lef/*.lef lef/
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	signoff run signoff/ubrik.toml
+
+check: test signoff
+
+clean:
+	rm -rf build

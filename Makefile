@@ -7,10 +7,16 @@ UBRIK := $(PYTHON) -m ubrik.cli
 
 all: layout gds lef
 
-layout:
+# The package and its test tools, once per build folder
+build/.installed: pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	mkdir -p build
+	touch $@
+
+layout: build/.installed
 	$(UBRIK) build
 
-gds:
+gds: build/.installed
 	$(UBRIK) magic
 
 lef: gds
@@ -22,7 +28,7 @@ views: layout
 	$(MAKE) gds lef
 	cp build/lef/*.lef lef/
 
-test:
+test: build/.installed
 	$(PYTHON) -m pytest -q
 
 signoff: all

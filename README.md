@@ -1,0 +1,44 @@
+# UBRIK
+
+```
+make          # installs the ubrik package and builds every listed cell into build/
+make check    # runs the tests, then the sign-off: signoff run signoff/ubrik.toml
+```
+
+UBRIK is a library of radiation-hardened infrastructure cells for IHP SG13G2 rows. The cells
+sit on the kit's `CoreSite` beside `sg13g2_stdcell` and obey our own latch-up and spacing
+rules (`rules/hardening.toml`) on top of the kit's design rules. Each cell starts as a
+hand-written CDL netlist in `cells/<cell>/`. The `ubrik` package places the transistors with
+the Euler-path method of the thesis "Module Generators from Topological Descriptions and Graph
+Theoretic Approach" (Sections 4.2 to 4.6), draws the masks in Magic types with every spacing
+taken from the kit's rule table, and writes a Magic Tcl script. Magic runs that script in batch
+and writes the GDS, from which the LEF abstract is written.
+
+## Tools
+
+The build needs Python 3.11, Magic, KLayout's Python module and the IHP SG13G2 kit under
+`$PDK_ROOT`. The sign-off needs `signoff` (see `signoff help`), which judges DRC, LVS,
+extraction, the LEF, originality, abutment with the kit's cells and the rebuilt views.
+A cell, view or figure is signed off only where the last line of `signoff run` is
+`SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`,
+the list of what is not built or not met yet, which CI prints at the end of every run.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `ubrik/` | netlist reader, diffusion graphs, Euler path and track assignment, mask builder, Magic and LEF writers, command line |
+| `cells/` | hand CDL of each cell, and `library.toml`, which says how each is drawn |
+| `rules/` | `row.toml` (row template), `hardening.toml` (locked) |
+| `layout/`, `lef/` | committed Magic scripts and LEF files, generated and saying so |
+| `signoff/` | `ubrik.toml`, the locked `ubrik.limits.toml`, and `pending` |
+| `doc/` | notes and tables in reStructuredText |
+| `tests/` | pytest; `cases/` holds inputs written here, `fixtures/` inputs taken from elsewhere |
+
+## Working on a cell
+
+`make` regenerates `build/layout/<cell>.tcl` from the CDL, runs Magic on the committed
+`layout/<cell>.tcl` and writes `build/gds/` and `build/lef/`. After a change to a CDL or to the
+generator, `make views` copies the fresh scripts and LEF files over the committed ones; the
+sign-off's `rebuilt` check fails until they agree. `ubrik graph CDL --subckt NAME` prints the
+diffusion graphs, the Euler path, the gaps and the tracks of one subcircuit.

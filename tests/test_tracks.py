@@ -1,0 +1,133 @@
+import pytest
+
+from ubrik.tracks import (TrackError, assign, flatten, intervals, left_edge, metal_length,
+                          overlap_depth, path_slots, step1_drop_gates, step2_distinct_nodes,
+                          step3_node_track_list, step4_no_conflict, step6_repeat, thesis_tracks)
+
+# Track example of Section 4.6.2 of the thesis
+EXAMPLE = "1 G1 2 G2 3 G3 1 G4 4 G5 6 G6 2 G7 3 G8 5 G9 6 G10 7 G11 5 G12 9".split()
+
+
+def path_of(nets, gate="G"):
+    path = [nets[0]]
+    for index, net in enumerate(nets[1:], start=1):
+        path += [f"{gate}{index}", net]
+    return path
+
+
+# thesis example
+
+def test_example_gives_3_tracks_and_length_20():
+    report = assign(EXAMPLE)
+    assert report.thesis.count == 3
+    assert report.count == 3
+    assert not report.differs
+    assert report.metal_length == 20
+
+
+def test_example_steps():
+    nodes = step1_drop_gates(EXAMPLE)
+    assert nodes == "1 2 3 1 4 6 2 3 5 6 7 5 9".split()
+    distinct = step2_distinct_nodes(nodes)
+    assert distinct == ["1", "2", "3", "6", "5"]
+    runs = step3_node_track_list(nodes, distinct)
+    assert runs[0] == ["1", "2", "3", "1"] and runs[-1] == ["5", "6", "7", "5"]
+    pairs = step4_no_conflict(runs)
+    assert pairs == [("1", "6"), ("1", "5"), ("2", "5"), ("3", "5")]
+    tracks = step6_repeat(flatten(pairs), pairs)
+    assert len(tracks) == 3
+    assert sorted(node for track in tracks for node in track) == sorted(distinct)
+
+
+def test_example_track_lengths():
+    spans = intervals(path_slots(EXAMPLE))
+    assert {net: last - first for net, (first, last) in spans.items()} == {"1": 3, "2": 5, "3": 5, "6": 4, "5": 3}
+
+
+# conflicts at the limit
+
+def test_touching_nets_conflict_and_separate_nets_share():
+    # a ends at slot 2 and b starts at slot 3: one track
+    separate = path_of(["a", "x", "a", "b", "y", "b"])
+    assert assign(separate).count == 1 and assign(separate).thesis.count == 1
+    # b starts at slot 1, before a ends at slot 2: two tracks
+    crossing = path_of(["a", "b", "a", "b"])
+    assert assign(crossing).count == 2 and assign(crossing).thesis.count == 2
+
+
+def test_nested_net_differs_from_the_thesis_steps():
+    # b sits inside a without touching it; the one-way test of Step 4 misses the overlap
+    report = assign(path_of(["a", "b", "x", "b", "a"]))
+    assert report.count == 2
+    assert report.thesis.count == 1
+    assert report.differs
+
+
+def test_a_net_free_of_none_takes_its_own_track():
+    # every repeated net overlaps every other one
+    report = assign(path_of(["a", "b", "c", "a", "b", "c"]))
+    assert report.thesis.pairs == []
+    assert report.thesis.count == 3 and report.count == 3
+
+
+def test_no_repeated_net_needs_no_track():
+    report = assign(path_of(["a", "b", "c"]))
+    assert report.count == 0 and report.thesis.count == 0 and report.metal_length == 0
+
+
+# packing and depth pick the same count whatever the order
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_left_edge_takes_the_fewest_tracks(reverse):
+    slots = ["a", "b", "a", "c", "b", "d", "c", "d"]
+    if reverse:
+        slots.reverse()
+    tracks = left_edge(slots)
+    assert len(tracks) == 2
+    spans = intervals(slots)
+    for track in tracks:
+        for one in track:
+            for other in track:
+                if one != other:
+                    first, last = spans[one]
+                    assert spans[other][1] < first or last < spans[other][0]
+
+
+@pytest.mark.parametrize("spans", [[(0, 5), (1, 2), (3, 4)], [(3, 4), (1, 2), (0, 5)]])
+def test_depth_is_the_greatest_overlap(spans):
+    assert overlap_depth(spans) == 2
+
+
+def test_metal_length_skips_empty_slots():
+    assert metal_length(["a", "b", None, "a", "b"]) == 3 + 3
+    assert metal_length([None, "a", None]) == 0
+
+
+def test_thesis_pairs_are_taken_once():
+    runs = [["1", "2", "1"], ["3", "4", "3"]]
+    assert step4_no_conflict(runs) == [("1", "3")]
+
+
+def test_thesis_and_left_edge_agree_on_the_example_order_reversed():
+    report = assign(list(reversed(EXAMPLE)))
+    assert report.count == 3 and report.thesis.count == 3 and report.metal_length == 20
+
+
+# bad input
+
+@pytest.mark.parametrize("path, message", [
+    ([], "empty path"),
+    (["a", "G1"], "odd length"),
+    (["a", "G1", None], "neither a net"),
+    (None, "empty path"),
+])
+def test_garbled_paths_are_refused(path, message):
+    with pytest.raises(TrackError, match=message):
+        thesis_tracks(path)
+
+
+def test_garbled_slots_are_refused():
+    with pytest.raises(TrackError, match="not a net name"):
+        left_edge(["a", 3, "a"])
+    with pytest.raises(TrackError, match="no slot list"):
+        metal_length(None)

@@ -195,8 +195,8 @@ def test_ring_splits_into_four_rects(tmp_path):
 # kit cell
 
 def test_kit_nand2(tmp_path):
-    if not os.path.isdir(KIT_CELLS):
-        pytest.skip("IHP SG13G2 kit not installed under $PDK_ROOT")
+    # a missing kit fails here, because CI always has it
+    assert os.path.isdir(KIT_CELLS), "IHP SG13G2 kit not installed under $PDK_ROOT"
     text = write_lef(os.path.join(KIT_CELLS, "gds", "sg13g2_stdcell.gds"), "sg13g2_nand2_1",
                      tmp_path / "nand2.lef", directions={"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"})
     macro, pins, _ = parse(text)

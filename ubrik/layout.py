@@ -39,6 +39,7 @@ class Label:
 class Cell:
     name: str
     width: int
+    height: int
     boxes: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     cell_class: str = "CORE"
@@ -90,7 +91,7 @@ def frame(ctx, name, sites, substrate="p"):
     """Boundary, NWell, rails and the two tie strips of a cell `sites` sites wide."""
     row = ctx.row
     width = sites * row.site
-    cell = Cell(name, width)
+    cell = Cell(name, width, row.height)
     half = row.rail // 2
     cell.add("nwell", -row.nwell_overhang, row.nwell_bottom, width + row.nwell_overhang,
              row.height + row.tie_half + row.nwell_overhang)

@@ -22,7 +22,7 @@ def write_tcl(cell, path):
         "random seed 1",
         f"cellname rename (UNNAMED) {cell.name}",
         f"load {cell.name}",
-        box(0, 0, cell.width, 3780),
+        box(0, 0, cell.width, cell.height),
         "property FIXED_BBOX [box values]",
     ]
     for shape in cell.boxes:

@@ -1,13 +1,13 @@
 Design review
 =============
 
-The plan was read for faults before any design work, and a second reading added four more cases
+The UBRIK architecture was read for faults before any design work, and a second reading added four more cases
 (R1 to R4). Each row gives the failing case, its severity, the fix, and the test or run that covers
 it. Where the covering part is not built yet, the row says so and ``signoff/pending`` holds the row
 named in the last column.
 
-Review of the plan
-------------------
+First reading
+-------------
 
 .. list-table::
    :header-rows: 1
@@ -31,12 +31,12 @@ Review of the plan
    * - 3
      - high
      - A one-site filler can't hold a guard tap beside the kit's pSD, which runs up to 0.16 um past a kit cell's side.
-     - No ub_ Activ within 0.19 um of a side edge, ub_tap_gr at least two sites, ub_filltap_1 ties only through its strips.
+     - No ``ub_`` Activ within 0.19 um of a side edge, ub_tap_gr at least two sites, ub_filltap_1 ties only through its strips.
      - ``signoff`` ``abutment`` with the ``library.abuts`` list passes for the three cells drawn. ub_filltap_1 and the block are not built yet (``brief:cell:ub_filltap_1``, ``brief:block:taps_fill_spares``).
    * - 4
      - high
      - The block held no instance of some row cells, while ``routed`` needs every one.
-     - The block instantiates every ub_ row cell as a kept instance and stops before routing if a master has none.
+     - The block instantiates every ``ub_`` row cell as a kept instance and stops before routing if a master has none.
      - Not built yet (``ubrik:routed``, ``brief:block:taps_fill_spares``).
    * - 5
      - high

@@ -14,7 +14,7 @@ Cell                Sites  Area (um^2)  Nearest kit cell    Sites
 ``ub_tap_gr``       2      3.6288       none                
 ==================  =====  ===========  ==================  =====
 
-The extra width comes from the hardening rules. Every ub_ cell with transistors carries a
+The extra width comes from the hardening rules. Every ``ub_`` cell with transistors carries a
 substrate and a well guard tap at both side edges (HR_GR), each 0.30 um wide and at least 0.19 um
 from the edge, so 0.98 um of every such cell holds no device. Between the guard taps the NAND
 needs a contacted diffusion end on each side (0.55 um from the guard tap to the gate), two gates

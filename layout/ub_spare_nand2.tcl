@@ -140,15 +140,15 @@ box 0.82um 1.85um 0.98um 2.43um
 paint metal1
 box 1.89um 1.85um 2.05um 2.43um
 paint metal1
-box 0.82um 0.53um 0.98um 1.13um
+box 0.77um 0.53um 1.03um 1.13um
 paint metal1
 box 1.89um 0um 2.05um 1.13um
 paint metal1
-box 0.82um 2.27um 0.98um 3.21um
+box 0.77um 2.27um 1.03um 3.21um
 paint metal1
 box 1.355um 2.27um 1.515um 3.78um
 paint metal1
-box 1.89um 2.27um 2.05um 3.21um
+box 1.84um 2.27um 2.1um 3.21um
 paint metal1
 box 1.09um 1.25um 1.455um 1.55um
 paint poly

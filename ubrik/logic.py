@@ -170,7 +170,8 @@ def draw(ctx, subckt, symbolic, extra):
         shapes.append(Rect("poly", x1, ntop, x2, pbottom, net))
 
     # contacts and straps
-    straps = {}
+    land = ctx.metal_end
+    straps, columns_x = {}, {}
     half = ctx.row.rail // 2
     for polarity, row in rows.items():
         _, _, contact = diff_type[polarity]
@@ -188,8 +189,11 @@ def draw(ctx, subckt, symbolic, extra):
                     low = 0
                 else:
                     high = ctx.row.height
-            strap = Rect("metal1", cx, low, cx + cont, high, net)
+            # signal straps take a Via1 with its enclosure, rail straps stay one contact wide
+            side = 0 if net == RAIL[polarity] else land
+            strap = Rect("metal1", cx - side, low, cx + cont + side, high, net)
             straps[polarity, slot] = strap
+            columns_x[polarity, slot] = cx
             shapes.append(strap)
 
     # fixed Metal1: rails and guard straps
@@ -206,7 +210,9 @@ def draw(ctx, subckt, symbolic, extra):
     joins = {}
     for (polarity, slot), strap in straps.items():
         if strap.net != RAIL[polarity]:
-            joins.setdefault(strap.net, []).append((polarity, slot, strap))
+            cx = columns_x[polarity, slot]
+            core = Rect("metal1", cx, strap.y1, cx + cont, strap.y2, strap.net)
+            joins.setdefault(strap.net, []).append((polarity, slot, core))
     gap_low = ntop - enclosure + ctx.metal_end        # top of the nMOS straps
     gap_high = pbottom + enclosure - ctx.metal_end    # bottom of the pMOS straps
     routes = []

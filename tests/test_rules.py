@@ -71,3 +71,15 @@ def test_row_template_missing_key(tmp_path):
 def test_widest_nmos_in_either_order(bands, case, device):
     with pytest.raises(UbrikError, match=rf"HR_NP: {device} \(0\.705 um\)"):
         check_bands(read_subckt(f"{CASES}/bands/{case}.cdl"), bands)
+
+
+def test_bands_stop_the_build_before_placement(monkeypatch):
+    import ubrik.euler
+    from ubrik.build import generate
+
+    def placed(*args, **kwargs):
+        raise AssertionError("the Euler step ran before the band check")
+
+    monkeypatch.setattr(ubrik.euler, "place", placed)
+    with pytest.raises(UbrikError, match="HR_NP"):
+        generate("pair_over_budget", {"drawn": "logic"}, path=f"{CASES}/bands/pair_over_budget.cdl")

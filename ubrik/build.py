@@ -30,15 +30,18 @@ def schematic(name):
     return ROOT / "cells" / name / f"{name}.cdl"
 
 
-def generate(name, entry, ctx=None):
+def generate(name, entry, ctx=None, path=None):
     from ubrik.euler import place
     from ubrik.layout import Context
     from ubrik.logic import logic
     from ubrik.netlist import read_subckt
+    from ubrik.rules import check_bands
     from ubrik.templates import decap, tap_gr
 
     ctx = ctx or Context()
-    subckt = read_subckt(schematic(name), name)
+    path = Path(path) if path else schematic(name)
+    subckt = read_subckt(path, name)
+    check_bands(subckt, ctx.bands)
     drawn = entry["drawn"]
     if drawn == "tap":
         if subckt.devices:
@@ -49,7 +52,7 @@ def generate(name, entry, ctx=None):
     else:
         cell = logic(ctx, subckt, place(subckt))
     cell.cell_class = entry.get("class", "CORE")
-    cell.source = str(schematic(name).relative_to(ROOT))
+    cell.source = str(path.resolve().relative_to(ROOT)) if path.resolve().is_relative_to(ROOT) else path.name
     return cell
 
 

@@ -1,11 +1,4 @@
-"""Mask builder for static logic: a symbolic cell's columns become diffusion, gates, contacts and Metal1.
-
-Gates run straight through both rows. Each diffusion slot that carries a net is contacted and
-strapped in Metal1, to its rail or into the gap between the rows, where nets that join slots meet
-on horizontal trunks. Input pads sit in that gap too, each on a poly flag from its gate. Metal1 is
-the only routing layer, so the builder searches pad and trunk positions for a layout in which no
-two nets come closer than M1.b, and widens the slots next to a pad that finds no place.
-"""
+"""Mask builder for static logic: a symbolic cell's columns become diffusion, gates, contacts and Metal1."""
 
 from dataclasses import dataclass
 
@@ -62,6 +55,14 @@ def contacted(symbolic, polarity, net, counts):
 
 
 def logic(ctx, subckt, symbolic):
+    """Draw a placed cell.
+
+    Gates run straight through both rows. Every slot that carries a net is contacted and strapped,
+    to its rail or into the gap between the rows, where slots of one net meet on a trunk and the
+    input pads sit on poly flags from their gates. Metal1 is the only routing layer, so we search pad
+    and trunk positions for a layout with no two nets closer than M1.b, and widen the slots next to
+    a pad that finds no place.
+    """
     check_bands(subckt, ctx.bands)
     rows = symbolic.rows
     columns = symbolic.columns

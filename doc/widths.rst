@@ -16,7 +16,8 @@ Cell                Sites  Area (um^2)  Nearest kit cell    Sites
 
 The extra width comes from the hardening rules. Every ``ub_`` cell with transistors carries a
 substrate and a well guard tap at both side edges (HR_GR), each 0.30 um wide and at least 0.19 um
-from the edge, so 0.98 um of every such cell holds no device. Between the guard taps the NAND
+from the edge, so 0.98 um of every such cell holds no device. Counted by hand from the kit's rule
+values (Act.b, Cnt.c, Cnt.a, Cnt.f), between the guard taps the NAND
 needs a contacted diffusion end on each side (0.55 um from the guard tap to the gate), two gates
 and a contacted middle slot, 1.74 um in all, so the cell comes to 2.72 um and rounds up to six
 sites.

@@ -7,7 +7,6 @@ from ubrik.rules import Bands, Hardening, Row, RuleTable
 
 # Magic types by tie polarity: diffusion, contact
 TIE_TYPES = {"p": ("psd", "psc"), "n": ("nsd", "nsc"), "ptap": ("ptap", "ptapc")}
-DIFF_CONTACT = {"ndiff": "ndc", "pdiff": "pdc"}
 
 
 @dataclass
@@ -70,10 +69,8 @@ class Context:
         self.poly_enclosure = r("Cnt.d")
         self.metal_end = r("M1.c1")
         self.metal_space = r("M1.b")
-        self.metal_width = r("M1.a")
         self.active_space = r("Act.b")
         self.poly_space = r("Gat.b")
-        self.poly_active = r("Gat.d")
         self.endcap = r("Gat.c")
         self.sd_extension = r("Act.c")
         # A ptap guard tap must keep pSD.b to the pSD of the pMOS band above it, which starts
@@ -163,8 +160,7 @@ def guard_tap(ctx, cell, x1, x2, polarity, top_or_bottom, substrate="p"):
     if len(bottoms) > 1 and bottoms[1] - bottoms[0] > hard.guard_contact_pitch:
         raise UbrikError(f"{cell.name}: guard tap contact pitch over {hard.guard_contact_pitch} nm")
 
-    # Metal1 strap from the contacts to the rail
-    # Metal1 needs no side enclosure of a contact, only an endcap, so the strap is one contact wide
+    # Metal1 strap to the rail; Metal1 needs no side enclosure of a contact, only an endcap, so the strap is one contact wide
     mx1, mx2 = cx, cx + ctx.cont
     if polarity == "p":
         cell.add("metal1", mx1, 0, mx2, bottoms[-1] + ctx.cont + ctx.metal_end, net)

@@ -5,6 +5,7 @@ import os
 import klayout.db as db
 
 from ubrik.errors import UbrikError
+from ubrik.rules import Row, um
 
 # GDS layers, as in the kit's own cells
 METAL1 = (8, 0)
@@ -16,10 +17,11 @@ CONT = (6, 0)
 PR_BOUNDARY = (189, 4)
 UPPER_LAYERS = ((19, 0), (10, 0))   # Via1, Metal2
 
-# CoreSite and rails, in nm
-SITE_WIDTH = 480
-SITE_HEIGHT = 3780
-RAIL_WIDTH = 440
+# site and rails of the row template, in nm
+ROW = Row.load()
+SITE_WIDTH = ROW.site
+SITE_HEIGHT = ROW.height
+RAIL_WIDTH = ROW.rail
 
 CELL_CLASSES = ("CORE", "CORE WELLTAP", "CORE SPACER", "CORE ANTENNACELL")
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
@@ -78,15 +80,7 @@ class _Cell:
         return round(units)
 
     def point(self, point):
-        return f"({_um(self.nm(point.x))}, {_um(self.nm(point.y))})"
-
-
-def _um(nm):
-    sign = "-" if nm < 0 else ""
-    whole, fraction = divmod(abs(nm), 1000)
-    if fraction == 0:
-        return f"{sign}{whole}"
-    return f"{sign}{whole}." + f"{fraction:03d}".rstrip("0")
+        return f"({um(self.nm(point.x))}, {um(self.nm(point.y))})"
 
 
 def _area(cell, region):
@@ -131,7 +125,7 @@ def _rectangles(cell, polygon):
 def _rect_lines(cell, polygons, indent):
     rects = [rect for polygon in polygons for rect in _rectangles(cell, polygon)]
     rects.sort(key=lambda rect: (rect[1], rect[0], rect[3], rect[2]))
-    return [f"{indent}RECT {' '.join(_um(value) for value in rect)} ;" for rect in rects]
+    return [f"{indent}RECT {' '.join(um(value) for value in rect)} ;" for rect in rects]
 
 
 def _outline(cell):
@@ -147,9 +141,9 @@ def _outline(cell):
 
     width, height = cell.nm(box.width()), cell.nm(box.height())
     if width % SITE_WIDTH != 0:
-        cell.fail(f"width {_um(width)} um is not a multiple of the {_um(SITE_WIDTH)} um site")
+        cell.fail(f"width {um(width)} um is not a multiple of the {um(SITE_WIDTH)} um site")
     if height != SITE_HEIGHT:
-        cell.fail(f"height {_um(height)} um is not the {_um(SITE_HEIGHT)} um site height")
+        cell.fail(f"height {um(height)} um is not the {um(SITE_HEIGHT)} um site height")
     return width, height
 
 
@@ -208,7 +202,7 @@ def _check_rail(cell, name, pin_region, width, centre):
         cell.from_nm(width), cell.from_nm(centre + RAIL_WIDTH // 2),
     ))
     if not (rail - pin_region).is_empty():
-        cell.fail(f"{name} has no full-width {_um(RAIL_WIDTH)} um Metal1 rail centred on y = {_um(centre)} um")
+        cell.fail(f"{name} has no full-width {um(RAIL_WIDTH)} um Metal1 rail centred on y = {um(centre)} um")
 
 
 def _antenna(cell, name, pin_region, other_pins, layers):
@@ -280,9 +274,9 @@ def write_lef(gds_path, cell, out_path, cell_class="CORE", directions=None, sour
         f"  CLASS {cell_class} ;",
         f"  FOREIGN {cell} 0 0 ;",
         "  ORIGIN 0 0 ;",
-        f"  SIZE {_um(width)} BY {_um(height)} ;",
+        f"  SIZE {um(width)} BY {um(height)} ;",
         "  SYMMETRY X Y ;",
-        "  SITE CoreSite ;",
+        f"  SITE {ROW.site_name} ;",
     ]
 
     # pins, in the schematic's port order where one is given

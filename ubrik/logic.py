@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from ubrik.errors import UbrikError
 from ubrik.layout import Label, contact_column, frame, guard_tap
-from ubrik.rules import check_bands, finger_width, to_grid
+from ubrik.rules import finger_width, to_grid
 
 RAIL = {"nmos": "VSS", "pmos": "VDD"}
 STEP = 50                  # nm, the search step for pads, trunks and widening
@@ -63,7 +63,6 @@ def logic(ctx, subckt, symbolic):
     and trunk positions for a layout with no two nets closer than M1.b, and widen the slots next to
     a pad that finds no place.
     """
-    check_bands(subckt, ctx.bands)
     rows = symbolic.rows
     columns = symbolic.columns
     for polarity, row in rows.items():

@@ -166,7 +166,11 @@ class Bands:
 
 
 def um(nanometres):
-    return f"{nanometres / 1000:.3f}".rstrip("0").rstrip(".")
+    sign = "-" if nanometres < 0 else ""
+    whole, fraction = divmod(abs(nanometres), 1000)
+    if fraction == 0:
+        return f"{sign}{whole}"
+    return f"{sign}{whole}." + f"{fraction:03d}".rstrip("0")
 
 
 def finger_width(device):

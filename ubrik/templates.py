@@ -44,10 +44,9 @@ def decap(ctx, subckt, sites):
     The nMOS gate reaches VDD through the pMOS diffusion strap on the right, and the pMOS gate
     reaches VSS through the nMOS diffusion strap on the left, so the two straps never cross.
     """
-    from ubrik.rules import check_bands, to_grid
+    from ubrik.rules import to_grid
 
     caps = mos_caps(subckt)
-    check_bands(subckt, ctx.bands)
     nmos, pmos = caps["nmos"], caps["pmos"]
     if nmos.m * nmos.ng != 1 or pmos.m * pmos.ng != 1:
         raise UbrikError(f"{subckt.path}: decap capacitors are drawn as single fingers")

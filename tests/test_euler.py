@@ -1,3 +1,4 @@
+from collections import Counter
 from functools import lru_cache
 from itertools import permutations
 from pathlib import Path
@@ -5,17 +6,19 @@ from pathlib import Path
 import pytest
 
 from ubrik.errors import UbrikError
-from ubrik.euler import (SearchLimitError, count_gaps, euler_path, place, row_path, row_pseudo_edges,
-                         shared_order)
-from ubrik.graph import GraphError, all_pairings, diffusion_graph
+from ubrik.euler import (FINGER_LIMIT, SearchLimitError, count_gaps, euler_path, place, row_path,
+                         row_pseudo_edges, shared_order)
+from ubrik.graph import BREAK, GraphError, all_pairings, diffusion_graph
 from ubrik.netlist import Device, Subckt, read_subckt
 
 ROOT = Path(__file__).resolve().parent
 THESIS = ROOT / "fixtures" / "thesis_4_4.cdl"
 CASES = ROOT / "cases" / "graph"
 
-# Euler path printed in Section 4.4 of the thesis, in renumbered nodes
-PRINTED_PATH = "4 G4 3 G3 1 G4 2 G3 8 X 3 G8 2 G4 8 G8 7 G7 5 G7 3 G3 4 G3 6 G4 7".split()
+# Euler path printed in Section 4.4 of the thesis, in renumbered nodes. The thesis writes its
+# pseudo-edge as X, which is a real net name in the kit, so we read it as BREAK.
+PRINTED_PATH = [BREAK if item == "X" else item
+                for item in "4 G4 3 G3 1 G4 2 G3 8 X 3 G8 2 G4 8 G8 7 G7 5 G7 3 G3 4 G3 6 G4 7".split()]
 
 
 def mos(name, drain, gate, source, polarity="nmos", m=1, ng=1):
@@ -56,6 +59,21 @@ def all_euler_costs(graph):
     return costs
 
 
+def gates_aligned(nmos, pmos, columns, used_n=None, used_p=None):
+    """Every gate found in both rows holds exactly min(n, p) columns in both, or still can
+    when the devices used so far are given."""
+    shared = Counter(nmos[entry_n[0]].gate for entry_n, entry_p in columns
+                     if entry_n and entry_p and nmos[entry_n[0]].gate == pmos[entry_p[0]].gate)
+    count_n = Counter(device.gate for device in nmos)
+    count_p = Counter(device.gate for device in pmos)
+    if used_n is None:
+        return all(shared[gate] == min(count_n[gate], count_p[gate]) for gate in count_n)
+    left_n = Counter(device.gate for index, device in enumerate(nmos) if index not in used_n)
+    left_p = Counter(device.gate for index, device in enumerate(pmos) if index not in used_p)
+    return all(shared[gate] + min(left_n[gate], left_p[gate]) >= min(count_n[gate], count_p[gate])
+               for gate in count_n)
+
+
 @lru_cache
 def all_order_costs(nmos, pmos):
     """Cost of every legal column order with the fewest columns seen so far or fewer."""
@@ -77,7 +95,7 @@ def all_order_costs(nmos, pmos):
 
     def walk(state, columns):
         if all(len(state[row][0]) == len(units[row]) for row in units):
-            if columns and columns[-1] != (None, None):
+            if columns and columns[-1] != (None, None) and gates_aligned(nmos, pmos, columns):
                 slots = {row: state[row][1] for row in units}
                 aligned = sum(1 for one, other in zip(slots["nmos"], slots["pmos"]) if one is not None and one == other)
                 tracks_n, metal_n = slot_cost(slots["nmos"])
@@ -86,6 +104,8 @@ def all_order_costs(nmos, pmos):
                 fewest[0] = min(fewest[0], len(columns))
             return
         if len(columns) >= fewest[0]:
+            return
+        if not gates_aligned(nmos, pmos, columns, state["nmos"][0], state["pmos"][0]):
             return
         choices = {row: options(row, *state[row]) for row in units}
         for entry_n in choices["nmos"]:
@@ -123,6 +143,12 @@ def check_columns(cell):
     for one, other in zip(rows["nmos"].devices, rows["pmos"].devices):
         if one and other and one.gate != other.gate:
             assert one.drain == one.source and other.drain == other.source
+    count_n = Counter(device.gate for device in rows["nmos"].devices if device)
+    count_p = Counter(device.gate for device in rows["pmos"].devices if device)
+    shared_gates = Counter(one.gate for one, other in zip(rows["nmos"].devices, rows["pmos"].devices)
+                           if one and other and one.gate == other.gate)
+    for gate in count_n:
+        assert shared_gates[gate] == min(count_n[gate], count_p[gate]), gate
 
 
 def shared(devices):
@@ -289,8 +315,43 @@ def test_a_break_in_both_rows_takes_an_empty_column():
     assert cell.columns == 3
     assert cell.rows["nmos"].devices[1] is None and cell.rows["pmos"].devices[1] is None
     assert cell.rows["nmos"].gaps == 1 and cell.rows["pmos"].gaps == 1
-    assert row_path(cell.rows["nmos"])[3] == "X"
+    assert row_path(cell.rows["nmos"])[3] is BREAK
     assert shared_order(*shared(devices)).cost == min(all_order_costs(*shared(devices)))
+
+
+def test_a_gate_in_both_rows_keeps_one_column():
+    # Without the rule the best order takes 4 columns, with A and B in different columns
+    # in the two rows, so their poly could not run straight through.
+    devices = [mos("MN0", "a", "A", "b"), mos("MN1", "b", "B", "a"), mos("MN2", "Y", "C", "VSS"),
+               mos("MP0", "c", "A", "VDD", "pmos"), mos("MP1", "Y", "B", "d", "pmos"),
+               mos("MP2", "VDD", "C", "Y", "pmos")]
+    cell = place(Subckt("split_gates", [], devices))
+    check_columns(cell)
+    assert cell.columns == 5
+    placement = shared_order(*shared(devices))
+    assert placement.cost == min(all_order_costs(*shared(devices))) == (5, 3, 10, -1)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("pmos_drain", ["VDD", "Y"])
+def test_last_tie_break_takes_the_more_aligned_order(reverse, pmos_drain):
+    # Both pMOS orders, VDD Y VDD and Y VDD Y, cost 2 columns, 1 track and 2 pitches of
+    # metal, and only Y VDD Y lines up with the Y of the nMOS row. Written with VDD as
+    # drain, the search meets the less aligned order first.
+    def pmos(name, gate):
+        other = "Y" if pmos_drain == "VDD" else "VDD"
+        return mos(name, pmos_drain, gate, other, "pmos")
+
+    nmos_devices = [mos("MN0", "Y", "A", "n1"), mos("MN1", "n1", "B", "VSS")]
+    pmos_devices = [pmos("MP0", "A"), pmos("MP1", "B")]
+    costs = all_order_costs(tuple(nmos_devices), tuple(pmos_devices))
+    assert {(2, 1, 2, -1), (2, 1, 2, 0)} <= costs
+    if reverse:
+        nmos_devices.reverse()
+        pmos_devices.reverse()
+    placement = shared_order(nmos_devices, pmos_devices)
+    assert placement.cost == (2, 1, 2, -1)
+    assert placement.slots["pmos"] == ["Y", "VDD", "Y"]
 
 
 def test_fewer_pmos_than_nmos_with_fingers():
@@ -315,7 +376,7 @@ def test_row_path_marks_breaks():
     assert cell.columns == 13 and nmos.devices.count(None) == 1
     assert cell.rows["pmos"].devices == [None] * 13
     path = row_path(nmos)
-    assert path.count("X") == 1 and len(row_pseudo_edges(path)) == 1
+    assert [item is BREAK for item in path].count(True) == 1 and len(row_pseudo_edges(path)) == 1
     assert row_path(cell.rows["pmos"]) == []
 
 
@@ -343,6 +404,22 @@ def test_search_limit_just_past_the_count(search):
         run(used - 1)
 
 
+def test_pairings_that_join_nothing_count_against_the_limit():
+    # The capacitor on z has no odd net, so none of the 6.5e9 pairings of the 20 leaves joins it.
+    devices = [mos(f"M{index}", "hub", f"G{index}", f"leaf{index}") for index in range(20)]
+    graph = diffusion_graph(devices + [mos("C0", "z", "VDD", "z")], "nmos")
+    with pytest.raises(SearchLimitError, match="EXPANSION_LIMIT\\) of 1000 "):
+        euler_path(graph, "exact", 1000)
+
+
+def test_too_many_fingers_are_refused_by_name():
+    wide = [mos("MN0", "Y", "A", "VSS", ng=FINGER_LIMIT), mos("MP0", "Y", "A", "VDD", "pmos", ng=2)]
+    with pytest.raises(SearchLimitError, match=f"302 fingers, more than the finger limit \\(FINGER_LIMIT\\) of {FINGER_LIMIT}"):
+        place(Subckt("wide", [], wide))
+    with pytest.raises(SearchLimitError, match="finger limit"):
+        euler_path(diffusion_graph([mos("MN0", "Y", "A", "VSS", ng=FINGER_LIMIT + 1)], "nmos"))
+
+
 @pytest.mark.parametrize("limit", [0, -5, 2.5, "many", True])
 def test_bad_limits_are_refused(limit):
     with pytest.raises(UbrikError, match="search limit"):
@@ -360,3 +437,14 @@ def test_nothing_to_place_is_refused():
         place(Subckt("antenna", [], [diode]))
     with pytest.raises(GraphError, match="both rows"):
         shared_order(NAND2[2:], [])
+
+
+def test_errors_name_the_subckt_card():
+    diode = Device("D0", "diode", "dantenna", ("VSS", "A"), 0.78e-6, 0.78e-6)
+    with pytest.raises(GraphError, match=r"^cells/antenna\.cdl:4: antenna: no MOS transistors to place$"):
+        place(Subckt("antenna", [], [diode], path="cells/antenna.cdl", line=4))
+    split = [mos("M0", "a", "P", "b"), mos("M1", "c", "Q", "d")]
+    with pytest.raises(GraphError, match=r"^chains\.cdl:7: nmos row: .* unconnected parts"):
+        place(Subckt("chains", [], split, path="chains.cdl", line=7))
+    with pytest.raises(SearchLimitError, match=r"^aoi\.cdl:1: shared column order search of aoi21"):
+        place(Subckt("aoi21", [], AOI21, path="aoi.cdl", line=1), limit=5)

@@ -1,12 +1,14 @@
+import copy
 import json
+import pickle
 from collections import Counter
 from pathlib import Path
 
 import pytest
 
 from ubrik.cli import main
-from ubrik.graph import (GraphError, all_pairings, check_coverable, diffusion_graph, gate_label,
-                         thesis_pairing)
+from ubrik.graph import (BREAK, BREAK_TEXT, GraphError, all_pairings, check_coverable, diffusion_graph,
+                         gate_label, thesis_pairing)
 from ubrik.netlist import Device, read_subckt
 
 ROOT = Path(__file__).resolve().parent
@@ -214,7 +216,7 @@ def test_graph_json_on_the_thesis_example(capsys):
     assert nmos["odd"] == [3, 4, 7, 8]
     assert nmos["pseudo_edges"] == [[3, 8]]
     assert len(nmos["path"]) == 2 * 13 + 1
-    assert nmos["path"].count("X") == 1 and nmos["gaps"] == 1
+    assert nmos["path"].count(None) == 1 and nmos["gaps"] == 1
     assert (nmos["tracks"], nmos["metal_length"]) == (3, 24)
     assert report["rows"]["pmos"] == {"renumbered": {}, "degrees": {}, "odd": [], "pseudo_edges": [],
                                       "path": [], "gaps": 0, "tracks": 0, "metal_length": 0}
@@ -249,7 +251,8 @@ def test_graph_exact_joins_what_the_thesis_rule_leaves_split(capsys):
     assert report["rows"]["nmos"]["gaps"] == 1
     assert "unconnected" in report["pairing"]["rows"]["nmos"]["thesis"]["failure"]
     assert main(["graph", str(CASES / "two_chains.cdl")]) == 1
-    assert "unconnected parts" in capsys.readouterr().err
+    error = capsys.readouterr().err
+    assert f"{CASES / 'two_chains.cdl'}:2: nmos row:" in error and "unconnected parts" in error
 
 
 def test_graph_picks_the_named_subckt(capsys):
@@ -262,7 +265,7 @@ def test_graph_picks_the_named_subckt(capsys):
 
 @pytest.mark.parametrize("case, message", [
     ("truncated.cdl", "truncated card"),
-    ("no_mos.cdl", "no MOS transistors"),
+    ("no_mos.cdl", "no_mos.cdl:2: antenna: no MOS transistors to place"),
     ("missing.cdl", "can't read"),
 ])
 def test_graph_fails_on_bad_netlists(capsys, case, message):
@@ -278,3 +281,57 @@ def test_graph_reports_where_the_thesis_track_steps_differ(capsys):
     assert report["thesis_tracks"]["nmos"] == 1
     assert main(["graph", str(CASES / "nested.cdl")]) == 0
     assert "tracks        2 (the thesis track steps give 1)" in capsys.readouterr().out
+
+
+# a net named X
+
+def text_rows(text):
+    """Printed fields of each row, by polarity."""
+    rows = {}
+    for block in text.split("\n\n")[1:]:
+        title, *fields = block.splitlines()
+        if title.endswith(" row"):
+            rows[title.split()[0]] = {line[2:16].strip(): line[16:] for line in fields}
+    return rows
+
+
+def printed_pairs(field):
+    return [] if field == "none" else field.split()
+
+
+@pytest.mark.parametrize("pairing", ["thesis", "exact"])
+def test_input_named_x_is_a_gate_not_a_break(capsys, pairing):
+    report = run_json(capsys, CASES / "net_x.cdl", "--subckt", "nand2_x", "--pairing", pairing)
+    for row in report["rows"].values():
+        assert row["gaps"] == 0 and row["pseudo_edges"] == []
+        assert None not in row["path"] and row["path"][1] == "X"
+    assert main(["graph", str(CASES / "net_x.cdl"), "--subckt", "nand2_x", "--pairing", pairing]) == 0
+    for fields in text_rows(capsys.readouterr().out).values():
+        assert (fields["pseudo-edges"], fields["gaps"]) == ("none", "0")
+        assert BREAK_TEXT not in fields["path"]
+
+
+@pytest.mark.parametrize("pairing", ["thesis", "exact"])
+@pytest.mark.parametrize("subckt, rows", [("inv3_x", ("nmos", "pmos")), ("pulldown_x", ("nmos",))])
+def test_output_named_x_beside_a_real_break(capsys, pairing, subckt, rows):
+    report = run_json(capsys, CASES / "net_x.cdl", "--subckt", subckt, "--pairing", pairing)
+    for polarity in rows:
+        row = report["rows"][polarity]
+        x = row["renumbered"]["X"]
+        assert row["gaps"] == 1 and len(row["pseudo_edges"]) == 1
+        assert row["path"].count(None) == 1 and row["path"].index(None) % 2 == 1
+        assert x in row["path"][0::2]
+    assert main(["graph", str(CASES / "net_x.cdl"), "--subckt", subckt, "--pairing", pairing]) == 0
+    printed = text_rows(capsys.readouterr().out)
+    for polarity in rows:
+        fields = printed[polarity]
+        assert fields["gaps"] == "1" and len(printed_pairs(fields["pseudo-edges"])) == 1
+        assert fields["path"].split().count(BREAK_TEXT) == 1
+
+
+def test_the_break_is_one_object_that_no_net_can_equal():
+    assert BREAK != "X" and BREAK != BREAK_TEXT and BREAK is copy.deepcopy(BREAK)
+    assert BREAK is pickle.loads(pickle.dumps(BREAK))
+    # The reader takes any word holding "=" for a parameter, so no net can be spelt this way.
+    assert "=" in BREAK_TEXT and not any(space in BREAK_TEXT for space in " \t")
+    assert diffusion_graph([mos("M0", "a", "X", "b")], "nmos").with_pseudo_edges([("a", "b")]).edges[1].label is BREAK

@@ -155,7 +155,12 @@ def test_parse_value_rejects(text):
     ("mixed_syntax.cdl", "ub_absent", 0, "ub_absent not found"),
     ("nested_subckt.cdl", "ub_outer", 3, "nested"),
     ("nested_subckt.cdl", "ub_inner", 3, "nested"),
-    ("stray_ends.cdl", "ub_first", 6, ".ENDS with no open .SUBCKT"),
+    ("stray_ends.cdl", "ub_first", 5, "MN1 outside a .SUBCKT is not read"),
+    ("lone_ends.cdl", "ub_first", 5, ".ENDS with no open .SUBCKT"),
+    ("top_include.cdl", "ub_first", 2, ".include outside a .SUBCKT is not read"),
+    ("any_case.cdl", "ub_clash", 12, "device name mn0 is used twice"),
+    ("any_case.cdl", "ub_twice", 15, "port a is listed twice"),
+    ("twice_any_case.cdl", "ub_lower", 3, "subcircuit UB_LOWER is defined twice"),
     ("unterminated_subckt.cdl", "ub_open", 5, "no .ENDS"),
     ("unterminated_subckt.cdl", "ub_first", 5, "no .ENDS"),
     ("mismatched_ends.cdl", "ub_first", 3, ".ENDS ub_second closes .SUBCKT ub_first"),
@@ -194,7 +199,9 @@ def test_name_needed_for_several_subckts():
 @pytest.mark.parametrize("case, line, cause", [
     ("empty.cdl", 0, "no .SUBCKT"),
     ("nested_subckt.cdl", 3, "nested"),
-    ("stray_ends.cdl", 6, ".ENDS with no open"),
+    ("stray_ends.cdl", 5, "outside a .SUBCKT"),
+    ("lone_ends.cdl", 5, ".ENDS with no open"),
+    ("top_include.cdl", 2, ".include outside a .SUBCKT"),
     ("unterminated_subckt.cdl", 5, "no .ENDS"),
 ])
 def test_list_rejects(case, line, cause):
@@ -202,3 +209,12 @@ def test_list_rejects(case, line, cause):
         list_subckts(CASES / case)
     assert str(caught.value).startswith(f"{CASES / case}:{line}: ")
     assert cause in str(caught.value)
+
+
+def test_names_compare_without_case():
+    subckt = read_subckt(CASES / "any_case.cdl", "UB_lower")
+    assert subckt.name == "ub_lower"
+    assert subckt.ports == ["Y", "A", "B", "vdd", "vss"]
+    assert subckt.pininfo == {"A": "I", "B": "I", "Y": "O", "vdd": "B", "vss": "B"}
+    nets = {net for device in subckt.devices for net in device.terminals}
+    assert nets == {"Y", "A", "B", "vdd", "vss", "net1"}

@@ -15,9 +15,11 @@ def bands():
 
 
 def test_bands_from_the_rule_table(bands):
-    assert (bands.nmos_bottom, bands.nmos_top) == (480, 1440)
+    assert (bands.nmos_bottom, bands.nmos_top) == (480, 1420)
     assert (bands.pmos_bottom, bands.pmos_top) == (2060, 3300)
     assert bands.pair_budget == 1820
+    assert (bands.ptap_guard_top, bands.ntap_guard_bottom) == (1420, 1990)
+    assert "substrate guard tap" in bands.nmos_top_rule
 
 
 def test_missing_rule_key_names_it(tmp_path):
@@ -50,7 +52,8 @@ def test_pair_5nm_over_budget_names_hr_np(bands):
 
 
 def test_nmos_5nm_over_band(bands):
-    with pytest.raises(UbrikError, match=r"MN0 is 0\.965 um wide.*nmos device band of 0\.96 um"):
+    with pytest.raises(UbrikError, match=r"nmos_over_band\.cdl:4: MN0 is 0\.945 um wide.*nmos device band "
+                                         r"of 0\.94 um.*to 1\.42 um \(the substrate guard tap's top"):
         check_bands(read_subckt(f"{CASES}/bands/nmos_over_band.cdl"), bands)
 
 
@@ -83,3 +86,25 @@ def test_bands_stop_the_build_before_placement(monkeypatch):
     monkeypatch.setattr(ubrik.euler, "place", placed)
     with pytest.raises(UbrikError, match="HR_NP"):
         generate("pair_over_budget", {"drawn": "logic"}, path=f"{CASES}/bands/pair_over_budget.cdl")
+
+
+@pytest.mark.parametrize("card, cause", [
+    ("MN0 Y A VSS VSS sg13_lv_nmos w=0.7025u l=0.13u", "w gives 702.5 nm"),
+    ("MN0 Y A VSS VSS sg13_lv_nmos w=0.70u l=0.1325u", "l gives 132.5 nm"),
+    ("MN0 Y A VSS VSS sg13_lv_nmos w=0.702u l=0.13u", "w gives 702 nm"),
+    ("MN0 Y A VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=3", "w/ng=3 gives 333.3 nm"),
+])
+def test_size_off_the_grid_names_the_card(bands, tmp_path, card, cause):
+    path = tmp_path / "off_grid.cdl"
+    path.write_text(f".SUBCKT off_grid Y A VDD VSS\nMP0 Y A VDD VDD sg13_lv_pmos w=0.30u l=0.13u\n{card}\n.ENDS\n")
+    with pytest.raises(UbrikError) as caught:
+        check_bands(read_subckt(path), bands)
+    assert str(caught.value).startswith(f"{path}:3: MN0: {cause}")
+    assert "off the 5 nm layout grid" in str(caught.value)
+
+
+def test_sizes_on_the_grid_pass(bands, tmp_path):
+    path = tmp_path / "on_grid.cdl"
+    path.write_text(".SUBCKT on_grid Y A VDD VSS\nMP0 Y A VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=2\n"
+                    "MN0 Y A VSS VSS sg13_lv_nmos w=0.705u l=0.135u\n.ENDS\n")
+    check_bands(read_subckt(path), bands)

@@ -1,5 +1,6 @@
 import pytest
 
+from ubrik.graph import BREAK
 from ubrik.tracks import (TrackError, assign, flatten, intervals, left_edge, metal_length,
                           overlap_depth, path_slots, step1_drop_gates, step2_distinct_nodes,
                           step3_node_track_list, step4_no_conflict, step6_repeat, thesis_tracks)
@@ -98,6 +99,18 @@ def test_depth_is_the_greatest_overlap(spans):
     assert overlap_depth(spans) == 2
 
 
+@pytest.mark.parametrize("spans, depth", [
+    ([], 0),
+    ([(0, 2), (2, 4)], 2),
+    ([(2, 4), (0, 2)], 2),
+    ([(0, 1), (2, 3)], 1),
+    ([(0, 6), (1, 2), (2, 3), (3, 4)], 3),
+    ([(1, 3), (1, 3), (3, 5)], 3),
+])
+def test_spans_touching_in_one_slot_overlap(spans, depth):
+    assert overlap_depth(spans) == depth
+
+
 def test_metal_length_skips_empty_slots():
     assert metal_length(["a", "b", None, "a", "b"]) == 3 + 3
     assert metal_length([None, "a", None]) == 0
@@ -124,6 +137,16 @@ def test_thesis_and_left_edge_agree_on_the_example_order_reversed():
 def test_garbled_paths_are_refused(path, message):
     with pytest.raises(TrackError, match=message):
         thesis_tracks(path)
+
+
+def test_a_break_stands_in_a_gate_place():
+    # a, G1, b, break, a: the break keeps b and a in slots of their own
+    path = ["a", "G1", "b", BREAK, "a", "X", "c"]
+    report = assign(path)
+    assert path_slots(path) == ["a", "b", "a", "c"]
+    assert report.count == 1 and report.thesis.count == 1 and report.metal_length == 2
+    with pytest.raises(TrackError, match="diffusion break where a net belongs"):
+        thesis_tracks(["a", "G1", BREAK])
 
 
 def test_garbled_slots_are_refused():

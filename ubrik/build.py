@@ -1,5 +1,6 @@
 """Build steps: Magic Tcl from the hand CDL, GDS from the committed Tcl, LEF from the GDS."""
 
+from dataclasses import replace
 from pathlib import Path
 
 from ubrik.errors import UbrikError
@@ -7,27 +8,58 @@ from ubrik.rules import ROOT, load_toml
 
 LIBRARY = ROOT / "cells" / "library.toml"
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+RAILS = ("VDD", "VSS")
+DRAWINGS = ("tap", "decap", "logic")
 
 
-def library(path=LIBRARY):
+def library(path=None):
+    path = Path(path) if path else LIBRARY
     table = load_toml(path, "cell list")
+    if not table:
+        raise UbrikError(f"{path}: the cell list names no cell")
     for name, entry in table.items():
-        if entry.get("drawn") not in ("tap", "decap", "logic"):
+        if not isinstance(entry, dict) or entry.get("drawn") not in DRAWINGS:
             raise UbrikError(f"{path}: {name} has no known drawing (tap, decap or logic)")
+        sites = entry.get("sites")
+        if sites is not None and (isinstance(sites, bool) or not isinstance(sites, int) or sites < 1):
+            raise UbrikError(f"{path}: {name} has sites = {sites!r}, not a whole number of sites")
+        if entry["drawn"] == "decap" and sites is None:
+            raise UbrikError(f"{path}: {name} is a decap, so it needs its sites")
     return table
 
 
-def selected(names, table):
+def rails(subckt):
+    """The ports that are the rails, as the schematic spells them; SPICE names ignore case."""
+    found = {port.upper(): port for port in subckt.ports if port.upper() in RAILS}
+    missing = [rail for rail in RAILS if rail not in found]
+    if missing:
+        raise UbrikError(f"{subckt.path}:{subckt.line}: {subckt.name} has no port {' or '.join(missing)}; "
+                         f"the rails must be ports named VDD and VSS, in any case")
+    return found
+
+
+def _with_rails(subckt, spelled):
+    """The subcircuit with its rails written VDD and VSS, as the builders name them."""
+    back = {port: rail for rail, port in spelled.items()}
+    rename = lambda net: back.get(net, net)
+    devices = [replace(device, terminals=tuple(map(rename, device.terminals))) for device in subckt.devices]
+    return replace(subckt, ports=[rename(port) for port in subckt.ports], devices=devices,
+                   pininfo={rename(port): direction for port, direction in subckt.pininfo.items()})
+
+
+def selected(names, table, path=None):
     if not names:
         return list(table)
     unknown = [name for name in names if name not in table]
     if unknown:
-        raise UbrikError(f"{LIBRARY}: no cell {', '.join(unknown)}")
+        raise UbrikError(f"{path or LIBRARY}: no cell {', '.join(unknown)}")
     return names
 
 
-def schematic(name):
-    return ROOT / "cells" / name / f"{name}.cdl"
+def schematic(name, path=None):
+    """A cell's CDL sits in a folder of its name beside the cell list."""
+    folder = Path(path).parent if path else LIBRARY.parent
+    return folder / name / f"{name}.cdl"
 
 
 def generate(name, entry, ctx=None, path=None):
@@ -41,6 +73,8 @@ def generate(name, entry, ctx=None, path=None):
     ctx = ctx or Context()
     path = Path(path) if path else schematic(name)
     subckt = read_subckt(path, name)
+    spelled = rails(subckt)
+    subckt = _with_rails(subckt, spelled)
     check_bands(subckt, ctx.bands)
     drawn = entry["drawn"]
     if drawn == "tap":
@@ -51,6 +85,8 @@ def generate(name, entry, ctx=None, path=None):
         cell = decap(ctx, subckt, entry["sites"])
     else:
         cell = logic(ctx, subckt, place(subckt))
+    for label in cell.labels:
+        label.text = spelled.get(label.text, label.text)
     cell.cell_class = entry.get("class", "CORE")
     cell.source = str(path.resolve().relative_to(ROOT)) if path.resolve().is_relative_to(ROOT) else path.name
     return cell
@@ -60,10 +96,10 @@ def build_command(args):
     from ubrik.layout import Context
     from ubrik.magic import write_tcl
 
-    table = library()
+    table = library(args.library)
     ctx = Context()
-    for name in selected(args.cells, table):
-        cell = generate(name, table[name], ctx)
+    for name in selected(args.cells, table, args.library):
+        cell = generate(name, table[name], ctx, schematic(name, args.library))
         path = write_tcl(cell, Path(args.out) / "layout" / f"{name}.tcl")
         print(f"{name}: {cell.width / 1000:.2f} um, {cell.width // ctx.row.site} sites -> {path}")
     return 0
@@ -90,7 +126,7 @@ def lef_command(args):
     for name in selected(args.cells, table):
         subckt = read_subckt(schematic(name), name)
         directions = {port: DIRECTIONS[subckt.pininfo.get(port, "B")]
-                      for port in subckt.ports if port not in ("VDD", "VSS")}
+                      for port in subckt.ports if port.upper() not in RAILS}
         path = out / "lef" / f"{name}.lef"
         path.parent.mkdir(parents=True, exist_ok=True)
         write_lef(out / "gds" / f"{name}.gds", name, path, cell_class=table[name].get("class", "CORE"),

@@ -2,6 +2,8 @@
 
 import argparse
 import sys
+import traceback
+from pathlib import Path
 
 
 def main(argv=None):
@@ -17,6 +19,8 @@ def main(argv=None):
     build = commands.add_parser("build", help="generate the Magic Tcl of cells")
     build.add_argument("cells", nargs="*")
     build.add_argument("--out", default="build")
+    build.add_argument("--library", help="cell list, with each CDL in a folder of the cell's name beside it "
+                                          "(default cells/library.toml)")
 
     magic = commands.add_parser("magic", help="run Magic on a layout script and write GDS")
     magic.add_argument("cells", nargs="*")
@@ -26,19 +30,32 @@ def main(argv=None):
     lef.add_argument("cells", nargs="*")
     lef.add_argument("--out", default="build")
 
+    access = commands.add_parser("access", help="on-grid Via1 access points of every signal pin of LEF macros")
+    access.add_argument("lefs", nargs="+", metavar="LEF")
+    access.add_argument("--cell", help="count this macro only")
+    access.add_argument("--tracks", choices=["kit", "platform"], default="kit",
+                        help="the technology LEF's tracks, or the flow platform's make_tracks.tcl")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "graph":
             from ubrik.report import graph_command
             return graph_command(args)
+        if args.command == "access":
+            from ubrik.access import access_command
+            return access_command(args)
         from ubrik.build import build_command, magic_command, lef_command
         return {"build": build_command, "magic": magic_command, "lef": lef_command}[args.command](args)
-    except Exception as error:  # every failure ends with a named message and a non-zero exit
+    except Exception as error:
         from ubrik.errors import UbrikError
         if isinstance(error, UbrikError):
             print(f"ubrik: {error}", file=sys.stderr)
             return 1
-        raise
+        # A fault of ubrik itself still ends in one line, with the place it was raised.
+        frame = traceback.extract_tb(error.__traceback__)[-1]
+        print(f"ubrik: internal error {type(error).__name__}: {error} "
+              f"({Path(frame.filename).name}:{frame.lineno})", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":

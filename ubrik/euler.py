@@ -1,20 +1,26 @@
 """Gate order of a cell: the Euler path with pseudo-edges of "Module Generators from Topological
 Descriptions and Graph Theoretic Approach", Sections 4.4 and 4.5, and the shared order."""
 
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 
 from ubrik.errors import UbrikError
-from ubrik.graph import (PSEUDO_LABEL, GraphError, all_pairings, check_coverable, diffusion_graph,
-                         gate_label, row_devices, thesis_pairing)
+from ubrik.graph import (BREAK, GraphError, all_pairings, check_coverable, diffusion_graph, gate_label,
+                         row_devices, thesis_pairing)
 from ubrik.symbolic import Row, SymbolicCell
 from ubrik.tracks import intervals, left_edge, metal_length, overlap_depth
 
 EXPANSION_LIMIT = 2_000_000
 PAIRINGS = ("thesis", "exact")
 
+# Both searches recurse once per column, so we refuse larger cells by name well before
+# Python's recursion limit. The widest kit cell (buf_16) has 44 fingers.
+FINGER_LIMIT = 300
+
 
 class SearchLimitError(UbrikError):
-    """A search expanded more partial paths or orders than its limit allows."""
+    """A search that would expand more partial paths or orders than its limit allows, or
+    take more fingers than FINGER_LIMIT."""
 
 
 class Budget:
@@ -34,6 +40,24 @@ class Budget:
         if self.used > self.limit:
             raise SearchLimitError(f"{self.search} passed the search limit (EXPANSION_LIMIT) of "
                                    f"{self.limit} expanded partial {self.unit}")
+
+
+@contextmanager
+def located(subckt):
+    """Put the file and line of the .SUBCKT card in front of a graph or search error."""
+    try:
+        yield
+    except (GraphError, SearchLimitError) as error:
+        where = f"{subckt.path}:{subckt.line}: " if subckt.path else ""
+        if not where or str(error).startswith(where):
+            raise
+        raise type(error)(where + str(error)) from error
+
+
+def _check_fingers(count, search):
+    if count > FINGER_LIMIT:
+        raise SearchLimitError(f"{search} would place {count} fingers, more than the finger limit "
+                               f"(FINGER_LIMIT) of {FINGER_LIMIT}")
 
 
 def _check_pairing(pairing):
@@ -120,7 +144,8 @@ def _search_path(graph, budget, bound=None):
         choices = {}
         for edge in incident[head]:
             if not used[edge.index]:
-                choices.setdefault((edge.pseudo, numbers[edge.other(head)], edge.label), edge)
+                label = "" if edge.pseudo else edge.label
+                choices.setdefault((edge.pseudo, numbers[edge.other(head)], label), edge)
         for key in sorted(choices):
             edge = choices[key]
             budget.spend()
@@ -161,14 +186,18 @@ def euler_path(graph, pairing="thesis", limit=EXPANSION_LIMIT):
     budget = Budget(limit, f"Euler path search of the {graph.polarity} row", "paths")
     if not graph.edges:
         raise GraphError(f"{graph.polarity} row has no transistors")
+    _check_fingers(len(graph.edges), budget.search)
 
     if pairing == "thesis":
         result = _row_path(graph, thesis_pairing(graph), budget)
         result.expanded = budget.used
         return result
 
+    # Every pairing tried is charged, because a graph that no pairing joins would otherwise
+    # run through all of them, and their number grows faster than exponentially.
     best = None
     for pairs in all_pairings(graph):
+        budget.spend()
         joined = graph.with_pseudo_edges(pairs)
         if len(joined.components()) > 1:
             continue
@@ -228,14 +257,21 @@ class _RowState:
     def __init__(self, groups):
         self.groups = groups
         self.remaining = [len(group.units) for group in groups]
+        self.left = sum(self.remaining)
+        self.gates = {}           # gate -> fingers left
+        self.ends = {}            # diffusion net -> fingers left on it
+        self.loops = 0            # MOS capacitor fingers left
+        for group in groups:
+            count = len(group.units)
+            self.gates[group.gate] = self.gates.get(group.gate, 0) + count
+            for net in {group.drain, group.source}:
+                self.ends[net] = self.ends.get(net, 0) + count
+            if group.loop:
+                self.loops += count
         self.entries = []
         self.slots = [None]
         self.seen = {}            # net -> slot indices, in order
         self.cover = {}           # remaining counts -> (paths, nets) of what is left
-
-    @property
-    def left(self):
-        return sum(self.remaining)
 
     def head(self):
         if self.entries and self.entries[-1] is not None:
@@ -260,7 +296,7 @@ class _RowState:
             self.slots.append(None)
             return
         index, left, right = entry
-        self.remaining[index] -= 1
+        self._count(index, -1)
         if self.slots[column] is None:
             self.slots[column] = left
             self.seen.setdefault(left, []).append(column)
@@ -274,11 +310,22 @@ class _RowState:
         if entry is None:
             return
         index, left, right = entry
-        self.remaining[index] += 1
+        self._count(index, 1)
         self._forget(right, column + 1)
         if column == 0 or self.entries[-1] is None:
             self.slots[column] = None
             self._forget(left, column)
+
+    def _count(self, index, step):
+        group = self.groups[index]
+        self.remaining[index] += step
+        self.left += step
+        self.gates[group.gate] += step
+        self.ends[group.drain] += step
+        if group.loop:
+            self.loops += step
+        else:
+            self.ends[group.source] += step
 
     def _forget(self, net, slot):
         places = self.seen[net]
@@ -323,32 +370,45 @@ class _RowState:
     def spans(self):
         """Spans of nets that are already sure to need metal, as far as they are known."""
         # The next device of this row can take the last slot only when it is still empty.
-        reach = len(self.slots) if self.slots[-1] is not None else len(self.slots) - 1
-        open_nets = set()
-        for index, group in enumerate(self.groups):
-            if self.remaining[index]:
-                open_nets.update((group.drain, group.source))
+        tail = self.slots[-1]
+        reach = len(self.slots) if tail is not None else len(self.slots) - 1
         spans = []
         for net, places in self.seen.items():
-            last = places[-1]
-            if net in open_nets and net != self.slots[-1]:
-                last = max(last, reach)
-            if last > places[0]:
-                spans.append((places[0], last))
+            first, last = places[0], places[-1]
+            if self.ends[net] and net != tail and last < reach:
+                last = reach
+            if last > first:
+                spans.append((first, last))
         return spans
 
 
 def _pairs_bound(nmos, pmos):
-    counts = {}
-    loops = [0, 0]
-    for side, row in enumerate((nmos, pmos)):
-        for index, group in enumerate(row.groups):
-            count = row.remaining[index]
-            if count:
-                counts.setdefault(group.gate, [0, 0])[side] += count
-                if group.loop:
-                    loops[side] += count
-    return sum(min(pair) for pair in counts.values()) + min(loops)
+    other = pmos.gates
+    pairs = sum(min(count, other.get(gate, 0)) for gate, count in nmos.gates.items() if count)
+    return pairs + min(nmos.loops, pmos.loops)
+
+
+def _unpaired_allowed(row, other, entry):
+    """True when a finger may take a column whose other row holds no finger of its gate.
+
+    That is only while its own row has more fingers of the gate left than the other row, so a
+    gate found in both rows ends up in exactly min(n, p) shared columns and its poly can run
+    straight through both rows.
+    """
+    gate = row.groups[entry[0]].gate
+    return row.gates[gate] > other.gates.get(gate, 0)
+
+
+def _column_allowed(nmos, pmos, entry_n, entry_p):
+    if entry_n is not None and entry_p is not None:
+        group_n, group_p = nmos.groups[entry_n[0]], pmos.groups[entry_p[0]]
+        if not _share_column(group_n, group_p):
+            return False
+        if group_n.gate == group_p.gate:
+            return True
+    if entry_n is not None and not _unpaired_allowed(nmos, pmos, entry_n):
+        return False
+    return entry_p is None or _unpaired_allowed(pmos, nmos, entry_p)
 
 
 def _aligned(nmos, pmos, upto):
@@ -363,8 +423,45 @@ def shared_order(nmos_devices, pmos_devices, limit=EXPANSION_LIMIT, name="cell")
     pmos = _RowState(_groups(pmos_devices))
     if not nmos.left or not pmos.left:
         raise GraphError(f"{name}: the shared search needs transistors in both rows")
+    _check_fingers(nmos.left + pmos.left, budget.search)
     best = {"cost": None, "columns": None, "slots": None}
     columns = []
+    floor = {}                    # state -> columns it needs at least
+    ceiling = {}                  # state -> columns it is known to fit in
+
+    def state():
+        return tuple(nmos.remaining), tuple(pmos.remaining), nmos.head(), pmos.head()
+
+    def quick_floor():
+        rest_n, rest_p = nmos.left, pmos.left
+        return max(rest_n + nmos.breaks_needed(), rest_p + pmos.breaks_needed(),
+                   rest_n + rest_p - _pairs_bound(nmos, pmos))
+
+    def fits(room):
+        """True when what is left can be placed in room columns or fewer. An order found on
+        the way is offered as the best, which narrows the main search at once."""
+        if not nmos.left and not pmos.left:
+            finish()
+            return room >= 0
+        key = state()
+        if ceiling.get(key, room + 1) <= room:
+            return True
+        if max(floor.get(key, 0), quick_floor()) > room:
+            return False
+        for entry_n, entry_p in list(candidates()):
+            budget.spend()
+            nmos.push(entry_n)
+            pmos.push(entry_p)
+            columns.append((entry_n, entry_p))
+            found = fits(room - 1)
+            columns.pop()
+            pmos.pop()
+            nmos.pop()
+            if found:
+                ceiling[key] = room
+                return True
+        floor[key] = room + 1
+        return False
 
     def pruned():
         """True when no completion can beat the best order; each part is worked out only
@@ -372,18 +469,19 @@ def shared_order(nmos_devices, pmos_devices, limit=EXPANSION_LIMIT, name="cell")
         if best["cost"] is None:
             return False
         count = len(columns)
-        rest_n, rest_p = nmos.left, pmos.left
-        width = count + max(rest_n, rest_p, rest_n + rest_p - _pairs_bound(nmos, pmos))
-        if width > best["cost"][0]:
+        room = best["cost"][0] - count
+        if quick_floor() > room or not fits(room):
             return True
-        width = max(width, count + rest_n + nmos.breaks_needed(), count + rest_p + pmos.breaks_needed())
-        if width != best["cost"][0]:
-            return width > best["cost"][0]
+        if fits(room - 1):
+            return False
         spans_n, spans_p = nmos.spans(), pmos.spans()
-        tracks = overlap_depth(spans_n) + overlap_depth(spans_p)
-        metal = sum(last - first for first, last in spans_n + spans_p)
-        aligned = _aligned(nmos, pmos, count) + min(2 * rest_n, 2 * rest_p) + 1
-        return (width, tracks, metal, -aligned) >= best["cost"]
+        known = (overlap_depth(spans_n) + overlap_depth(spans_p),
+                 sum(last - first for first, last in spans_n + spans_p))
+        if known != best["cost"][1:3]:
+            return known > best["cost"][1:3]
+        rest = min(nmos.left, pmos.left)
+        aligned = _aligned(nmos, pmos, count) + 2 * rest + 1
+        return -aligned >= best["cost"][3]
 
     def finish():
         tracks = len(left_edge(nmos.slots)) + len(left_edge(pmos.slots))
@@ -397,14 +495,17 @@ def shared_order(nmos_devices, pmos_devices, limit=EXPANSION_LIMIT, name="cell")
         options_n, options_p = nmos.options(), pmos.options()
         for entry_n in options_n:
             for entry_p in options_p:
-                if _share_column(nmos.groups[entry_n[0]], pmos.groups[entry_p[0]]):
+                if _column_allowed(nmos, pmos, entry_n, entry_p):
                     yield entry_n, entry_p
         for entry_n in options_n:
-            yield entry_n, None
+            if _unpaired_allowed(nmos, pmos, entry_n):
+                yield entry_n, None
         for entry_p in options_p:
-            yield None, entry_p
-        # A column empty in both rows breaks both diffusions at once.
-        if columns and columns[-1] != (None, None):
+            if _unpaired_allowed(pmos, nmos, entry_p):
+                yield None, entry_p
+        # A column empty in both rows breaks both diffusions at once. Both heads are empty
+        # only at the start or just after such a column, where another one gains nothing.
+        if nmos.head() is not None or pmos.head() is not None:
             yield None, None
 
     def extend():
@@ -482,37 +583,38 @@ def place(subckt, pairing="thesis", limit=EXPANSION_LIMIT):
     """Symbolic cell of a subcircuit: the shared order when both rows hold transistors, else
     the single-row Euler path with the chosen pairing."""
     _check_pairing(pairing)
-    nmos = row_devices(subckt.devices, "nmos")
-    pmos = row_devices(subckt.devices, "pmos")
-    if not nmos and not pmos:
-        raise GraphError(f"{subckt.name}: no MOS transistors to place")
+    with located(subckt):
+        nmos = row_devices(subckt.devices, "nmos")
+        pmos = row_devices(subckt.devices, "pmos")
+        if not nmos and not pmos:
+            raise GraphError(f"{subckt.name}: no MOS transistors to place")
 
-    if nmos and pmos:
-        rows = _rows_from_placement(shared_order(nmos, pmos, limit, subckt.name))
-    else:
-        polarity = "nmos" if nmos else "pmos"
-        rows = _rows_from_path(euler_path(diffusion_graph(subckt.devices, polarity), pairing, limit))
+        if nmos and pmos:
+            rows = _rows_from_placement(shared_order(nmos, pmos, limit, subckt.name))
+        else:
+            polarity = "nmos" if nmos else "pmos"
+            rows = _rows_from_path(euler_path(diffusion_graph(subckt.devices, polarity), pairing, limit))
     return SymbolicCell(name=subckt.name, rows=rows, ports=list(subckt.ports), pininfo=dict(subckt.pininfo))
 
 
 # paths read back from rows
 
 def row_path(row):
-    """Nets and gate labels of a placed row, with one pseudo-edge label per diffusion break."""
+    """Nets and gate labels of a placed row, with BREAK in the gate place of each diffusion break."""
     path = []
     for index, device in enumerate(row.devices):
         if device is None:
-            if path and path[-1] != PSEUDO_LABEL:
-                path.append(PSEUDO_LABEL)
+            if path and path[-1] is not BREAK:
+                path.append(BREAK)
             continue
-        if not path or path[-1] == PSEUDO_LABEL:
+        if not path or path[-1] is BREAK:
             path.append(row.slots[index])
         path += [gate_label(device.gate), row.slots[index + 1]]
-    if path and path[-1] == PSEUDO_LABEL:
+    if path and path[-1] is BREAK:
         path.pop()
     return path
 
 
 def row_pseudo_edges(path):
     return [(path[index - 1], path[index + 1]) for index, item in enumerate(path)
-            if index % 2 == 1 and item == PSEUDO_LABEL]
+            if index % 2 == 1 and item is BREAK]

@@ -6,8 +6,29 @@ from itertools import combinations
 
 from ubrik.errors import UbrikError
 
-PSEUDO_LABEL = "X"
 POLARITIES = ("nmos", "pmos")
+
+
+class _Break:
+    """Label of a pseudo-edge, which is a diffusion break rather than a transistor."""
+
+    __slots__ = ()
+
+    def __repr__(self):
+        return "BREAK"
+
+    # Copies and pickles must come back as the one BREAK, or "is" tests would miss them.
+    def __reduce__(self):
+        return "BREAK"
+
+
+# One object for every break, compared with "is". It is kept apart from strings because
+# the kit names nets X, so any string we chose could also be a gate label.
+BREAK = _Break()
+
+# A break as printed. The CDL reader takes a word holding "=" for a parameter, so no net
+# or gate label can read the same.
+BREAK_TEXT = "=gap="
 
 
 class GraphError(UbrikError):
@@ -30,7 +51,7 @@ class Edge:
 
     @property
     def label(self):
-        return PSEUDO_LABEL if self.pseudo else gate_label(self.gate)
+        return BREAK if self.pseudo else gate_label(self.gate)
 
     @property
     def loop(self):

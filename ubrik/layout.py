@@ -73,11 +73,8 @@ class Context:
         self.poly_space = r("Gat.b")
         self.endcap = r("Gat.c")
         self.sd_extension = r("Act.c")
-        # A ptap guard tap must keep pSD.b to the pSD of the pMOS band above it, which starts
-        # pSD.i below the lowest pMOS Activ in our cells and in the kit's.
-        self.ptap_guard_top = (self.bands.pmos_bottom - r("pSD.i") - r("pSD.b") - r("pSD.c1"))
-        self.ntap_guard_bottom = self.row.nwell_bottom + r("NW.e")
-        self.nmos_top = min(self.bands.nmos_top, self.ptap_guard_top)
+        self.ptap_guard_top = self.bands.ptap_guard_top
+        self.ntap_guard_bottom = self.bands.ntap_guard_bottom
 
     @property
     def metal_area_nm2(self):

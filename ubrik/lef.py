@@ -178,7 +178,7 @@ def _pins(cell, metal, directions):
         ]
         if not touched:
             cell.fail(f"label {name} at {cell.point(point)} has no Metal1 under it")
-        if name not in directions and name not in POWER_PINS:
+        if name not in directions and name.upper() not in POWER_PINS:
             cell.fail(f"label {name} at {cell.point(point)} is not a pin of the cell")
         for index in touched:
             owners[index].add(name)
@@ -189,7 +189,8 @@ def _pins(cell, metal, directions):
             where = cell.point(metal[index].bbox().p1)
             cell.fail(f"labels {' and '.join(sorted(names))} sit on one Metal1 polygon at {where}")
 
-    for name in sorted(set(directions) | set(POWER_PINS)):
+    rails = {name.upper(): name for name in pins if name.upper() in POWER_PINS}
+    for name in sorted(set(directions) | {rails.get(rail, rail) for rail in POWER_PINS}):
         if name not in pins:
             cell.fail(f"pin {name} has no Metal1 label")
 
@@ -290,11 +291,11 @@ def write_lef(gds_path, cell, out_path, cell_class="CORE", directions=None, sour
         polygons = [metal[index] for index in pins[name]]
         pin_region = pin_regions[name]
         lines.append(f"  PIN {name}")
-        if name in POWER_PINS:
-            _check_rail(source, name, pin_region, width, height if name == "VDD" else 0)
+        if name.upper() in POWER_PINS:
+            _check_rail(source, name, pin_region, width, height if name.upper() == "VDD" else 0)
             lines += [
                 "    DIRECTION INOUT ;",
-                f"    USE {POWER_PINS[name]} ;",
+                f"    USE {POWER_PINS[name.upper()]} ;",
                 "    SHAPE ABUTMENT ;",
             ]
         else:

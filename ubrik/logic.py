@@ -134,8 +134,6 @@ def draw(ctx, subckt, symbolic, extra):
     # diffusion rows
     ntop = ctx.bands.nmos_bottom + widths["nmos"]
     pbottom = ctx.bands.pmos_top - widths["pmos"]
-    if ntop > ctx.nmos_top:
-        raise UbrikError(f"{subckt.name}: nMOS Activ reaches {ntop} nm, above {ctx.nmos_top} nm")
     span = {"nmos": (ctx.bands.nmos_bottom, ntop), "pmos": (pbottom, ctx.bands.pmos_top)}
     diff_type = {"nmos": ("ndiff", "nmos", "ndc"), "pmos": ("pdiff", "pmos", "pdc")}
 

@@ -45,34 +45,44 @@ def write_tcl(cell, path):
 
 
 def run_magic(script, gds, log):
-    """Run a committed layout script in Magic; any refused layer or error line fails the step."""
+    """Run a committed layout script in Magic; any refused layer or error line fails the step.
+
+    Magic writes to a scratch name, which becomes the GDS only after a clean run, so a failed
+    run leaves the earlier GDS as it was and no partial file.
+    """
     script, gds, log = Path(script), Path(gds), Path(log)
     if not script.is_file():
         raise UbrikError(f"{script}: no layout script")
+    rcfile = pdk_root() / MAGICRC
+    if not rcfile.is_file():
+        raise UbrikError(f"{rcfile}: the kit's Magic setup file is missing, so Magic can't know the layers")
     gds.parent.mkdir(parents=True, exist_ok=True)
     log.parent.mkdir(parents=True, exist_ok=True)
-    if gds.exists():
-        gds.unlink()
-    rcfile = pdk_root() / MAGICRC
+    scratch = gds.with_suffix(".partial.gds")
+    scratch.unlink(missing_ok=True)
     wrapper = log.with_suffix(".run.tcl")
-    wrapper.write_text(f"set gds_out {{{gds.resolve()}}}\nsource {{{script.resolve()}}}\n")
+    wrapper.write_text(f"set gds_out {{{scratch.resolve()}}}\nsource {{{script.resolve()}}}\n")
     env = dict(os.environ, HOME=os.environ.get("HOME") or str(log.parent))
     try:
-        result = subprocess.run(
-            ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(wrapper)],
-            stdin=subprocess.DEVNULL, capture_output=True, text=True, env=env)
-    except FileNotFoundError:
-        raise UbrikError("magic is not on PATH")
-    text = result.stdout + result.stderr
-    log.write_text(text)
-    bad = [line for line in text.splitlines() if BAD_LOG_LINE.search(line)]
-    if bad:
-        raise UbrikError(f"{script}: Magic said: {bad[0].strip()} (log {log})")
-    if result.returncode != 0:
-        raise UbrikError(f"{script}: Magic exited with {result.returncode} (log {log})")
-    if not gds.is_file():
-        raise UbrikError(f"{script}: Magic wrote no GDS (log {log})")
-    add_texts(script, gds)
+        try:
+            result = subprocess.run(
+                ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(wrapper)],
+                stdin=subprocess.DEVNULL, capture_output=True, text=True, env=env)
+        except FileNotFoundError:
+            raise UbrikError("magic is not on PATH")
+        text = result.stdout + result.stderr
+        log.write_text(text)
+        bad = [line for line in text.splitlines() if BAD_LOG_LINE.search(line)]
+        if bad:
+            raise UbrikError(f"{script}: Magic said: {bad[0].strip()} (log {log})")
+        if result.returncode != 0:
+            raise UbrikError(f"{script}: Magic exited with {result.returncode} (log {log})")
+        if not scratch.is_file() or scratch.stat().st_size == 0:
+            raise UbrikError(f"{script}: Magic wrote no GDS (log {log})")
+        add_texts(script, scratch)
+        scratch.replace(gds)
+    finally:
+        scratch.unlink(missing_ok=True)
     return gds
 
 

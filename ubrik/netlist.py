@@ -2,7 +2,7 @@
 
 import math
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from decimal import Decimal, localcontext
 
 from ubrik.errors import UbrikError
@@ -71,6 +71,7 @@ SUFFIX_EXPONENT = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3,
                    "k": 3, "meg": 6, "g": 9, "t": 12}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
 SIGNIFICANT_DIGITS = 15
+TOP_LEVEL_IGNORED = frozenset({".global", "*.pininfo"})
 
 
 def parse_value(text):
@@ -190,22 +191,26 @@ def _outline(path, cards):
                 _fail(path, card.line, f".SUBCKT {card.words[1]} is nested inside .SUBCKT "
                                        f"{open_block.name} (line {open_block.line})")
             name = card.words[1]
-            if name in seen:
-                _fail(path, card.line, f"subcircuit {name} is defined twice (first at line {seen[name]})")
-            seen[name] = card.line
+            if name.lower() in seen:
+                _fail(path, card.line, f"subcircuit {name} is defined twice (first at line {seen[name.lower()]})")
+            seen[name.lower()] = card.line
             open_block = _Block(name, card.line, index, -1)
         elif keyword == ".ends":
             if open_block is None:
                 _fail(path, card.line, ".ENDS with no open .SUBCKT")
             if len(card.words) > 2:
                 _fail(path, card.line, f"unexpected field {card.words[2]} after .ENDS")
-            if len(card.words) == 2 and card.words[1] != open_block.name:
+            if len(card.words) == 2 and card.words[1].lower() != open_block.name.lower():
                 _fail(path, card.line, f".ENDS {card.words[1]} closes .SUBCKT {open_block.name}")
             open_block.end = index
             blocks.append(open_block)
             open_block = None
         elif keyword == ".end":
             break
+        elif open_block is None and keyword not in TOP_LEVEL_IGNORED:
+            # A file pulled in by .include would bring subcircuits we never see, so stop on it.
+            _fail(path, card.line, f"{card.words[0]} outside a .SUBCKT is not read; "
+                                   f"only .SUBCKT blocks, .GLOBAL and .END may stand at the top level")
 
     if open_block is not None:
         _fail(path, open_block.line, f".SUBCKT {open_block.name} has no .ENDS before the end of the file")
@@ -317,27 +322,41 @@ def _pininfo(path, card, ports, pininfo):
         direction = direction.upper()
         if not colon or not pin or direction not in ("I", "O", "B"):
             _fail(path, line, f"PININFO entry {word} is not PIN:I, PIN:O or PIN:B")
-        if pin not in ports:
+        port = next((port for port in ports if port.lower() == pin.lower()), None)
+        if port is None:
             _fail(path, line, f"PININFO names {pin}, which is not a port")
-        if pin in pininfo:
+        if port in pininfo:
             _fail(path, line, f"PININFO lists {pin} twice")
-        pininfo[pin] = direction
+        pininfo[port] = direction
 
 
 def _check_names(path, subckt):
-    # Names are compared as written, so VDD and vdd are two different nets.
-    nodes = dict.fromkeys(subckt.ports, subckt.line)
+    # SPICE names are case-insensitive, so VDD and vdd are one node and M1 and m1 one device.
+    nodes = {port.lower(): subckt.line for port in subckt.ports}
     devices = {}
     for device in subckt.devices:
-        if device.name in devices:
-            _fail(path, device.line, f"device name {device.name} is used twice (first at line {devices[device.name]})")
-        if device.name in nodes:
-            _fail(path, device.line, f"device name {device.name} is also a node name (line {nodes[device.name]})")
-        devices[device.name] = device.line
+        key = device.name.lower()
+        if key in devices:
+            _fail(path, device.line, f"device name {device.name} is used twice (first at line {devices[key]})")
+        if key in nodes:
+            _fail(path, device.line, f"device name {device.name} is also a node name (line {nodes[key]})")
+        devices[key] = device.line
         for node in device.terminals:
-            if node in devices:
-                _fail(path, device.line, f"node name {node} is also a device name (line {devices[node]})")
-            nodes.setdefault(node, device.line)
+            if node.lower() in devices:
+                _fail(path, device.line, f"node name {node} is also a device name (line {devices[node.lower()]})")
+            nodes.setdefault(node.lower(), device.line)
+
+
+def _one_spelling(subckt):
+    """Write every node as it is first spelt, ports first, so that names compare as SPICE compares them."""
+    spelling = {}
+    for port in subckt.ports:
+        spelling.setdefault(port.lower(), port)
+    devices = []
+    for device in subckt.devices:
+        terminals = tuple(spelling.setdefault(node.lower(), node) for node in device.terminals)
+        devices.append(replace(device, terminals=terminals))
+    subckt.devices = devices
 
 
 def _build(path, cards, block):
@@ -346,7 +365,7 @@ def _build(path, cards, block):
     for word, line in zip(header.words[2:], header.lines[2:]):
         if "=" in word:
             _fail(path, line, f".SUBCKT {block.name}: parameters such as {word} are not supported")
-        if word in ports:
+        if word.lower() in (port.lower() for port in ports):
             _fail(path, line, f".SUBCKT {block.name}: port {word} is listed twice")
         ports.append(word)
 
@@ -362,6 +381,7 @@ def _build(path, cards, block):
             _fail(path, card.line, f"unsupported element {card.words[0]}, only M, D, R and X cards are read")
 
     _check_names(path, subckt)
+    _one_spelling(subckt)
     return subckt
 
 
@@ -381,6 +401,6 @@ def read_subckt(path, name=None):
         return _build(path, cards, blocks[0])
 
     for block in blocks:
-        if block.name == name:
+        if block.name.lower() == name.lower():
             return _build(path, cards, block)
     _fail(path, 0, f"subcircuit {name} not found")

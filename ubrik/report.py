@@ -3,8 +3,8 @@
 import json
 from dataclasses import dataclass, field
 
-from ubrik.euler import EXPANSION_LIMIT, euler_path, place, row_path, row_pseudo_edges
-from ubrik.graph import POLARITIES, PSEUDO_LABEL, GraphError, diffusion_graph, row_devices
+from ubrik.euler import EXPANSION_LIMIT, euler_path, located, place, row_path, row_pseudo_edges
+from ubrik.graph import BREAK, BREAK_TEXT, POLARITIES, GraphError, diffusion_graph, row_devices
 from ubrik.netlist import read_subckt
 from ubrik.tracks import thesis_tracks
 
@@ -13,7 +13,7 @@ from ubrik.tracks import thesis_tracks
 class RowReport:
     polarity: str
     graph: object
-    path: list = field(default_factory=list)            # nets and gate labels
+    path: list = field(default_factory=list)            # nets, gate labels and BREAK
     pseudo_edges: list = field(default_factory=list)    # net pairs
     gaps: int = 0
     tracks: int = 0
@@ -27,8 +27,10 @@ class RowReport:
     def number(self, net):
         return self.graph.numbers[net]
 
-    def numbered_path(self):
-        return [self.number(item) if index % 2 == 0 else item for index, item in enumerate(self.path)]
+    def numbered_path(self, mark=None):
+        """Net numbers and gate labels, with mark in place of each diffusion break."""
+        return [self.number(item) if index % 2 == 0 else mark if item is BREAK else item
+                for index, item in enumerate(self.path)]
 
     def numbered_pairs(self, pairs):
         return [sorted((self.number(left), self.number(right))) for left, right in pairs]
@@ -72,22 +74,31 @@ def _from_path(report, result):
 
 
 def graph_report(subckt, pairing="thesis", limit=EXPANSION_LIMIT):
+    with located(subckt):
+        filled = [polarity for polarity in POLARITIES if row_devices(subckt.devices, polarity)]
+        # place() checks the pairing name and raises when there is nothing to place
+        if len(filled) != 1:
+            return cell_report(subckt, place(subckt, pairing, limit), pairing)
+        return _single_row_report(subckt, filled[0], pairing, limit)
+
+
+def cell_report(subckt, cell, pairing="thesis"):
+    """Report of a placed cell, with the path, breaks and tracks read back from its rows."""
     rows = {polarity: RowReport(polarity, diffusion_graph(subckt.devices, polarity)) for polarity in POLARITIES}
-    filled = [polarity for polarity in POLARITIES if row_devices(subckt.devices, polarity)]
-    report = GraphReport(subckt.name, pairing, len(filled) == 2, rows)
+    shared = all(not row.empty for row in rows.values())
+    report = GraphReport(subckt.name, pairing, shared, rows)
+    for polarity, row in cell.rows.items():
+        entry = rows[polarity]
+        entry.path = row_path(row)
+        entry.pseudo_edges = row_pseudo_edges(entry.path)
+        entry.gaps, entry.tracks, entry.metal_length = row.gaps, len(row.tracks), row.metal_length
+        entry.thesis_tracks = thesis_tracks(entry.path).count
+    return report
 
-    # place() checks the pairing name and raises when there is nothing to place
-    if report.shared or not filled:
-        cell = place(subckt, pairing, limit)
-        for polarity, row in cell.rows.items():
-            entry = rows[polarity]
-            entry.path = row_path(row)
-            entry.pseudo_edges = row_pseudo_edges(entry.path)
-            entry.gaps, entry.tracks, entry.metal_length = row.gaps, len(row.tracks), row.metal_length
-            entry.thesis_tracks = thesis_tracks(entry.path).count
-        return report
 
-    polarity = filled[0]
+def _single_row_report(subckt, polarity, pairing, limit):
+    rows = {name: RowReport(name, diffusion_graph(subckt.devices, name)) for name in POLARITIES}
+    report = GraphReport(subckt.name, pairing, False, rows)
     result = euler_path(rows[polarity].graph, pairing, limit)
     _from_path(rows[polarity], result)
     choices = [PairingChoice(pairing, result.pseudo_edges, result.cost)]
@@ -145,7 +156,7 @@ def report_text(report):
             ("degrees", " ".join(f"{row.number(net)}:{degree}" for net, degree in degrees.items())),
             ("odd vertices", " ".join(str(row.number(net)) for net in row.graph.odd()) or "none"),
             ("pseudo-edges", _pairs_text(row, row.pseudo_edges)),
-            ("path", " ".join(str(item) for item in row.numbered_path())),
+            ("path", " ".join(str(item) for item in row.numbered_path(BREAK_TEXT))),
             ("gaps", str(row.gaps)),
             ("tracks", tracks),
             ("metal length", f"{row.metal_length} gate pitches"),
@@ -153,7 +164,7 @@ def report_text(report):
         lines += [f"  {label:<14}{value}" for label, value in fields]
 
     if report.shared and report.pairing == "exact":
-        lines += ["", f"The pairing has no effect here because the shared search places the diffusion breaks ({PSEUDO_LABEL}) itself."]
+        lines += ["", f"The pairing has no effect here because the shared search places the diffusion breaks ({BREAK_TEXT}) itself."]
     for polarity, listed in report.choices.items():
         if len(listed) < 2:
             continue

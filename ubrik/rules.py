@@ -138,23 +138,38 @@ class Hardening:
 
 @dataclass(frozen=True)
 class Bands:
-    """Where device Activ may lie in y, and how wide an nMOS and the pMOS above it may be together."""
+    """Where device Activ may lie in y, how wide an nMOS and the pMOS above it may be together,
+    and the guard tap ends that bound the bands."""
     nmos_bottom: int
     nmos_top: int
     pmos_bottom: int
     pmos_top: int
     pair_budget: int
+    ptap_guard_top: int
+    ntap_guard_bottom: int
+    nmos_top_rule: str
 
     @classmethod
     def derive(cls, rules, row, hardening):
         # The substrate tie's pSD grows by pSD.c1 past its Activ, and no NFET gate may come within pSD.j of it.
         nmos_bottom = row.tie_half + rules.nm("pSD.c1") + rules.nm("pSD.j")
-        nmos_top = row.nwell_bottom - rules.nm("NW.d")
         pmos_bottom = row.nwell_bottom + rules.nm("NW.c")
         # Magic grows pSD by pSD.i around a PFET gate, and that pSD must stay pSD.d1 off the well tie.
         pmos_top = row.height - row.tie_half - rules.nm("pSD.d1") - rules.nm("pSD.i")
         pair_budget = pmos_top - nmos_bottom - hardening.np_min
-        return cls(nmos_bottom, nmos_top, pmos_bottom, pmos_top, pair_budget)
+
+        # A substrate guard tap keeps pSD.b to the pSD around the pMOS band, which starts pSD.i
+        # below the lowest pMOS Activ in our cells and in the kit's. HR_GR has each guard tap
+        # span every device of its well, so that top also bounds the nMOS.
+        ptap_guard_top = pmos_bottom - rules.nm("pSD.i") - rules.nm("pSD.b") - rules.nm("pSD.c1")
+        ntap_guard_bottom = row.nwell_bottom + rules.nm("NW.e")
+        well_edge = row.nwell_bottom - rules.nm("NW.d")
+        if ptap_guard_top <= well_edge:
+            nmos_top, rule = ptap_guard_top, "the substrate guard tap's top (HR_GR, pSD.b to the pMOS pSD)"
+        else:
+            nmos_top, rule = well_edge, "NW.d below the NWell"
+        return cls(nmos_bottom, nmos_top, pmos_bottom, pmos_top, pair_budget,
+                   ptap_guard_top, ntap_guard_bottom, rule)
 
     @property
     def nmos_height(self):
@@ -163,6 +178,13 @@ class Bands:
     @property
     def pmos_height(self):
         return self.pmos_top - self.pmos_bottom
+
+    def limit(self, polarity):
+        if polarity == "nmos":
+            return (f"nmos device band of {um(self.nmos_height)} um, from {um(self.nmos_bottom)} um "
+                    f"(pSD.c1 and pSD.j above the substrate tie) to {um(self.nmos_top)} um ({self.nmos_top_rule})")
+        return (f"pmos device band of {um(self.pmos_height)} um, from {um(self.pmos_bottom)} um "
+                f"(NW.c inside the NWell) to {um(self.pmos_top)} um (pSD.i and pSD.d1 below the well tie)")
 
 
 def um(nanometres):
@@ -177,8 +199,28 @@ def finger_width(device):
     return to_grid(device.w * 1e6 / device.ng)
 
 
+def on_grid(metres):
+    nanometres = metres * 1e9
+    return abs(nanometres - round(nanometres)) < 1e-6 and round(nanometres) % 5 == 0
+
+
+def check_grid(subckt):
+    """Stop on a W, L or finger width that the 5 nm layout grid can't draw exactly."""
+    for device in subckt.devices:
+        if device.kind != "mos":
+            continue
+        sizes = [(device.l, "l"), (device.w, "w")]
+        if device.ng > 1:
+            sizes.append((device.w / device.ng, f"w/ng={device.ng}"))
+        for value, what in sizes:
+            if not on_grid(value):
+                raise UbrikError(f"{subckt.path}:{device.line}: {device.name}: {what} gives "
+                                 f"{value * 1e9:.4g} nm, off the 5 nm layout grid")
+
+
 def check_bands(subckt, bands):
-    """Stop before placement when a device can't fit its band or a pair breaks HR_NP."""
+    """Stop before placement on a size off the grid, a device that can't fit its band or a pair that breaks HR_NP."""
+    check_grid(subckt)
     widest = {"nmos": None, "pmos": None}
     for device in subckt.devices:
         if device.kind != "mos":
@@ -189,7 +231,7 @@ def check_bands(subckt, bands):
         if width > limit:
             raise UbrikError(
                 f"{subckt.path}:{device.line}: {device.name} is {um(width)} um wide per finger, "
-                f"over the {polarity} device band of {um(limit)} um")
+                f"over the {bands.limit(polarity)}")
         if widest[polarity] is None or width > widest[polarity][0]:
             widest[polarity] = (width, device)
     if widest["nmos"] and widest["pmos"]:

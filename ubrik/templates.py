@@ -71,8 +71,6 @@ def decap(ctx, subckt, sites):
     # rows
     nbottom, ptop = ctx.bands.nmos_bottom, ctx.bands.pmos_top
     ntop, pbottom = nbottom + nwidth, ptop - pwidth
-    if ntop > ctx.nmos_top:
-        raise UbrikError(f"{subckt.path}:{nmos.line}: {nmos.name} reaches {ntop} nm, above the guard tap limit {ctx.nmos_top} nm")
     cell.add("ndiff", left_diff, nbottom, right_diff, ntop, "VSS")
     cell.add("nmos", gate[0], nbottom, gate[1], ntop, "VDD")
     cell.add("pdiff", left_diff, pbottom, right_diff, ptop, "VDD")

@@ -5,6 +5,7 @@ left-edge optimum beside them."""
 from dataclasses import dataclass
 
 from ubrik.errors import UbrikError
+from ubrik.graph import BREAK
 
 
 class TrackError(UbrikError):
@@ -58,12 +59,16 @@ def left_edge(slots):
 
 def overlap_depth(spans):
     """Most intervals that share one slot; equals the left-edge track count."""
-    events = sorted([(first, 1) for first, _ in spans] + [(last, -1) for _, last in spans],
-                    key=lambda event: (event[0], -event[1]))
-    depth = deepest = 0
-    for _, step in events:
-        depth += step
-        deepest = max(deepest, depth)
+    # Spans are closed, so one that ends in the slot where another starts still overlaps it.
+    ends = sorted(last for _, last in spans)
+    depth = deepest = closed = 0
+    for first in sorted(first for first, _ in spans):
+        while ends[closed] < first:
+            closed += 1
+            depth -= 1
+        depth += 1
+        if depth > deepest:
+            deepest = depth
     return deepest
 
 
@@ -74,8 +79,12 @@ def _check_path(path):
         raise TrackError("empty path")
     if len(path) % 2 == 0:
         raise TrackError(f"a path alternates nets and gates, so it has an odd length, not {len(path)}")
-    for item in path:
-        if not isinstance(item, (str, int)) or item == "":
+    for index, item in enumerate(path):
+        if item is BREAK:
+            if index % 2 == 0:
+                raise TrackError(f"path item {index} is a diffusion break where a net belongs")
+            continue
+        if not isinstance(item, (str, int)) or isinstance(item, bool) or item == "":
             raise TrackError(f"path item {item!r} is neither a net nor a gate label")
 
 

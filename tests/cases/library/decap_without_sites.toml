@@ -1,0 +1,2 @@
+[ub_decap_4]
+drawn = "decap"

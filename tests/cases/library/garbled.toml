@@ -1,0 +1,2 @@
+[ub_tap_gr
+drawn = "tap"

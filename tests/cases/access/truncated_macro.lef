@@ -1,0 +1,19 @@
+# A MACRO cut off after its first pin.
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO cut_off
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 1.92 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.855 1.115 1.065 1.405 ;
+    END
+  END A

@@ -3,7 +3,7 @@
 PYTHON ?= python3
 UBRIK := $(PYTHON) -m ubrik.cli
 
-.PHONY: all layout gds lef views check test signoff clean
+.PHONY: all layout gds lef views check test signoff access clean
 
 all: layout gds lef
 
@@ -34,7 +34,12 @@ test: build/.installed
 signoff: all
 	signoff run signoff/ubrik.toml
 
-check: test signoff
+# Via1 landings of every signal pin, on the technology LEF's tracks and on the platform's
+access: build/.installed
+	$(UBRIK) access lef/*.lef
+	$(UBRIK) access lef/*.lef --tracks platform
+
+check: test signoff access
 
 clean:
 	rm -rf build

@@ -20,7 +20,8 @@ from the edge, so 0.98 um of every such cell holds no device. Counted by hand fr
 values (Act.b, Cnt.c, Cnt.a, Cnt.f), between the guard taps the NAND
 needs a contacted diffusion end on each side (0.55 um from the guard tap to the gate), two gates
 and a contacted middle slot, 1.74 um in all, so the cell comes to 2.72 um and rounds up to six
-sites.
+sites. The pin pattern of the pin access document (two Via1 landings per signal pin) keeps the
+NAND at six sites, as ``make`` builds it.
 
 ``ub_decap_4`` keeps its name at six sites. Both of its capacitors are contacted at both ends with
 0.80 um gates. A four-site version with diffusion ends butted to the guard taps was drawn first

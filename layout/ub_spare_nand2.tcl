@@ -38,56 +38,30 @@ box 2.56um -0.08um 2.72um 0.08um
 paint psc
 box 2.56um 3.7um 2.72um 3.86um
 paint nsc
-box 0.75um 0.48um 2.12um 1.18um
+box 0.81um 0.48um 2.13um 1.18um
 paint ndiff
-box 1.09um 0.48um 1.22um 1.18um
+box 1.15um 0.48um 1.28um 1.18um
 paint nmos
-box 1.65um 0.48um 1.78um 1.18um
+box 1.66um 0.48um 1.79um 1.18um
 paint nmos
-box 0.75um 2.18um 2.12um 3.3um
+box 0.81um 2.18um 2.13um 3.3um
 paint pdiff
-box 1.09um 2.18um 1.22um 3.3um
+box 1.15um 2.18um 1.28um 3.3um
 paint pmos
-box 1.65um 2.18um 1.78um 3.3um
+box 1.66um 2.18um 1.79um 3.3um
 paint pmos
-box 1.09um 0.3um 1.22um 0.48um
+box 1.15um 0.3um 1.28um 0.48um
 paint poly
-box 1.09um 1.18um 1.22um 2.18um
+box 1.15um 1.18um 1.28um 2.18um
 paint poly
-box 1.09um 3.3um 1.22um 3.48um
+box 1.15um 3.3um 1.28um 3.48um
 paint poly
-box 1.65um 0.3um 1.78um 0.48um
+box 1.66um 0.3um 1.79um 0.48um
 paint poly
-box 1.65um 1.18um 1.78um 2.18um
+box 1.66um 1.18um 1.79um 2.18um
 paint poly
-box 1.65um 3.3um 1.78um 3.48um
+box 1.66um 3.3um 1.79um 3.48um
 paint poly
-box 0.82um 0.58um 0.98um 0.74um
-paint ndc
-box 0.82um 0.92um 0.98um 1.08um
-paint ndc
-box 1.89um 0.58um 2.05um 0.74um
-paint ndc
-box 1.89um 0.92um 2.05um 1.08um
-paint ndc
-box 0.82um 2.32um 0.98um 2.48um
-paint pdc
-box 0.82um 2.66um 0.98um 2.82um
-paint pdc
-box 0.82um 3um 0.98um 3.16um
-paint pdc
-box 1.355um 2.32um 1.515um 2.48um
-paint pdc
-box 1.355um 2.66um 1.515um 2.82um
-paint pdc
-box 1.355um 3um 1.515um 3.16um
-paint pdc
-box 1.89um 2.32um 2.05um 2.48um
-paint pdc
-box 1.89um 2.66um 2.05um 2.82um
-paint pdc
-box 1.89um 3um 2.05um 3.16um
-paint pdc
 box 0.19um 0.15um 0.49um 1.42um
 paint psd
 box 0.26um 0.385um 0.42um 0.545um
@@ -132,49 +106,71 @@ box 2.46um 3.22um 2.62um 3.38um
 paint nsc
 box 2.46um 2.15um 2.62um 3.78um
 paint metal1
-box 0.82um 1.85um 2.05um 2.01um
+box 0.855um 0.735um 1.575um 0.945um
 paint metal1
-box 0.82um 0.97um 0.98um 2.01um
+box 0.855um 0.735um 1.065um 1.13um
 paint metal1
-box 0.82um 1.85um 0.98um 2.43um
+box 1.365um 0.735um 1.575um 2.53um
 paint metal1
-box 1.89um 1.85um 2.05um 2.43um
+box 0.855um 1.535um 1.065um 2.245um
 paint metal1
-box 0.77um 0.53um 1.03um 1.13um
-paint metal1
-box 1.89um 0um 2.05um 1.13um
-paint metal1
-box 0.77um 2.27um 1.03um 3.21um
-paint metal1
-box 1.355um 2.27um 1.515um 3.78um
-paint metal1
-box 1.84um 2.27um 2.1um 3.21um
-paint metal1
-box 1.09um 1.25um 1.455um 1.55um
+box 0.81um 1.515um 1.28um 1.815um
 paint poly
-box 1.225um 1.32um 1.385um 1.48um
+box 0.88um 1.585um 1.04um 1.745um
 paint pc
-box 1.175um 1.27um 1.435um 1.62um
+box 1.815um 1.115um 2.025um 1.825um
 paint metal1
-box 1.65um 1.3um 1.965um 1.6um
+box 1.66um 1.25um 2.07um 1.55um
 paint poly
-box 1.735um 1.37um 1.895um 1.53um
+box 1.84um 1.32um 2um 1.48um
 paint pc
-box 1.685um 1.32um 1.945um 1.67um
+box 0.855um 0.53um 1.065um 1.13um
 paint metal1
+box 0.88um 0.58um 1.04um 0.74um
+paint ndc
+box 0.88um 0.92um 1.04um 1.08um
+paint ndc
+box 1.365um 2.27um 1.575um 3.21um
+paint metal1
+box 1.39um 2.32um 1.55um 2.48um
+paint pdc
+box 1.39um 2.66um 1.55um 2.82um
+paint pdc
+box 1.39um 3um 1.55um 3.16um
+paint pdc
+box 1.335um 0.695um 1.545um 1.405um
+paint metal1
+box 1.9um 0um 2.06um 0.79um
+paint metal1
+box 1.9um 0.58um 2.06um 0.74um
+paint ndc
+box 0.88um 2.61um 1.04um 3.78um
+paint metal1
+box 0.88um 3um 1.04um 3.16um
+paint pdc
+box 0.88um 2.66um 1.04um 2.82um
+paint pdc
+box 1.9um 2.27um 2.06um 3.78um
+paint metal1
+box 1.9um 3um 2.06um 3.16um
+paint pdc
+box 1.9um 2.66um 2.06um 2.82um
+paint pdc
+box 1.9um 2.32um 2.06um 2.48um
+paint pdc
 box 0um 3.56um 2.88um 4um
 label VDD c metal1
 port make 4
 box 0um -0.22um 2.88um 0.22um
 label VSS c metal1
 port make 5
-box 0.82um 0.97um 0.98um 2.01um
+box 1.365um 0.735um 1.575um 2.53um
 label Y c metal1
 port make 1
-box 1.175um 1.27um 1.435um 1.62um
+box 0.855um 1.535um 1.065um 2.245um
 label A c metal1
 port make 2
-box 1.685um 1.32um 1.945um 1.67um
+box 1.815um 1.115um 2.025um 1.825um
 label B c metal1
 port make 3
 gds write $gds_out

@@ -384,3 +384,44 @@ def test_track_script_with_tcl_expression(tmp_path):
     path.write_text("make_tracks Metal1 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch [expr 0.48]\n")
     with pytest.raises(UbrikError, match=r"make_tracks\.tcl:1: .*Tcl substitution"):
         platform_tracks(path, TECH_LEF)
+
+
+# ub_spare_nand2 as committed, counted by hand from its LEF rectangles. A landing is 0.21 um wide
+# and 0.29 um tall (V) or the other way round (H), centred on the crossing.
+NAND2 = {
+    "A": [(960, 1680, True, "V 0.855..1.065 x 1.535..1.825 lies in the bar 0.855..1.065 x 1.535..2.245"),
+          (960, 2100, True, "V 1.955..2.245 ends at the bar's top")],
+    "B": [(1920, 1260, True, "V 1.815..2.025 x 1.115..1.405 starts at the bar's foot"),
+          (1920, 1680, True, "V 1.535..1.825 ends at the bar's top")],
+    "Y": [(960, 840, True, "V 0.695..0.985 lies in the left column, 0.53..1.13"),
+          (960, 1260, False, "V reaches 1.405, the left column stops at 1.13; H starts at 0.815, left of 0.855"),
+          (960, 1680, False, "no Metal1 of Y at x 0.96 above 1.13"),
+          (960, 2100, False, "as above"),
+          (960, 2520, False, "as above"),
+          (960, 2940, False, "as above"),
+          (1440, 840, True, "V 1.335..1.545 x 0.695..0.985 is covered by the tab, the trunk and the bar"),
+          (1440, 1260, True, "V 1.115..1.405 lies in the bar 1.335..1.575 x 0.945..1.405"),
+          (1440, 1680, False, "the strap above is 1.365..1.575, V needs 1.335 and H 1.295"),
+          (1440, 2100, False, "as above"),
+          (1440, 2520, False, "as above"),
+          (1440, 2940, False, "as above")],
+}
+
+
+@pytest.mark.parametrize("name", sorted(NAND2))
+def test_hand_count_ub_spare_nand2(name, kit, shapes):
+    macro = macro_of(ROOT / "lef" / "ub_spare_nand2.lef")
+    pin = pin_of(macro, name)
+    box = pin.region.bbox()
+    crossings = [(x, y) for x in kit.x.between(box.left, box.right) for y in kit.y.between(box.bottom, box.top)]
+    assert crossings == [(x, y) for x, y, _, _ in NAND2[name]]
+    for x, y, fits, why in NAND2[name]:
+        assert pin.fits(x, y, shapes) == fits, why
+    assert count(macro, pin, kit, shapes) == sum(fits for _, _, fits, _ in NAND2[name])
+
+
+@pytest.mark.parametrize("path", UB_LEFS, ids=lambda path: path.stem)
+def test_committed_cells_give_every_signal_pin_two_landings(path, kit, shapes):
+    macro = macro_of(path)
+    for pin in macro.signal_pins():
+        assert count(macro, pin, kit, shapes) >= 2, pin.name

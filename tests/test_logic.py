@@ -50,12 +50,71 @@ def test_nmos_past_the_guard_tap_stops_before_placement(ctx, monkeypatch, case, 
     assert "nmos device band of 0.94 um" in message and "substrate guard tap's top" in message
 
 
-# breaks and single-row columns
+# columns of one row, fingers of one gate
 
-@pytest.mark.parametrize("case", ["apart", "single_row_column"])
-def test_breaks_and_single_row_columns_stop_by_name(ctx, case):
-    with pytest.raises(UbrikError, match="diffusion gaps and single-row columns are not drawn"):
-        build(ctx, case)
+def test_single_row_column_shares_the_gate_poly(ctx):
+    cell = build(ctx, "single_row_column")
+    assert len([box for box in cell.shapes("pc")]) == 1
+    nmos = [box for box in cell.shapes("nmos")]
+    pmos = [box for box in cell.shapes("pmos")]
+    assert len(nmos) == 2 and len(pmos) == 1
+
+
+@pytest.mark.xfail(strict=True, reason="the layout search passes CELL_LIMIT before it finds a layout; "
+                                        "about 1.3 million shape options reach one at eight sites")
+def test_breaks_in_both_rows_build(ctx, record_property):
+    record_property("note", "listed miss: tests/cases/logic/apart.cdl (breaks in both rows) passes the "
+                            "builder's CELL_LIMIT before a layout is found")
+    cell = build(ctx, "apart")
+    assert len(cell.shapes("ndiff")) == 2 and len(cell.shapes("pdiff")) == 2
+
+
+def test_a_search_past_its_limit_stops_by_name(ctx, monkeypatch):
+    import ubrik.logic
+
+    monkeypatch.setattr(ubrik.logic, "CELL_LIMIT", 2000)
+    with pytest.raises(UbrikError, match=r"apart\.cdl: apart: the layout search passed CELL_LIMIT, 2000 shape options"):
+        build(ctx, "apart")
+
+
+# signal pins
+
+def pin_points(cell, net):
+    import klayout.db as db
+    from ubrik.access import enclosures, kit_tracks
+
+    region = db.Region()
+    for box in cell.shapes("metal1"):
+        if box.net == net:
+            region.insert(db.Box(box.x1, box.y1, box.x2, box.y2))
+    region.merge()
+    tracks, count = kit_tracks(), 0
+    box = region.bbox()
+    for x in tracks.x.between(box.left, box.right):
+        for y in tracks.y.between(box.bottom, box.top):
+            count += any((db.Region(db.Box(x - half_x, y - half_y, x + half_x, y + half_y)) - region).is_empty()
+                         for half_x, half_y in enclosures())
+    return count
+
+
+@pytest.mark.parametrize("case", ["nand2_widest_nmos", "nand2_lower_rails", "single_row_column"])
+def test_every_signal_pin_has_two_landings(ctx, case):
+    cell = build(ctx, case)
+    ports = [label.text for label in cell.labels if label.port is not None and label.text.upper() not in ("VDD", "VSS")]
+    assert ports
+    for port in ports:
+        assert pin_points(cell, port) >= 2, port
+
+
+def test_pins_that_cannot_reach_two_landings_stop_by_name(ctx, monkeypatch):
+    import ubrik.logic
+
+    # The search's own orientation of the NAND2 needs seven sites; held to six, its pins can't fit.
+    monkeypatch.setattr(ubrik.logic, "variants", lambda symbolic: [symbolic])
+    monkeypatch.setattr(ubrik.logic, "EXTRA_SITES", 0)
+    with pytest.raises(UbrikError, match=r"nand2_widest_nmos: no Metal1 routing with 2 access points on every "
+                                         r"signal pin up to 6 sites"):
+        build(ctx, "nand2_widest_nmos")
 
 
 # rails

@@ -1,15 +1,25 @@
 """Mask builder for static logic: a symbolic cell's columns become diffusion, gates, contacts and Metal1."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
+from itertools import product
 
+from ubrik.access import enclosures, kit_tracks
 from ubrik.errors import UbrikError
+from ubrik.euler import make_row
 from ubrik.layout import Label, contact_column, frame, guard_tap
 from ubrik.rules import finger_width, to_grid
 
+ROWS = ("nmos", "pmos")
 RAIL = {"nmos": "VSS", "pmos": "VDD"}
-STEP = 50                  # nm, the search step for pads, trunks and widening
-WIDEN_LIMIT = 40           # widening steps before the builder gives up
-SEARCH_LIMIT = 200000      # pad and trunk options tried per layout attempt
+STEP = 25                  # nm, the search step for contact heights and trunks
+WIDEN_STEP = 50            # nm added beside a column whose pad finds no place
+WIDEN_LIMIT = 8            # widening steps per cell width and orientation before the next is tried
+EXTRA_SITES = 3            # sites tried past the narrowest placement
+SEARCH_LIMIT = 5000        # shape options tried per layout attempt
+CELL_LIMIT = 100000        # shape options tried per cell over every attempt
+PAD_REACH = 720            # nm, how far a gate's pad may sit from the gate centre
+MIN_POINTS = 2             # on-grid Via1 access points per signal pin
+VARIANT_LIMIT = 16         # orientations of the diffusion runs tried per cell width
 
 
 @dataclass
@@ -26,7 +36,7 @@ class Rect:
         dy = max(other.y1 - self.y2, self.y1 - other.y2, 0)
         if dx and dy:
             return (dx * dx + dy * dy) ** 0.5
-        return max(dx, dy) if (dx or dy) else 0
+        return max(dx, dy)
 
 
 class RoutingFailure(Exception):
@@ -35,315 +45,868 @@ class RoutingFailure(Exception):
         self.column = column
 
 
-def slot_nets(symbolic):
+@dataclass
+class Slot:
+    """A contacted slot: its net, contact x and the bottoms of its contact column."""
+    polarity: str
+    index: int
+    net: str
+    x: int
+    bottoms: list
+
+
+@dataclass
+class Column:
+    gate: str              # None where neither row has a device
+    length: int
+    rows: tuple            # the rows that hold a device here
+
+
+# analysis of the symbolic cell
+
+def columns_of(subckt, symbolic):
+    found = []
+    for index in range(symbolic.columns):
+        devices = {polarity: symbolic.rows[polarity].devices[index] for polarity in ROWS}
+        present = [polarity for polarity in ROWS if devices[polarity] is not None]
+        gates = {devices[polarity].gate for polarity in present}
+        lengths = {to_grid(devices[polarity].l * 1e6) for polarity in present}
+        if len(gates) > 1 or len(lengths) > 1:
+            names = " and ".join(devices[polarity].name for polarity in present)
+            raise UbrikError(f"{subckt.path}: {names} share column {index} but not one gate net and length, "
+                             f"and split gates are not drawn")
+        found.append(Column(gates.pop() if gates else None, lengths.pop() if lengths else 0, tuple(present)))
+    return found
+
+
+def row_widths(subckt, symbolic):
+    widths = {}
+    for polarity in ROWS:
+        found = {finger_width(device) for device in symbolic.rows[polarity].devices if device is not None}
+        if len(found) > 1:
+            raise UbrikError(f"{subckt.path}: {polarity} devices of unequal width are not drawn yet")
+        widths[polarity] = found.pop() if found else None
+    return widths
+
+
+def contacted_slots(subckt, symbolic, columns):
+    gate_nets = {column.gate for column in columns if column.gate is not None}
     counts = {}
     for row in symbolic.rows.values():
         for net in row.slots:
             if net is not None:
                 counts[net] = counts.get(net, 0) + 1
-    return counts
+    needs = {}
+    for polarity in ROWS:
+        row = symbolic.rows[polarity]
+        flags = []
+        for slot, net in enumerate(row.slots):
+            beside = [column for column in (slot - 1, slot) if 0 <= column < len(columns)
+                      and row.devices[column] is not None]
+            if net is None or not beside:
+                flags.append(False)
+                continue
+            if net in RAIL.values():
+                if net != RAIL[polarity]:
+                    raise UbrikError(f"{subckt.path}: {net} in the {polarity} row is not drawn by the logic builder")
+                flags.append(True)
+                continue
+            flags.append(net in subckt.ports or net in gate_nets or counts[net] > 1)
+        needs[polarity] = flags
+    return needs
 
 
-def contacted(symbolic, polarity, net, counts):
-    if net is None:
-        return False
-    if net in ("VDD", "VSS"):
-        if net != RAIL[polarity]:
-            raise UbrikError(f"{symbolic.name}: {net} in the {polarity} row is not drawn yet")
-        return True
-    return net in symbolic.ports or counts[net] > 1
+def _chains(devices):
+    """The one or two ways a run of devices, in this order, shares its diffusion: by the first
+    device's orientation, each next one turned to meet the net on its left."""
+    found = []
+    first = devices[0]
+    for left, right in ((first.drain, first.source), (first.source, first.drain)):
+        slots = [left, right]
+        for device in devices[1:]:
+            if device.drain == slots[-1]:
+                slots.append(device.source)
+            elif device.source == slots[-1]:
+                slots.append(device.drain)
+            else:
+                break
+        else:
+            if slots not in found:
+                found.append(slots)
+    return found
 
+
+def variants(symbolic):
+    """The placed cell and the same gate order with other orientations of its diffusion runs,
+    which move contacts and so change what the Metal1 can reach."""
+    choices = {}
+    for polarity in ROWS:
+        row = symbolic.rows[polarity]
+        runs = []
+        column = 0
+        while column < len(row.devices):
+            if row.devices[column] is None:
+                column += 1
+                continue
+            start = column
+            while column + 1 < len(row.devices) and row.devices[column + 1] is not None:
+                column += 1
+            runs.append((start, column, _chains(row.devices[start:column + 1])))
+            column += 1
+        choices[polarity] = runs
+
+    def rows_for(polarity, picks):
+        row = symbolic.rows[polarity]
+        slots = [None] * (len(row.devices) + 1)
+        for (start, end, chains), pick in zip(choices[polarity], picks):
+            slots[start:end + 2] = chains[pick]
+        return make_row(polarity, list(row.devices), slots)
+
+    picks = {polarity: list(product(*(range(len(chains)) for _, _, chains in choices[polarity])))
+             for polarity in ROWS}
+    found = [symbolic]
+    for nmos in picks["nmos"]:
+        for pmos in picks["pmos"]:
+            rows = {"nmos": rows_for("nmos", nmos), "pmos": rows_for("pmos", pmos)}
+            if any(rows[polarity].slots != symbolic.rows[polarity].slots for polarity in ROWS):
+                found.append(replace(symbolic, rows=rows))
+    return found[:VARIANT_LIMIT]
+
+
+# the builder
 
 def logic(ctx, subckt, symbolic):
     """Draw a placed cell.
 
-    Gates run straight through both rows. Every slot that carries a net is contacted and strapped,
-    to its rail or into the gap between the rows, where slots of one net meet on a trunk and the
-    input pads sit on poly flags from their gates. Metal1 is the only routing layer, so we search pad
-    and trunk positions for a layout with no two nets closer than M1.b, and widen the slots next to
-    a pad that finds no place.
+    Gates shared by both rows run straight through them, and a gate of one row stops in the gap
+    between the rows, where every gate has its poly contact. Contacted slots carry Metal1 straps,
+    rail straps run to their rail and signal straps meet on trunks. Metal1 is the only routing layer.
+    Every signal pin must hold two Via1 landings on the technology LEF's tracks, so input pads are
+    bars centred on a Metal2 track, and an output whose metal has too few landings gets a bar on one.
+    We search shape options for a layout with no two shapes closer than their spacing rule, on the
+    placed cell and on other orientations of its diffusion runs, widen the slots beside a pad that
+    finds no place, and then try a wider cell.
     """
-    rows = symbolic.rows
-    columns = symbolic.columns
-    for polarity, row in rows.items():
-        if len(row.devices) != columns or any(device is None for device in row.devices):
-            raise UbrikError(f"{subckt.name}: diffusion gaps and single-row columns are not drawn by the logic builder yet")
-    extra = [0] * (columns + 1)
-    for _ in range(WIDEN_LIMIT):
-        try:
-            return draw(ctx, subckt, symbolic, extra)
-        except RoutingFailure as failure:
-            left, right = failure.column, failure.column + 1
-            extra[left] += STEP
-            extra[right] += STEP
-            last = str(failure)
-    raise UbrikError(f"{subckt.name}: no Metal1 routing found after {WIDEN_LIMIT} widening steps ({last})")
+    plans = []
+    for variant in variants(symbolic):
+        columns = columns_of(subckt, variant)
+        plans.append(Plan(ctx, subckt, variant, columns, row_widths(subckt, variant),
+                          contacted_slots(subckt, variant, columns)))
+
+    last = "no attempt"
+    spent = [0]
+    for plan in plans:
+        plan.spent = spent
+    narrowest = min(plan.narrowest_sites() for plan in plans)
+    for sites in range(narrowest, narrowest + EXTRA_SITES + 1):
+        for plan in plans:
+            count = len(plan.columns)
+            extra = [0] * (count + 1)
+            failures = [0] * count
+            for _ in range(WIDEN_LIMIT):
+                left = plan.place_columns(extra, sites)
+                if left is None:
+                    break
+                failure = None
+                for shift in plan.shifts(left, sites):
+                    if spent[0] > CELL_LIMIT:
+                        raise UbrikError(f"{subckt.path}: {subckt.name}: the layout search passed CELL_LIMIT, "
+                                         f"{CELL_LIMIT} shape options, up to {sites} sites ({last})")
+                    try:
+                        return plan.draw(left, shift, sites)
+                    except RoutingFailure as error:
+                        failure = error
+                        last = str(error)
+                last = str(failure)
+                # room beside the column whose shapes found no place, right and left in turn
+                failures[failure.column] += 1
+                extra[failure.column + failures[failure.column] % 2] += WIDEN_STEP
+    raise UbrikError(f"{subckt.path}: {subckt.name}: no Metal1 routing with {MIN_POINTS} access points on every "
+                     f"signal pin up to {narrowest + EXTRA_SITES} sites ({last})")
 
 
-def draw(ctx, subckt, symbolic, extra):
-    rows = symbolic.rows
-    columns = symbolic.columns
-    counts = slot_nets(symbolic)
-    cont, enclosure = ctx.cont, ctx.cont_enclosure
+class Plan:
+    def __init__(self, ctx, subckt, symbolic, columns, widths, needs):
+        self.spent = [0]
+        self.ctx = ctx
+        self.subckt = subckt
+        self.symbolic = symbolic
+        self.columns = columns
+        self.widths = widths
+        self.needs = needs
+        self.tracks = kit_tracks()
+        self.landings = enclosures(ctx.rules)
+        self.via_width = 2 * min(min(shape) for shape in self.landings)
+        r = ctx.rules.nm
+        self.poly_active = r("Gat.d")
+        self.left_limit = ctx.row.keep_out + ctx.hardening.guard_width + ctx.active_space
 
-    # gate lengths and finger widths
-    lengths, widths = [], {}
-    for column in range(columns):
-        devices = [rows[p].devices[column] for p in ("nmos", "pmos")]
-        gates = {device.gate for device in devices}
-        found = {to_grid(device.l * 1e6) for device in devices}
-        if len(gates) != 1 or len(found) != 1:
-            raise UbrikError(f"{subckt.name}: column {column} needs one gate net and one gate length")
-        lengths.append(found.pop())
-    for polarity, row in rows.items():
-        found = {finger_width(device) for device in row.devices}
-        if len(found) != 1:
-            raise UbrikError(f"{subckt.name}: {polarity} devices of unequal width are not drawn yet")
-        widths[polarity] = found.pop()
+        # diffusion spans in y
+        bands = ctx.bands
+        self.span = {}
+        if widths["nmos"]:
+            self.span["nmos"] = (bands.nmos_bottom, bands.nmos_bottom + widths["nmos"])
+        if widths["pmos"]:
+            self.span["pmos"] = (bands.pmos_top - widths["pmos"], bands.pmos_top)
+        ntop = self.span["nmos"][1] if "nmos" in self.span else bands.nmos_bottom
+        pbottom = self.span["pmos"][0] if "pmos" in self.span else bands.pmos_top
+        self.contact_low = ntop + ctx.cont_poly_active
+        self.contact_high = pbottom - ctx.cont_poly_active - ctx.cont
+        if self.contact_high < self.contact_low:
+            raise UbrikError(f"{subckt.path}: no room for a gate contact between the rows")
 
-    # slot widths, the widest need of either row
-    end_contact = ctx.active_space + enclosure + cont + ctx.cont_gate
-    end_plain = ctx.active_space + ctx.sd_extension
-    inner_contact = 2 * ctx.cont_gate + cont
-    inner_plain = ctx.poly_space
-    needs = {p: [contacted(symbolic, p, net, counts) for net in rows[p].slots] for p in rows}
-    slot_width = []
-    for slot in range(columns + 1):
-        end = slot in (0, columns)
-        width = 0
-        for polarity in rows:
-            if needs[polarity][slot]:
-                width = max(width, end_contact if end else inner_contact)
-            else:
-                width = max(width, end_plain if end else inner_plain)
-        slot_width.append(width + extra[slot])
+    # x of the columns
 
-    edge, guard = ctx.row.keep_out, ctx.hardening.guard_width
-    x = edge + guard
-    gate_x, slot_x = [], []
-    for column in range(columns + 1):
-        slot_x.append((x, x + slot_width[column]))
-        x += slot_width[column]
-        if column < columns:
-            gate_x.append((x, x + lengths[column]))
-            x += lengths[column]
-    sites = -(-(x + guard + edge) // ctx.row.site)
-    cell = frame(ctx, subckt.name, sites)
-    right_guard = cell.width - edge - guard
+    def device(self, polarity, column):
+        if 0 <= column < len(self.columns):
+            return self.symbolic.rows[polarity].devices[column]
+        return None
 
-    # diffusion rows
-    ntop = ctx.bands.nmos_bottom + widths["nmos"]
-    pbottom = ctx.bands.pmos_top - widths["pmos"]
-    span = {"nmos": (ctx.bands.nmos_bottom, ntop), "pmos": (pbottom, ctx.bands.pmos_top)}
-    diff_type = {"nmos": ("ndiff", "nmos", "ndc"), "pmos": ("pdiff", "pmos", "pdc")}
+    def end_extension(self, polarity, slot):
+        ctx = self.ctx
+        if self.needs[polarity][slot]:
+            return ctx.cont_gate + ctx.cont + ctx.cont_enclosure
+        return ctx.sd_extension
 
-    # slot contact x: centred in inner slots, Cnt.f off the gate in end slots
-    def contact_x(slot):
-        x1, x2 = slot_x[slot]
-        if slot == 0:
-            return x2 - ctx.cont_gate - cont
-        if slot == columns:
-            return x1 + ctx.cont_gate
-        centre = (x1 + x2) // 2
-        return centre - cont // 2 - (centre - cont // 2) % 5
+    def place_columns(self, extra, sites):
+        """Left edge of every column's gate, packed to the left; None when the cell is too narrow."""
+        ctx = self.ctx
+        count = len(self.columns)
+        left = [None] * count
+        for index, column in enumerate(self.columns):
+            bounds = []
+            for polarity in column.rows:
+                bounds.append(self.left_limit + self.end_extension(polarity, index) + extra[index]
+                              if self._first(polarity) == index else None)
+            bounds = [bound for bound in bounds if bound is not None]
+            bounds.append(self.left_limit)
 
-    shapes = []
-    for polarity, row in rows.items():
-        diff, channel, contact = diff_type[polarity]
-        y1, y2 = span[polarity]
-        left = slot_x[0][1] - (ctx.sd_extension if not needs[polarity][0] else ctx.cont_gate + cont + enclosure)
-        right = slot_x[columns][0] + (ctx.sd_extension if not needs[polarity][columns] else ctx.cont_gate + cont + enclosure)
-        cell.add(diff, left, y1, right, y2)
-        for column in range(columns):
-            cell.add(channel, gate_x[column][0], y1, gate_x[column][1], y2, row.devices[column].gate)
-
-    # gates straight through both rows
-    nbottom, ptop = ctx.bands.nmos_bottom, ctx.bands.pmos_top
-    for column in range(columns):
-        net = rows["nmos"].devices[column].gate
-        x1, x2 = gate_x[column]
-        cell.add("poly", x1, nbottom - ctx.endcap, x2, nbottom, net)
-        cell.add("poly", x1, ntop, x2, pbottom, net)
-        cell.add("poly", x1, ptop, x2, ptop + ctx.endcap, net)
-        shapes.append(Rect("poly", x1, ntop, x2, pbottom, net))
-
-    # contacts and straps
-    land = ctx.metal_end
-    straps, columns_x = {}, {}
-    half = ctx.row.rail // 2
-    for polarity, row in rows.items():
-        _, _, contact = diff_type[polarity]
-        y1, y2 = span[polarity]
-        for slot, net in enumerate(row.slots):
-            if not needs[polarity][slot]:
-                continue
-            cx = contact_x(slot)
-            bottoms = contact_column(ctx, y1 + enclosure, y2 - enclosure)
-            for bottom in bottoms:
-                cell.add(contact, cx, bottom, cx + cont, bottom + cont, net)
-            low, high = bottoms[0] - ctx.metal_end, bottoms[-1] + cont + ctx.metal_end
-            if net == RAIL[polarity]:
-                if polarity == "nmos":
-                    low = 0
-                else:
-                    high = ctx.row.height
-            # signal straps take a Via1 with its enclosure, rail straps stay one contact wide
-            side = 0 if net == RAIL[polarity] else land
-            strap = Rect("metal1", cx - side, low, cx + cont + side, high, net)
-            straps[polarity, slot] = strap
-            columns_x[polarity, slot] = cx
-            shapes.append(strap)
-
-    # fixed Metal1: rails and guard straps
-    fixed = [Rect("metal1", 0, -half, cell.width, half, "VSS"),
-             Rect("metal1", 0, ctx.row.height - half, cell.width, ctx.row.height + half, "VDD")]
-    guard_metal = []
-    for x1 in (edge, right_guard):
-        guard_metal.append(guard_tap(ctx, cell, x1, x1 + guard, "p", ctx.ptap_guard_top))
-        guard_metal.append(guard_tap(ctx, cell, x1, x1 + guard, "n", ctx.ntap_guard_bottom))
-    for box in cell.shapes("metal1"):
-        fixed.append(Rect("metal1", box.x1, box.y1, box.x2, box.y2, box.net))
-
-    # nets that join slots
-    joins = {}
-    for (polarity, slot), strap in straps.items():
-        if strap.net != RAIL[polarity]:
-            cx = columns_x[polarity, slot]
-            core = Rect("metal1", cx, strap.y1, cx + cont, strap.y2, strap.net)
-            joins.setdefault(strap.net, []).append((polarity, slot, core))
-    gap_low = ntop - enclosure + ctx.metal_end        # top of the nMOS straps
-    gap_high = pbottom + enclosure - ctx.metal_end    # bottom of the pMOS straps
-    routes = []
-    for net, members in sorted(joins.items()):
-        if len(members) == 1:
-            continue
-        xs = {strap.x1 for _, _, strap in members}
-        polarities = {polarity for polarity, _, _ in members}
-        if len(xs) == 1 and len(members) == 2 and polarities == {"nmos", "pmos"}:
-            strap = members[0][2]
-            routes.append([[Rect("metal1", strap.x1, gap_low - cont, strap.x2, gap_high + cont, net)]])
-            continue
-        options = []
-        x1 = min(strap.x1 for _, _, strap in members)
-        x2 = max(strap.x2 for _, _, strap in members)
-        for y in range(gap_low - cont, gap_high + 1, STEP):
-            trunk = Rect("metal1", x1, y, x2, y + cont, net)
-            pieces = [trunk]
-            for polarity, _, strap in members:
-                if polarity == "nmos":
-                    pieces.append(Rect("metal1", strap.x1, strap.y2 - cont, strap.x2, y + cont, net))
-                else:
-                    pieces.append(Rect("metal1", strap.x1, y, strap.x2, strap.y1 + cont, net))
-            options.append(pieces)
-        routes.append(options)
-
-    # pad options per gate column
-    pad_width = cont + 2 * ctx.metal_end
-    pad_height = max(cont + 2 * ctx.metal_end, -(-ctx.metal_area_nm2 // pad_width))
-    pad_height += -pad_height % 5
-    poly_pad = cont + 2 * ctx.poly_enclosure
-    contact_low = ntop + ctx.cont_poly_active
-    contact_high = pbottom - ctx.cont_poly_active - cont
-    pads = []
-    for column in range(columns):
-        net = rows["nmos"].devices[column].gate
-        gx1, gx2 = gate_x[column]
-        centre = (gx1 + gx2) // 2
-        options = []
-        lowest = edge + guard + ctx.cont_poly_active
-        highest = right_guard - ctx.cont_poly_active - cont
-        for shift in sorted(range(-6 * STEP, 6 * STEP + 1, STEP), key=lambda s: (abs(s), s)):
-            for contact_y in range(contact_low, contact_high + 1, STEP // 2):
-                for upward in (True, False):
-                    cx = centre + shift - cont // 2
-                    cx -= cx % 5
-                    if not lowest <= cx <= highest:
+            # the columns to the left
+            for before in range(index):
+                other = self.columns[before]
+                end = left[before] + other.length
+                if other.gate and column.gate and not any(self.columns[k].gate for k in range(before + 1, index)):
+                    bounds.append(end + ctx.poly_space + extra[index])
+                for polarity in ROWS:
+                    if self.device(polarity, before) is None or self.device(polarity, index) is None:
                         continue
-                    if upward:
-                        m1 = Rect("metal1", cx - ctx.metal_end, contact_y - ctx.metal_end,
-                                  cx + cont + ctx.metal_end, contact_y - ctx.metal_end + pad_height, net)
-                    else:
-                        m1 = Rect("metal1", cx - ctx.metal_end, contact_y + cont + ctx.metal_end - pad_height,
-                                  cx + cont + ctx.metal_end, contact_y + cont + ctx.metal_end, net)
-                    px1, py1 = cx - ctx.poly_enclosure, contact_y - ctx.poly_enclosure
-                    flag = Rect("poly", min(px1, gx1), py1, max(px1 + poly_pad, gx2), py1 + poly_pad, net)
-                    contact = (cx, contact_y)
-                    options.append((m1, flag, contact))
-        pads.append(options)
+                    if index == before + 1:
+                        need = (2 * ctx.cont_gate + ctx.cont) if self.needs[polarity][index] else ctx.poly_space
+                        bounds.append(end + need + extra[index])
+                    elif all(self.device(polarity, k) is None for k in range(before + 1, index)):
+                        bounds.append(end + self.end_extension(polarity, before + 1) + ctx.active_space
+                                      + self.end_extension(polarity, index) + extra[index])
+            left[index] = max(bounds)
 
-    # search: trunks first, then pads from left to right
-    chosen = search(ctx, fixed + shapes, routes, pads)
-    route_pieces, pad_choice = chosen
-    for pieces in route_pieces:
-        for piece in pieces:
-            cell.add("metal1", piece.x1, piece.y1, piece.x2, piece.y2, piece.net)
-    for strap in straps.values():
-        cell.add("metal1", strap.x1, strap.y1, strap.x2, strap.y2, strap.net)
-    for column, (m1, flag, (cx, cy)) in enumerate(pad_choice):
-        cell.add("poly", flag.x1, flag.y1, flag.x2, flag.y2, flag.net)
-        cell.add("pc", cx, cy, cx + cont, cy + cont, flag.net)
-        cell.add("metal1", m1.x1, m1.y1, m1.x2, m1.y2, m1.net)
+        # the right edge
+        width = sites * ctx.row.site
+        right_limit = width - self.left_limit
+        for polarity in ROWS:
+            last = self._last(polarity)
+            if last is not None and left[last] + self.columns[last].length + self.end_extension(polarity, last + 1) \
+                    + extra[last + 1] > right_limit:
+                return None
+        return left
 
-    # pins
-    ports = [port for port in symbolic.ports if port not in ("VDD", "VSS")]
-    index = {port: number for number, port in enumerate(symbolic.ports)}
-    cell.labels = [label for label in cell.labels if label.text in ("VDD", "VSS")]
-    for label in cell.labels:
-        label.port = index[label.text]
-    for port in ports:
-        pieces = [box for box in cell.shapes("metal1") if box.net == port]
-        if not pieces:
-            raise UbrikError(f"{subckt.name}: port {port} has no Metal1")
-        tallest = max(pieces, key=lambda box: (box.y2 - box.y1, -box.x1))
-        cell.labels.append(Label(port, "metal1", (tallest.x1, tallest.y1, tallest.x2, tallest.y2), index[port]))
-    return cell
+    def _first(self, polarity):
+        return next((index for index in range(len(self.columns)) if self.device(polarity, index)), None)
+
+    def _last(self, polarity):
+        return next((index for index in reversed(range(len(self.columns))) if self.device(polarity, index)), None)
+
+    def narrowest_sites(self):
+        extra = [0] * (len(self.columns) + 1)
+        sites = 1
+        while self.place_columns(extra, sites) is None:
+            sites += 1
+        return sites
+
+    def slack(self, left, sites):
+        right_limit = sites * self.ctx.row.site - self.left_limit
+        room = []
+        for polarity in ROWS:
+            last = self._last(polarity)
+            if last is not None:
+                room.append(right_limit - (left[last] + self.columns[last].length + self.end_extension(polarity, last + 1)))
+        return min(room)
+
+    def shifts(self, left, sites):
+        """Shifts of the whole column block: those that put an output slot on a Metal2 track, then
+        those that bring the input gates closest to tracks, so that their pads sit over them."""
+        slack = self.slack(left, sites)
+        pitch = self.tracks.x.pitch
+        outputs, inputs = [], []
+        for polarity in ROWS:
+            for slot, net in enumerate(self.symbolic.rows[polarity].slots):
+                if self.needs[polarity][slot] and net in self.signal_ports():
+                    centre = self.contact_x(left, polarity, slot, 0) + self.ctx.cont // 2
+                    outputs += [track - centre for track in self.tracks.x.between(centre, centre + slack)]
+        centres = [x + column.length // 2 for x, column in zip(left, self.columns) if column.gate in self.signal_ports()]
+
+        def deviation(shift):
+            return max((abs((centre + shift - self.tracks.x.offset + pitch // 2) % pitch - pitch // 2)
+                        for centre in centres), default=0)
+
+        for centre in centres:
+            inputs += [track - centre for track in self.tracks.x.between(centre, centre + slack)]
+            inputs += [track - centre - deviation(track - centre) // 2 for track in self.tracks.x.between(centre, centre + slack)]
+        inputs = sorted((shift - shift % 5 for shift in inputs), key=lambda shift: (deviation(shift), shift))
+        candidates = outputs + [0] + inputs[:4] + [slack // 2 - slack // 2 % 5, slack - slack % 5]
+        seen = []
+        for shift in candidates:
+            if 0 <= shift <= slack and shift not in seen:
+                seen.append(shift)
+        return seen
+
+    def signal_ports(self):
+        return [port for port in self.symbolic.ports if port not in RAIL.values()]
+
+    def contact_x(self, left, polarity, slot, shift):
+        ctx = self.ctx
+        before, after = self.device(polarity, slot - 1), self.device(polarity, slot)
+        if before is not None and after is not None:
+            x1 = left[slot - 1] + self.columns[slot - 1].length
+            centre = (x1 + left[slot]) // 2 + shift
+            return centre - ctx.cont // 2 - (centre - ctx.cont // 2) % 5
+        if after is not None:
+            return left[slot] + shift - ctx.cont_gate - ctx.cont
+        return left[slot - 1] + self.columns[slot - 1].length + shift + ctx.cont_gate
+
+    # one layout
+
+    def draw(self, left, shift, sites):
+        ctx, subckt = self.ctx, self.subckt
+        cont, enclosure = ctx.cont, ctx.cont_enclosure
+        gate_x = [(x + shift, x + shift + column.length) for x, column in zip(left, self.columns)]
+        cell = frame(ctx, subckt.name, sites)
+        edge, guard = ctx.row.keep_out, ctx.hardening.guard_width
+        right_guard = cell.width - edge - guard
+        fixed, activ = [], []
+
+        # diffusion segments
+        diff_types = {"nmos": ("ndiff", "nmos", "ndc"), "pmos": ("pdiff", "pmos", "pdc")}
+        for polarity in ROWS:
+            if polarity not in self.span:
+                continue
+            diff, channel, _ = diff_types[polarity]
+            y1, y2 = self.span[polarity]
+            column = 0
+            while column < len(self.columns):
+                if self.device(polarity, column) is None:
+                    column += 1
+                    continue
+                start = column
+                while self.device(polarity, column + 1) is not None:
+                    column += 1
+                x1 = gate_x[start][0] - self.end_extension(polarity, start)
+                x2 = gate_x[column][1] + self.end_extension(polarity, column + 1)
+                cell.add(diff, x1, y1, x2, y2)
+                activ.append(Rect("activ", x1, y1, x2, y2, None))
+                for index in range(start, column + 1):
+                    cell.add(channel, gate_x[index][0], y1, gate_x[index][1], y2, self.columns[index].gate)
+                column += 1
+        for box in cell.shapes("psd", "nsd"):
+            activ.append(Rect("activ", box.x1, box.y1, box.x2, box.y2, None))
+
+        # gate poly; a gate of both rows runs straight through the gap
+        for index, column in enumerate(self.columns):
+            if not column.rows:
+                continue
+            x1, x2 = gate_x[index]
+            low = self.span[column.rows[0]][0] - ctx.endcap
+            high = self.span[column.rows[-1]][1] + ctx.endcap
+            fixed.append(Rect("poly", x1, low, x2, high, column.gate))
+            edges = [low] + [y for polarity in column.rows for y in self.span[polarity]] + [high]
+            for y1, y2 in zip(edges[0::2], edges[1::2]):
+                cell.add("poly", x1, y1, x2, y2, column.gate)
+
+        # contact columns of the contacted slots; their straps are drawn once the trunks and pads are placed
+        slots = {}
+        for polarity in ROWS:
+            if polarity not in self.span:
+                continue
+            y1, y2 = self.span[polarity]
+            for slot, net in enumerate(self.symbolic.rows[polarity].slots):
+                if self.needs[polarity][slot]:
+                    cx = self.contact_x(left, polarity, slot, shift)
+                    slots[polarity, slot] = Slot(polarity, slot, net, cx, contact_column(ctx, y1 + enclosure, y2 - enclosure))
+
+        # rails and guard taps
+        guard_tops = []
+        for x1 in (edge, right_guard):
+            guard_tap(ctx, cell, x1, x1 + guard, "p", ctx.ptap_guard_top)
+            guard_tap(ctx, cell, x1, x1 + guard, "n", ctx.ntap_guard_bottom)
+        for box in cell.shapes("metal1"):
+            fixed.append(Rect("metal1", box.x1, box.y1, box.x2, box.y2, box.net))
+        for box in cell.shapes("psd", "nsd", "ptap"):
+            if box.y2 - box.y1 > 2 * ctx.row.tie_half:
+                activ.append(Rect("activ", box.x1, box.y1, box.x2, box.y2, None))
+
+        search = Search(self, cell, fixed, activ, slots, gate_x)
+        search.run()
+        return search.finish()
 
 
-def clear(ctx, rect, placed):
-    space = ctx.metal_space if rect.layer == "metal1" else ctx.poly_space
-    for other in placed:
-        if other.layer == rect.layer and other.net != rect.net and rect.distance(other) < space:
-            return False
-    return True
+class Search:
+    """Depth-first choice of pads, trunks, pin bars and rail straps, with no spacing conflict."""
 
+    def __init__(self, plan, cell, fixed, activ, slots, gate_x):
+        self.plan = plan
+        self.ctx = plan.ctx
+        self.cell = cell
+        self.placed = list(fixed)
+        self.activ = activ
+        self.slots = slots
+        self.signal_slots = {key: slot for key, slot in slots.items() if slot.net != RAIL[slot.polarity]}
+        self.rail_slots = {key: slot for key, slot in slots.items() if slot.net == RAIL[slot.polarity]}
+        self.gate_x = gate_x
+        self.tries = 0
+        self.worst = 0
+        self.chosen = []
+        self.low_x = self.ctx.row.keep_out + self.ctx.hardening.guard_width
+        self.high_x = cell.width - self.low_x
 
-def search(ctx, fixed, routes, pads):
-    """Depth-first choice of one option per trunk and per pad, in order, with no spacing conflict."""
-    placed = list(fixed)
-    route_choice, pad_choice = [], []
-    worst = [0]
-    tries = [0]
+    # spacing
 
-    def place_routes(index):
-        if index == len(routes):
-            return place_pads(0)
-        for pieces in routes[index]:
-            if all(clear(ctx, piece, placed) for piece in pieces):
-                placed.extend(pieces)
-                route_choice.append(pieces)
-                if place_routes(index + 1):
-                    return True
-                route_choice.pop()
-                del placed[-len(pieces):]
-        return False
+    def clear(self, rect):
+        ctx = self.ctx
+        space = ctx.metal_space if rect.layer == "metal1" else ctx.poly_space
+        for other in self.placed:
+            if other.layer != rect.layer:
+                continue
+            distance = rect.distance(other)
+            if other.net != rect.net and distance < space:
+                return False
+            # shapes of one net either touch or keep the spacing, so no notch is left between them
+            if other.net == rect.net and 0 < distance < space:
+                return False
+        if rect.layer == "poly":
+            for other in self.activ:
+                if rect.distance(other) < self.plan.poly_active:
+                    return False
+        return True
 
-    def place_pads(column):
-        if column == len(pads):
+    def fits(self, shapes):
+        return all(self.clear(shape) for shape in shapes)
+
+    # elements
+
+    def elements(self):
+        """Trunks of diffusion nets first, since they have the fewest options, then the gate pads,
+        then trunks that reach a pad, the pin bars of outputs and last the rail straps."""
+        plan = self.plan
+        ports = plan.signal_ports()
+        pads = {}
+        for index, column in enumerate(plan.columns):
+            if column.gate is not None:
+                pads.setdefault(column.gate, []).append(index)
+        # one pad per gate net; its poly flag runs across every column of that gate
+        items = [("pad", indexes[0], net in ports) for net, indexes in pads.items()]
+        items.sort(key=lambda item: (not item[2], item[1]))
+
+        members = {}
+        for key, slot in self.signal_slots.items():
+            members.setdefault(slot.net, []).append(("slot", key))
+        for net, indexes in pads.items():
+            members.setdefault(net, []).append(("pad", indexes[0]))
+        self.members = members
+        joined = sorted((net for net, found in members.items() if len(found) > 1),
+                        key=lambda net: (-len(members[net]), net))
+        plain = [("route", net, None) for net in joined if net not in pads]
+        reaching = [("route", net, None) for net in joined if net in pads]
+        return plain + items + reaching + [("straps", None, None)] + [("pin", net, None) for net in ports] \
+            + [("rails", None, None)]
+
+    def run(self):
+        self.items = self.elements()
+        self.pieces = {}
+        self.pad_choices = {key: self.pad_options(key, pin) for kind, key, pin in self.items if kind == "pad"}
+        if not self.step(0):
+            raise RoutingFailure(min(self.worst, len(self.plan.columns) - 1),
+                                 f"no place for the shapes of gate column {self.worst}")
+
+    def pads_open(self, position):
+        """Every pad still to come keeps an option, and every rail slot keeps its contact next to the rail."""
+        for kind, key, _ in self.items[position:]:
+            if kind == "pad" and not any(self.fits(shapes) for shapes in self.pad_choices[key]):
+                self.worst = max(self.worst, key)
+                return False
+        ctx = self.ctx
+        for slot in self.rail_slots.values():
+            if slot.polarity == "nmos":
+                strap = Rect("metal1", slot.x, 0, slot.x + ctx.cont, slot.bottoms[0] + ctx.cont + ctx.metal_end, slot.net)
+            else:
+                strap = Rect("metal1", slot.x, slot.bottoms[-1] - ctx.metal_end, slot.x + ctx.cont, ctx.row.height, slot.net)
+            if not self.clear(strap):
+                return False
+        return True
+
+    def step(self, position):
+        if position == len(self.items):
             return True
-        worst[0] = max(worst[0], column)
-        for m1, flag, contact in pads[column]:
-            tries[0] += 1
-            if tries[0] > SEARCH_LIMIT:
-                raise RoutingFailure(worst[0], f"pad search passed {SEARCH_LIMIT} tries")
-            if clear(ctx, m1, placed) and clear(ctx, flag, placed):
-                placed.extend([m1, flag])
-                pad_choice.append((m1, flag, contact))
-                if place_pads(column + 1):
-                    return True
-                pad_choice.pop()
-                del placed[-2:]
+        kind, key, pin = self.items[position]
+        if kind == "pad":
+            self.worst = max(self.worst, key)
+        for shapes in self.options(kind, key, pin):
+            self.tries += 1
+            self.plan.spent[0] += 1
+            if self.tries > SEARCH_LIMIT:
+                raise RoutingFailure(min(self.worst, len(self.plan.columns) - 1),
+                                     f"the shape search passed {SEARCH_LIMIT} tries")
+            if not self.fits(shapes):
+                continue
+            self.placed.extend(shapes)
+            self.pieces[kind, key] = shapes
+            self.chosen.append((kind, key, shapes))
+            if self.pads_open(position + 1) and self.step(position + 1):
+                return True
+            self.chosen.pop()
+            del self.pieces[kind, key]
+            del self.placed[len(self.placed) - len(shapes):]
         return False
 
-    if not place_routes(0):
-        raise RoutingFailure(worst[0], f"the pad of gate column {worst[0]} finds no place")
-    return route_choice, pad_choice
+    def options(self, kind, key, pin):
+        if kind == "pad":
+            return self.pad_choices[key]
+        if kind == "route":
+            return self.route_options(key)
+        if kind == "pin":
+            return self.pin_options(key)
+        if kind == "straps":
+            return self.strap_options()
+        return self.rail_options()
+
+    # gate pads
+
+    def pad_options(self, index, pin):
+        plan, ctx = self.plan, self.ctx
+        column = plan.columns[index]
+        net = column.gate
+        gx1, gx2 = self.gate_x[index]
+        centre = (gx1 + gx2) // 2
+        cont, via = ctx.cont, plan.via_width
+        side = (via - cont) // 2
+        lowest = self.low_x + ctx.cont_poly_active
+        highest = self.high_x - ctx.cont_poly_active - cont
+
+        found = []
+        if pin:
+            # a bar on a Metal2 track across two Metal1 tracks, or along two Metal2 tracks on one Metal1 track
+            long_half, short_half = plan.landings[0]
+            tracks_x = sorted(plan.tracks.x.between(centre - PAD_REACH, centre + PAD_REACH),
+                              key=lambda x: (abs(x - centre), x))
+            tracks_y = plan.tracks.y.between(plan.contact_low - 500, plan.contact_high + 500)
+            over_gate = centre - cont // 2 - (centre - cont // 2) % 5
+            for x in tracks_x:
+                for low, high in zip(tracks_y, tracks_y[1:]):
+                    bar = (x - via // 2, low - long_half, x + via // 2, high + long_half)
+                    if abs(over_gate + cont // 2 - x) <= 2 * (via - cont):
+                        # widened to take the contact right over the gate
+                        wide = (min(bar[0], over_gate), bar[1], max(bar[2], over_gate + cont), bar[3])
+                        found += self._pads_in_bar(net, index, wide, [over_gate], lowest, highest)
+                    found += self._pads_in_bar(net, index, bar, [x - cont // 2], lowest, highest)
+            for x, x_next in zip(tracks_x, [x + plan.tracks.x.pitch for x in tracks_x]):
+                for y in tracks_y:
+                    bar = (x - long_half, y - short_half, x_next + long_half, y + short_half)
+                    found += self._pads_in_bar(net, index, bar, [x - cont // 2, x_next - cont // 2],
+                                               lowest, highest, [y - cont // 2])
+            return found
+
+        height = max(cont + 2 * ctx.metal_end, via)
+        for shift in sorted(range(-PAD_REACH, PAD_REACH + 1, STEP * 2), key=lambda s: (abs(s), s)):
+            cx = centre + shift - cont // 2
+            cx -= cx % 5
+            for cy in range(plan.contact_low + -plan.contact_low % 5, plan.contact_high + 1, STEP * 2):
+                bar = (cx - side, cy - (height - cont) // 2, cx + cont + side, cy + cont + (height - cont) // 2)
+                found += self._pads_in_bar(net, index, bar, [cx], lowest, highest, [cy])
+        return found
+
+    def _pads_in_bar(self, net, index, bar, contact_xs, lowest, highest, heights=None):
+        """Pads whose poly contact sits in the bar, or beside it on a Metal1 tab, above the gate or on a track."""
+        plan, ctx = self.plan, self.ctx
+        cont = ctx.cont
+        x1, y1, x2, y2 = bar
+        if x1 < self.low_x or x2 > self.high_x:
+            return []
+        gx1, gx2 = self.gate_x[index]
+        over_gate = (gx1 + gx2) // 2 - cont // 2
+        over_gate -= over_gate % 5
+        # a bar narrower than a contact and its endcaps holds the contact with endcaps above and below
+        endcap = ctx.metal_end if x2 - x1 < cont + 2 * ctx.metal_end else 0
+        options = []
+        for cx in [over_gate] + [x for x in contact_xs if x != over_gate]:
+            if not lowest <= cx <= highest:
+                continue
+            inside = x1 <= cx and cx + cont <= x2
+            if inside and endcap == 0 and not (x1 + ctx.metal_end <= cx and cx + cont + ctx.metal_end <= x2):
+                continue
+            low = max(plan.contact_low, y1 + (endcap if inside else 0))
+            high = min(plan.contact_high, y2 - cont - (endcap if inside else 0))
+            low += -low % 5
+            high -= high % 5
+            if low > high:
+                continue
+            middle = (low + high) // 2
+            for cy in heights or sorted({low, middle - middle % 5, high}):
+                if not low <= cy <= high:
+                    continue
+                tab = None
+                if not inside:
+                    tab = (min(cx - ctx.metal_end, x1), cy, max(cx + cont + ctx.metal_end, x2), cy + cont)
+                options.append(self._pad(net, index, (x1, y1, x2, y2), cx, cy, tab))
+        return options
+
+    def _pad(self, net, index, bar, cx, cy, tab=None):
+        plan, ctx = self.plan, self.ctx
+        cont = ctx.cont
+        gates = [number for number, column in enumerate(plan.columns) if column.gate == net]
+        gx1 = min(self.gate_x[number][0] for number in gates)
+        gx2 = max(self.gate_x[number][1] for number in gates)
+        px1, py1 = cx - ctx.poly_enclosure, cy - ctx.poly_enclosure
+        px2, py2 = cx + cont + ctx.poly_enclosure, cy + cont + ctx.poly_enclosure
+        shapes = [Rect("metal1", *bar, net),
+                  Rect("poly", min(px1, gx1), py1, max(px2, gx2), py2, net)]
+        if tab:
+            shapes.append(Rect("metal1", *tab, net))
+
+        # a gate of one row reaches across the gap to the flag
+        for number in gates:
+            x1, x2 = self.gate_x[number]
+            rows = plan.columns[number].rows
+            if rows == ("nmos",):
+                top = plan.span["nmos"][1] + ctx.endcap
+                if py2 > top:
+                    shapes.append(Rect("poly", x1, top, x2, py2, net))
+            elif rows == ("pmos",):
+                bottom = plan.span["pmos"][0] - ctx.endcap
+                if py1 < bottom:
+                    shapes.append(Rect("poly", x1, py1, x2, bottom, net))
+        shapes.append(Rect("pc", cx, cy, cx + cont, cy + cont, net))
+        return shapes
+
+    # trunks between the members of a net
+
+    def _contact_rect(self, slot, bottom):
+        side = (self.plan.via_width - self.ctx.cont) // 2
+        return (slot.x - side, bottom - self.ctx.metal_end, slot.x + self.ctx.cont + side,
+                bottom + self.ctx.cont + self.ctx.metal_end)
+
+    def _drop(self, net, kind, key, y1, y2):
+        """The piece from a trunk between y1 and y2 to a member: to the nearest contact of a slot,
+        or to the edge of a pad."""
+        if kind == "pad":
+            bar = self.pieces["pad", key][0]
+            if bar.y1 > y2:
+                return Rect("metal1", bar.x1, y1, bar.x2, bar.y1, net)
+            if bar.y2 < y1:
+                return Rect("metal1", bar.x1, bar.y2, bar.x2, y2, net)
+            return None
+        slot = self.slots[key]
+        middle = (y1 + y2) // 2
+        bottom = min(slot.bottoms, key=lambda value: abs(value + self.ctx.cont // 2 - middle))
+        x1, low, x2, high = self._contact_rect(slot, bottom)
+        return Rect("metal1", x1, min(low, y1), x2, max(high, y2), net)
+
+    def _member_span(self, kind, key):
+        if kind == "pad":
+            bar = self.pieces["pad", key][0]
+            return bar.x1, bar.y1, bar.x2, bar.y2
+        slot = self.slots[key]
+        x1, low, x2, _ = self._contact_rect(slot, slot.bottoms[0])
+        _, _, _, high = self._contact_rect(slot, slot.bottoms[-1])
+        return x1, low, x2, high
+
+    def route_options(self, net):
+        plan, ctx = self.plan, self.ctx
+        members = self.members[net]
+        spans = [self._member_span(kind, key) for kind, key in members]
+        options = []
+
+        # one vertical bar where every member shares an x range, reaching the facing contacts
+        low = max(span[0] for span in spans)
+        high = min(span[2] for span in spans)
+        if high - low >= ctx.cont:
+            tops = sorted(spans, key=lambda span: span[1])
+            y1, y2 = tops[0][3], tops[-1][1]
+            if y2 > y1:
+                pieces = [Rect("metal1", low, y1, high, y2, net)]
+                pieces += [piece for kind, key in members
+                           for piece in [self._drop(net, kind, key, y1, y2)] if piece is not None]
+                options.append(pieces)
+
+        x1 = min(span[0] for span in spans)
+        x2 = max(span[2] for span in spans)
+        y_low = min(span[1] for span in spans)
+        y_high = max(span[3] for span in spans)
+        middle = (y_low + y_high) // 2
+        spots = []
+        # a trunk on a Metal1 track, a via wide, lands a via at every Metal2 track it crosses
+        for y in plan.tracks.y.between(y_low, y_high):
+            spots.append((y - plan.via_width // 2, plan.via_width))
+        free = range(y_low - y_low % 5, y_high - ctx.cont + 1, STEP * 2)
+        spots += sorted(((y, ctx.cont) for y in free),
+                        key=lambda spot: (sum(abs(spot[0] - (span[1] + span[3]) // 2) for span in spans),
+                                          abs(spot[0] - middle)))
+        for y, thickness in spots:
+            pieces = [Rect("metal1", x1, y, x2, y + thickness, net)]
+            pieces += [piece for kind, key in members
+                       for piece in [self._drop(net, kind, key, y, y + thickness)] if piece is not None]
+            options.append(pieces)
+        return options
+
+    # straps, as many contacts as there is room for, from those the trunks reach
+
+    def strap_options(self):
+        ctx = self.ctx
+        shapes = []
+        for key, slot in sorted(self.signal_slots.items()):
+            net_metal = [rect for rect in self.placed if rect.layer == "metal1" and rect.net == slot.net]
+            rects = [self._contact_rect(slot, bottom) for bottom in slot.bottoms]
+            reached = [index for index, rect in enumerate(rects)
+                       if any(m.x1 <= rect[0] and rect[2] <= m.x2 and m.y1 <= rect[1] + ctx.metal_end
+                              and rect[3] - ctx.metal_end <= m.y2 for m in net_metal)]
+            if reached:
+                kept = [min(reached), max(reached)]
+            else:
+                # away from the gap first
+                order = range(len(rects)) if slot.polarity == "nmos" else reversed(range(len(rects)))
+                start = next((index for index in order if self._strap_clear(slot, rects, index, index, shapes)), None)
+                if start is None:
+                    return []
+                kept = [start, start]
+            grown = True
+            while grown:
+                grown = False
+                for first, last in ((kept[0] - 1, kept[1]), (kept[0], kept[1] + 1)):
+                    if 0 <= first and last < len(rects) and self._strap_clear(slot, rects, first, last, shapes):
+                        kept = [first, last]
+                        grown = True
+                        break
+            x1, y1, x2, _ = rects[kept[0]]
+            _, _, _, y2 = rects[kept[1]]
+            shapes.append(Rect("metal1", x1, y1, x2, y2, slot.net))
+            shapes += [Rect("contact_" + slot.polarity, slot.x, bottom, slot.x + ctx.cont, bottom + ctx.cont, slot.net)
+                       for bottom in slot.bottoms[kept[0]:kept[1] + 1]]
+        return [shapes]
+
+    def _strap_clear(self, slot, rects, first, last, shapes):
+        strap = Rect("metal1", rects[first][0], rects[first][1], rects[last][2], rects[last][3], slot.net)
+        if not self.clear(strap):
+            return False
+        space = self.ctx.metal_space
+        return all(strap.distance(shape) >= space or (shape.net == strap.net and strap.distance(shape) == 0)
+                   for shape in shapes if shape.layer == "metal1")
+
+    # pin bars on outputs whose metal holds too few landings
+
+    def net_region(self, net):
+        import klayout.db as db
+        region = db.Region()
+        for rect in self.placed:
+            if rect.layer == "metal1" and rect.net == net:
+                region.insert(db.Box(rect.x1, rect.y1, rect.x2, rect.y2))
+        return region.merged()
+
+    def points(self, region):
+        import klayout.db as db
+        if region.is_empty():
+            return 0
+        box = region.bbox()
+        count = 0
+        for x in self.plan.tracks.x.between(box.left, box.right):
+            for y in self.plan.tracks.y.between(box.bottom, box.top):
+                for half_x, half_y in self.plan.landings:
+                    landing = db.Region(db.Box(x - half_x, y - half_y, x + half_x, y + half_y))
+                    if (landing - region).is_empty():
+                        count += 1
+                        break
+        return count
+
+    def pin_options(self, net):
+        import klayout.db as db
+        plan = self.plan
+        region = self.net_region(net)
+        if self.points(region) >= MIN_POINTS:
+            return [[]]
+        if region.is_empty():
+            return []
+        long_half, short_half = plan.landings[0]
+        via = plan.via_width
+        options = []
+        tracks_y = plan.tracks.y.between(self.ctx.row.rail, self.ctx.row.height - self.ctx.row.rail)
+        for x in plan.tracks.x.between(self.low_x, self.high_x):
+            for low, high in zip(tracks_y, tracks_y[1:]):
+                bar = Rect("metal1", x - via // 2, low - long_half, x + via // 2, high + long_half, net)
+                if region.interacting(db.Region(db.Box(bar.x1, bar.y1, bar.x2, bar.y2))).is_empty():
+                    continue
+                options.append([bar])
+        return options
+
+    # rail straps, as many contacts from the rail as there is room for
+
+    def rail_options(self):
+        ctx = self.ctx
+        cont = ctx.cont
+
+        def strap(polarity, cx, net, kept):
+            if polarity == "nmos":
+                return Rect("metal1", cx, 0, cx + cont, max(kept) + cont + ctx.metal_end, net)
+            return Rect("metal1", cx, min(kept) - ctx.metal_end, cx + cont, ctx.row.height, net)
+
+        shapes = []
+        for slot in self.rail_slots.values():
+            polarity, net, cx, bottoms = slot.polarity, slot.net, slot.x, slot.bottoms
+            order = bottoms if polarity == "nmos" else list(reversed(bottoms))
+            kept = []
+            for bottom in order:
+                if not self.clear(strap(polarity, cx, net, kept + [bottom])) or \
+                        not all(strap(polarity, cx, net, kept + [bottom]).distance(shape) >= ctx.metal_space
+                                for shape in shapes if shape.layer == "metal1" and shape.net != net):
+                    break
+                kept.append(bottom)
+            if not kept:
+                return []
+            shapes.append(strap(polarity, cx, net, kept))
+            shapes += [Rect("contact_" + polarity, cx, bottom, cx + cont, bottom + cont, net) for bottom in kept]
+        return [shapes]
+
+    # the cell
+
+    def check(self, cell):
+        """Stop on two nets closer than their spacing, however the search came to draw them."""
+        import klayout.db as db
+        for layers, space in ((("metal1",), self.ctx.metal_space), (("poly",), self.ctx.poly_space)):
+            regions = {}
+            for box in cell.shapes(*layers):
+                regions.setdefault(box.net, db.Region()).insert(db.Box(box.x1, box.y1, box.x2, box.y2))
+            nets = sorted(regions, key=str)
+            for index, net in enumerate(nets):
+                for other in nets[index + 1:]:
+                    close = regions[net].merged().separation_check(regions[other].merged(), space)
+                    if not close.is_empty() or not (regions[net] & regions[other]).is_empty():
+                        raise UbrikError(f"{self.plan.subckt.path}: {cell.name}: the builder drew {net} and "
+                                         f"{other} closer than {space} nm on {layers[0]}, a fault of the builder")
+
+    def finish(self):
+        ctx, cell = self.ctx, self.cell
+        contact_types = {"contact_nmos": "ndc", "contact_pmos": "pdc"}
+        for kind, key, shapes in self.chosen:
+            for shape in shapes:
+                layer = contact_types.get(shape.layer, shape.layer)
+                cell.add(layer, shape.x1, shape.y1, shape.x2, shape.y2, shape.net)
+
+        self.check(cell)
+
+        # pins
+        symbolic = self.plan.symbolic
+        index = {port: number for number, port in enumerate(symbolic.ports)}
+        cell.labels = [label for label in cell.labels if label.text in RAIL.values()]
+        for label in cell.labels:
+            label.port = index[label.text]
+        for port in self.plan.signal_ports():
+            pieces = [box for box in cell.shapes("metal1") if box.net == port]
+            if not pieces:
+                raise UbrikError(f"{self.plan.subckt.path}: port {port} has no Metal1")
+            tallest = max(pieces, key=lambda box: (box.y2 - box.y1, -box.x1))
+            cell.labels.append(Label(port, "metal1", (tallest.x1, tallest.y1, tallest.x2, tallest.y2), index[port]))
+        return cell

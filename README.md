@@ -2,7 +2,7 @@
 
 ```
 make          # installs the ubrik package and builds every listed cell into build/
-make check    # runs the tests, then the sign-off: signoff run signoff/ubrik.toml
+make check    # runs the tests, the sign-off (signoff run signoff/ubrik.toml) and the pin access count
 ```
 
 UBRIK is a library of radiation-hardened infrastructure cells for IHP SG13G2 rows. The cells
@@ -17,7 +17,8 @@ and writes the GDS, from which the LEF abstract is written.
 ## Tools
 
 The build needs Python 3.11, Magic, KLayout's Python module and the IHP SG13G2 kit under
-`$PDK_ROOT`. The sign-off needs `signoff` (see `signoff help`), which judges DRC, LVS,
+`$PDK_ROOT`; the tests also run OpenROAD, and `ubrik access --tracks platform` reads the flow
+scripts under `$FLOW_HOME`. The sign-off needs `signoff` (see `signoff help`), which judges DRC, LVS,
 extraction, the LEF, originality, abutment with the kit's cells and the rebuilt views.
 A cell, view or figure is signed off only where the last line of `signoff run` is
 `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`,
@@ -32,6 +33,7 @@ the list of what is not built or not met yet, which CI prints at the end of ever
 | `rules/` | `row.toml` (row template), `hardening.toml` (locked) |
 | `layout/`, `lef/` | committed Magic scripts and LEF files, generated and saying so |
 | `signoff/` | `ubrik.toml`, the locked `ubrik.limits.toml`, and `pending` |
+| `flow/` | `tracks.tcl`, the technology LEF's routing tracks for OpenROAD |
 | `doc/` | notes and tables in reStructuredText |
 | `tests/` | pytest; `cases/` holds inputs written here, `fixtures/` inputs taken from elsewhere |
 
@@ -41,4 +43,7 @@ the list of what is not built or not met yet, which CI prints at the end of ever
 `layout/<cell>.tcl` and writes `build/gds/` and `build/lef/`. After a change to a CDL or to the
 generator, `make views` copies the fresh scripts and LEF files over the committed ones; the
 sign-off's `rebuilt` check fails until they agree. `ubrik graph CDL --subckt NAME` prints the
-diffusion graphs, the Euler path, the gaps and the tracks of one subcircuit.
+diffusion graphs, the Euler path, the gaps and the tracks of one subcircuit. `ubrik access LEF...`
+counts the on-grid Via1 landings of every signal pin, on the technology LEF's tracks or, with
+`--tracks platform`, on the flow platform's; every signal pin of a `ub_` cell needs two on the
+former (`doc/pin_access.rst`).

@@ -38,7 +38,7 @@ Results
 -------
 
 Counts from ``make access`` (``ubrik access lef/*.lef`` on both track sets) on the commit that
-adds this document, and from ``ubrik access`` on the kit's ``sg13g2_stdcell.lef`` with ``--cell``
+adds ``ub_tielo`` and ``ub_spare_aoi21``, and from ``ubrik access`` on the kit's ``sg13g2_stdcell.lef`` with ``--cell``
 for each kit cell. The platform columns give the least and the most over one period of both grids
 (7 site offsets and 8 rows, N and FN in even rows, FS and S in odd rows).
 
@@ -48,6 +48,11 @@ Cell                Pin   Kit tracks   Platform least   Platform most
 ``ub_spare_nand2``  A     2            0                1
 ``ub_spare_nand2``  B     2            0                1
 ``ub_spare_nand2``  Y     3            0                2
+``ub_spare_aoi21``  A1    2            0                1
+``ub_spare_aoi21``  A2    2            0                1
+``ub_spare_aoi21``  B1    2            0                1
+``ub_spare_aoi21``  Y     3            0                1
+``ub_tielo``        L_LO  2            0                2
 ``sg13g2_nand2_1``  A     1            0                1
 ``sg13g2_nand2_1``  B     1            0                1
 ``sg13g2_nand2_1``  Y     5            0                4

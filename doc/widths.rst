@@ -10,6 +10,8 @@ build. The kit's widths are the ``SIZE`` lines of ``sg13g2_stdcell.lef``.
 Cell                Sites  Area (um^2)  Nearest kit cell    Sites
 ==================  =====  ===========  ==================  =====
 ``ub_spare_nand2``  6      10.886       ``sg13g2_nand2_1``  4
+``ub_spare_aoi21``  8      14.515       ``sg13g2_a21oi_1``  5
+``ub_tielo``        7      12.701       ``sg13g2_tielo``    4
 ``ub_decap_4``      6      10.886       ``sg13g2_decap_4``  4
 ``ub_tap_gr``       2      3.6288       none                
 ==================  =====  ===========  ==================  =====
@@ -31,3 +33,54 @@ bench, which is not written yet.
 
 The kit's cells tap their wells through their own tie strips, so ``ub_tap_gr`` has no kit
 counterpart. It is two sites wide, the least that holds a guard tap beside the kit's pSD.
+
+``ub_spare_aoi21`` takes eight sites where the plan expected seven. Its three inputs and its
+output each need a Metal2 track of their own, and with the search's gate order the output's
+vertical wire at the right-hand diffusion end leaves no room for the last input's bar beside it
+until that end slot is widened. ``ub_tielo`` takes seven sites. Its three gates are driven from
+inner nodes, so each gate pad is wired in Metal1 to a diffusion contact, and the three wires and
+the output's landings must not cross. The shared search's own column order (the two single-row
+gates at the ends) can't be wired that way, so the builder takes another order of the same three
+columns (nMOS-only, pMOS-only, shared), which it tries when the search's order and its
+orientations fail.
+
+The generator on the kit's netlists
+-----------------------------------
+
+``ubrik widths`` runs the generator on the kit's own CDL for the eight kit cells that match ours
+and prints its width beside the kit's. The first generator column uses the kit's rules alone: no
+guard taps, no HR_NP, Activ and Metal1 kept half their spacing from the cell edge so that cells
+abut, and the nMOS band up to NW.d below the NWell. The second uses our hardening rules. The
+kit's pairs break our device bands (an nMOS and the pMOS above it may add up to 1.82 um, the kit
+uses 1.86 um), so for that column the wider fingers are narrowed to the bands first, the pMOS
+giving up the width where a pair is over the budget, as our own netlists are sized. Both columns
+keep the rule of two on-grid Via1 landings per signal pin. The decaps use the decap template,
+with the least number of sites whose gate is as long as the kit's (with the kit's fingers laid
+end to end). The figures come from ``ubrik widths`` on the commit that adds the ``widths``
+command.
+
+==================  ===  ==============  ==============  =========================================
+Kit cell            Kit  Kit rules       Hardened        Note
+==================  ===  ==============  ==============  =========================================
+``sg13g2_nand2_1``  4    4               6               pMOS narrowed from 1.12 to 1.08 um
+``sg13g2_nor2_1``   4    4               6               pMOS narrowed from 1.12 to 1.08 um
+``sg13g2_a21oi_1``  5    5               8               pMOS narrowed from 1.12 to 1.08 um
+``sg13g2_inv_2``    4    4               6               pMOS narrowed from 1.12 to 1.08 um
+``sg13g2_tielo``    4    none            7               kit rules: the layout search passes its
+                                                         limit up to five sites; hardened: MP1
+                                                         narrowed from 1.045 to 0.94 um
+``sg13g2_tiehi``    4    5               none            hardened: the layout search passes its
+                                                         limit up to seven sites
+``sg13g2_decap_4``  4    4               7               gates 1.03 um (kit rules) and 1.28 um
+                                                         (hardened) for the kit's 1 um
+``sg13g2_decap_8``  7    7               9               gates 2.47 um and 2.24 um for 2 um
+==================  ===  ==============  ==============  =========================================
+
+Under the kit's rules alone the generator matches the kit's width on six of the eight cells, so
+most of our extra width is the cost of hardening. The two guard taps and their keep-outs take
+1.40 um of every hardened cell with transistors (0.19 um keep-out, 0.30 um guard tap and 0.21 um
+Act.b on each side) against 0.21 um under the kit's rules, so 1.19 um more, about two and a half
+sites. A test checks the generator's kit-rules width of ``sg13g2_nand2_1`` against a count by
+hand: two columns and no gap, 2 * 0.105 + 2 * 0.34 + 2 * 0.13 + 0.38 = 1.53 um, so four sites.
+The builder's search can't wire the kit's tie cells in one of the two modes within its limit;
+these are listed misses of the builder, not figures.

@@ -112,6 +112,8 @@ box 0.855um 0.735um 1.065um 1.13um
 paint metal1
 box 1.365um 0.735um 1.575um 2.53um
 paint metal1
+box 1.335um 0.695um 1.545um 1.405um
+paint metal1
 box 0.855um 1.535um 1.065um 2.245um
 paint metal1
 box 0.81um 1.515um 1.28um 1.815um
@@ -138,8 +140,6 @@ box 1.39um 2.66um 1.55um 2.82um
 paint pdc
 box 1.39um 3um 1.55um 3.16um
 paint pdc
-box 1.335um 0.695um 1.545um 1.405um
-paint metal1
 box 1.9um 0um 2.06um 0.79um
 paint metal1
 box 1.9um 0.58um 2.06um 0.74um

@@ -149,3 +149,21 @@ def test_lowercase_rails_through_the_command(tmp_path, capsys):
 def test_off_grid_width_stops_with_file_and_line(ctx):
     with pytest.raises(UbrikError, match=r"nand2_off_grid\.cdl:6: MN0: w gives 702\.5 nm, off the 5 nm layout grid"):
         build(ctx, "nand2_off_grid")
+
+
+def test_tielo_wires_each_gate_from_its_diffusion():
+    import klayout.db as db
+    from ubrik.build import library
+
+    ctx = Context()
+    cell = generate("ub_tielo", library()["ub_tielo"], ctx)
+    for net in ("net1", "net2", "net3"):
+        metal = db.Region([db.Box(box.x1, box.y1, box.x2, box.y2) for box in cell.shapes("metal1") if box.net == net])
+        contacts = {layer: [box for box in cell.shapes(layer) if box.net == net] for layer in ("pc", "ndc", "pdc")}
+        assert len(contacts["pc"]) == 1, net
+        assert contacts["ndc"] or contacts["pdc"], net
+        # one piece of Metal1 holds the poly contact and the diffusion contacts
+        assert metal.merged().count() == 1, net
+        for box in contacts["pc"] + contacts["ndc"] + contacts["pdc"]:
+            assert (db.Region(db.Box(box.x1, box.y1, box.x2, box.y2)) - metal).is_empty(), net
+    assert not any(box.layer.startswith("metal2") for box in cell.boxes)

@@ -36,11 +36,26 @@ def main(argv=None):
     access.add_argument("--tracks", choices=["kit", "platform"], default="kit",
                         help="the technology LEF's tracks, or the flow platform's make_tracks.tcl")
 
+    pairing = commands.add_parser("pairing", help="the thesis's pairing rule beside the exact mode, row by row")
+    pairing.add_argument("cdls", nargs="+", metavar="CDL")
+    pairing.add_argument("--subckt", action="append", help="only these subcircuits (may be repeated)")
+
+    widths = commands.add_parser("widths", help="the generator's widths on the kit's netlists beside the kit's")
+    widths.add_argument("cells", nargs="*", help="kit cells (default: the eight that match ours)")
+    widths.add_argument("--cdl", help="the kit's CDL (default under $PDK_ROOT)")
+    widths.add_argument("--lef", help="the kit's cell LEF (default under $PDK_ROOT)")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "graph":
             from ubrik.report import graph_command
             return graph_command(args)
+        if args.command == "widths":
+            from ubrik.widths import widths_command
+            return widths_command(args)
+        if args.command == "pairing":
+            from ubrik.report import pairing_command
+            return pairing_command(args)
         if args.command == "access":
             from ubrik.access import access_command
             return access_command(args)

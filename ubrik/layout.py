@@ -55,10 +55,11 @@ class Cell:
 class Context:
     """Rule table, row template, hardening rules and bands, loaded once per build."""
 
-    def __init__(self, rules=None, row=None, hardening=None):
+    def __init__(self, rules=None, row=None, hardening=None, hardened=True):
         self.rules = rules or RuleTable.load()
         self.row = row or Row.load()
-        self.hardening = hardening or Hardening.load()
+        self.hardened = hardened
+        self.hardening = (hardening or Hardening.load()) if hardened else None
         self.bands = Bands.derive(self.rules, self.row, self.hardening)
         r = self.rules.nm
         self.cont = r("Cnt.a")
@@ -75,6 +76,15 @@ class Context:
         self.sd_extension = r("Act.c")
         self.ptap_guard_top = self.bands.ptap_guard_top
         self.ntap_guard_bottom = self.bands.ntap_guard_bottom
+
+        # Hardened cells keep their devices behind the guard taps. Under the kit's rules alone a
+        # cell keeps half the Activ and Metal1 spacing to its edge, so that neighbours abut.
+        if hardened:
+            self.pin_edge = self.row.keep_out + self.hardening.guard_width
+            self.device_edge = self.pin_edge + self.active_space
+        else:
+            self.pin_edge = -(-self.metal_space // 10) * 5
+            self.device_edge = -(-self.active_space // 10) * 5
 
     @property
     def metal_area_nm2(self):

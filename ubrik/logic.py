@@ -1,7 +1,7 @@
 """Mask builder for static logic: a symbolic cell's columns become diffusion, gates, contacts and Metal1."""
 
 from dataclasses import dataclass, replace
-from itertools import product
+from itertools import permutations, product
 
 from ubrik.access import enclosures, kit_tracks
 from ubrik.errors import UbrikError
@@ -18,8 +18,10 @@ EXTRA_SITES = 3            # sites tried past the narrowest placement
 SEARCH_LIMIT = 5000        # shape options tried per layout attempt
 CELL_LIMIT = 100000        # shape options tried per cell over every attempt
 PAD_REACH = 720            # nm, how far a gate's pad may sit from the gate centre
+INNER_STEP = 120           # nm between the places tried for a pad that is no pin
 MIN_POINTS = 2             # on-grid Via1 access points per signal pin
-VARIANT_LIMIT = 16         # orientations of the diffusion runs tried per cell width
+VARIANT_LIMIT = 48         # column orders and orientations tried per cell width
+ORDER_LIMIT = 4            # columns up to which every column order is tried
 
 
 @dataclass
@@ -80,13 +82,9 @@ def columns_of(subckt, symbolic):
 
 
 def row_widths(subckt, symbolic):
-    widths = {}
-    for polarity in ROWS:
-        found = {finger_width(device) for device in symbolic.rows[polarity].devices if device is not None}
-        if len(found) > 1:
-            raise UbrikError(f"{subckt.path}: {polarity} devices of unequal width are not drawn yet")
-        widths[polarity] = found.pop() if found else None
-    return widths
+    """Finger width of every column in each row, None where the row has no device."""
+    return {polarity: [finger_width(device) if device is not None else None
+                       for device in symbolic.rows[polarity].devices] for polarity in ROWS}
 
 
 def contacted_slots(subckt, symbolic, columns):
@@ -136,40 +134,66 @@ def _chains(devices):
     return found
 
 
-def variants(symbolic):
-    """The placed cell and the same gate order with other orientations of its diffusion runs,
-    which move contacts and so change what the Metal1 can reach."""
+def _oriented(symbolic, devices):
+    """Every way the rows can share diffusion with the devices in these columns: each run of
+    devices in a row takes one of its chains. Empty when a run has none."""
     choices = {}
     for polarity in ROWS:
-        row = symbolic.rows[polarity]
+        row = devices[polarity]
         runs = []
         column = 0
-        while column < len(row.devices):
-            if row.devices[column] is None:
+        while column < len(row):
+            if row[column] is None:
                 column += 1
                 continue
             start = column
-            while column + 1 < len(row.devices) and row.devices[column + 1] is not None:
+            while column + 1 < len(row) and row[column + 1] is not None:
                 column += 1
-            runs.append((start, column, _chains(row.devices[start:column + 1])))
+            chains = _chains(row[start:column + 1])
+            if not chains:
+                return []
+            runs.append((start, column, chains))
             column += 1
         choices[polarity] = runs
 
     def rows_for(polarity, picks):
-        row = symbolic.rows[polarity]
-        slots = [None] * (len(row.devices) + 1)
+        slots = [None] * (len(devices[polarity]) + 1)
         for (start, end, chains), pick in zip(choices[polarity], picks):
             slots[start:end + 2] = chains[pick]
-        return make_row(polarity, list(row.devices), slots)
+        return make_row(polarity, list(devices[polarity]), slots)
 
-    picks = {polarity: list(product(*(range(len(chains)) for _, _, chains in choices[polarity])))
-             for polarity in ROWS}
+    found = []
+    for nmos in product(*(range(len(chains)) for _, _, chains in choices["nmos"])):
+        for pmos in product(*(range(len(chains)) for _, _, chains in choices["pmos"])):
+            found.append(replace(symbolic, rows={"nmos": rows_for("nmos", nmos), "pmos": rows_for("pmos", pmos)}))
+    return found
+
+
+def variants(symbolic):
+    """The placed cell first, then the same gate order with its diffusion runs turned the other
+    way, which moves contacts and so changes what the Metal1 can reach, then, for a few columns,
+    the other column orders. The search's order is the best by its own cost, but a wire that the
+    pads block can need another."""
     found = [symbolic]
-    for nmos in picks["nmos"]:
-        for pmos in picks["pmos"]:
-            rows = {"nmos": rows_for("nmos", nmos), "pmos": rows_for("pmos", pmos)}
-            if any(rows[polarity].slots != symbolic.rows[polarity].slots for polarity in ROWS):
-                found.append(replace(symbolic, rows=rows))
+
+    def add(cells):
+        for cell in cells:
+            if all(any(cell.rows[polarity].slots != other.rows[polarity].slots for polarity in ROWS)
+                   for other in found):
+                found.append(cell)
+
+    columns = [tuple(symbolic.rows[polarity].devices[index] for polarity in ROWS)
+               for index in range(symbolic.columns)]
+    add(_oriented(symbolic, {polarity: [column[number] for column in columns]
+                             for number, polarity in enumerate(ROWS)}))
+    filled = [column for column in columns if any(column)]
+    if len(filled) <= ORDER_LIMIT:
+        for order in permutations(range(len(filled))):
+            # a mirror image is no other layout
+            if order[::-1] < order:
+                continue
+            add(_oriented(symbolic, {polarity: [filled[index][number] for index in order]
+                                     for number, polarity in enumerate(ROWS)}))
     return found[:VARIANT_LIMIT]
 
 
@@ -239,21 +263,37 @@ class Plan:
         self.via_width = 2 * min(min(shape) for shape in self.landings)
         r = ctx.rules.nm
         self.poly_active = r("Gat.d")
-        self.left_limit = ctx.row.keep_out + ctx.hardening.guard_width + ctx.active_space
+        self.left_limit = ctx.device_edge
 
         # diffusion spans in y
         bands = ctx.bands
         self.span = {}
-        if widths["nmos"]:
-            self.span["nmos"] = (bands.nmos_bottom, bands.nmos_bottom + widths["nmos"])
-        if widths["pmos"]:
-            self.span["pmos"] = (bands.pmos_top - widths["pmos"], bands.pmos_top)
+        for polarity in ROWS:
+            found = [width for width in widths[polarity] if width]
+            if found:
+                self.span[polarity] = self._span(polarity, max(found))
         ntop = self.span["nmos"][1] if "nmos" in self.span else bands.nmos_bottom
         pbottom = self.span["pmos"][0] if "pmos" in self.span else bands.pmos_top
         self.contact_low = ntop + ctx.cont_poly_active
         self.contact_high = pbottom - ctx.cont_poly_active - ctx.cont
         if self.contact_high < self.contact_low:
             raise UbrikError(f"{subckt.path}: no room for a gate contact between the rows")
+
+    def _span(self, polarity, width):
+        bands = self.ctx.bands
+        if polarity == "nmos":
+            return (bands.nmos_bottom, bands.nmos_bottom + width)
+        return (bands.pmos_top - width, bands.pmos_top)
+
+    def column_span(self, polarity, column):
+        return self._span(polarity, self.widths[polarity][column])
+
+    def slot_span(self, polarity, slot):
+        """The diffusion that both neighbours of a slot share: the narrower one's, as rows are
+        aligned on their outer edge."""
+        beside = [self.widths[polarity][column] for column in (slot - 1, slot)
+                  if 0 <= column < len(self.columns) and self.widths[polarity][column]]
+        return self._span(polarity, min(beside))
 
     # x of the columns
 
@@ -379,17 +419,14 @@ class Plan:
         cont, enclosure = ctx.cont, ctx.cont_enclosure
         gate_x = [(x + shift, x + shift + column.length) for x, column in zip(left, self.columns)]
         cell = frame(ctx, subckt.name, sites)
-        edge, guard = ctx.row.keep_out, ctx.hardening.guard_width
-        right_guard = cell.width - edge - guard
         fixed, activ = [], []
 
-        # diffusion segments
+        # diffusion segments; a column of its own width from slot middle to slot middle
         diff_types = {"nmos": ("ndiff", "nmos", "ndc"), "pmos": ("pdiff", "pmos", "pdc")}
         for polarity in ROWS:
             if polarity not in self.span:
                 continue
             diff, channel, _ = diff_types[polarity]
-            y1, y2 = self.span[polarity]
             column = 0
             while column < len(self.columns):
                 if self.device(polarity, column) is None:
@@ -400,10 +437,24 @@ class Plan:
                     column += 1
                 x1 = gate_x[start][0] - self.end_extension(polarity, start)
                 x2 = gate_x[column][1] + self.end_extension(polarity, column + 1)
-                cell.add(diff, x1, y1, x2, y2)
-                activ.append(Rect("activ", x1, y1, x2, y2, None))
+                pieces, channels = [], []
                 for index in range(start, column + 1):
-                    cell.add(channel, gate_x[index][0], y1, gate_x[index][1], y2, self.columns[index].gate)
+                    y1, y2 = self.column_span(polarity, index)
+                    left_edge = x1 if index == start else (gate_x[index - 1][1] + gate_x[index][0]) // 2
+                    right_edge = x2 if index == column else (gate_x[index][1] + gate_x[index + 1][0]) // 2
+                    left_edge -= left_edge % 5
+                    right_edge -= right_edge % 5
+                    if pieces and pieces[-1][1:3] == [y1, y2]:
+                        pieces[-1][0] = right_edge
+                    else:
+                        pieces.append([right_edge, y1, y2, left_edge])
+                    channels.append((gate_x[index][0], y1, gate_x[index][1], y2, self.columns[index].gate))
+                # diffusion first: the gate paint over it makes the transistor
+                for right_edge, y1, y2, left_edge in pieces:
+                    cell.add(diff, left_edge, y1, right_edge, y2)
+                    activ.append(Rect("activ", left_edge, y1, right_edge, y2, None))
+                for x1_gate, y1, x2_gate, y2, net in channels:
+                    cell.add(channel, x1_gate, y1, x2_gate, y2, net)
                 column += 1
         for box in cell.shapes("psd", "nsd"):
             activ.append(Rect("activ", box.x1, box.y1, box.x2, box.y2, None))
@@ -413,10 +464,11 @@ class Plan:
             if not column.rows:
                 continue
             x1, x2 = gate_x[index]
-            low = self.span[column.rows[0]][0] - ctx.endcap
-            high = self.span[column.rows[-1]][1] + ctx.endcap
+            spans = [self.column_span(polarity, index) for polarity in column.rows]
+            low = spans[0][0] - ctx.endcap
+            high = spans[-1][1] + ctx.endcap
             fixed.append(Rect("poly", x1, low, x2, high, column.gate))
-            edges = [low] + [y for polarity in column.rows for y in self.span[polarity]] + [high]
+            edges = [low] + [y for span in spans for y in span] + [high]
             for y1, y2 in zip(edges[0::2], edges[1::2]):
                 cell.add("poly", x1, y1, x2, y2, column.gate)
 
@@ -425,17 +477,18 @@ class Plan:
         for polarity in ROWS:
             if polarity not in self.span:
                 continue
-            y1, y2 = self.span[polarity]
             for slot, net in enumerate(self.symbolic.rows[polarity].slots):
                 if self.needs[polarity][slot]:
+                    y1, y2 = self.slot_span(polarity, slot)
                     cx = self.contact_x(left, polarity, slot, shift)
                     slots[polarity, slot] = Slot(polarity, slot, net, cx, contact_column(ctx, y1 + enclosure, y2 - enclosure))
 
         # rails and guard taps
-        guard_tops = []
-        for x1 in (edge, right_guard):
-            guard_tap(ctx, cell, x1, x1 + guard, "p", ctx.ptap_guard_top)
-            guard_tap(ctx, cell, x1, x1 + guard, "n", ctx.ntap_guard_bottom)
+        if ctx.hardened:
+            edge, guard = ctx.row.keep_out, ctx.hardening.guard_width
+            for x1 in (edge, cell.width - edge - guard):
+                guard_tap(ctx, cell, x1, x1 + guard, "p", ctx.ptap_guard_top)
+                guard_tap(ctx, cell, x1, x1 + guard, "n", ctx.ntap_guard_bottom)
         for box in cell.shapes("metal1"):
             fixed.append(Rect("metal1", box.x1, box.y1, box.x2, box.y2, box.net))
         for box in cell.shapes("psd", "nsd", "ptap"):
@@ -463,7 +516,7 @@ class Search:
         self.tries = 0
         self.worst = 0
         self.chosen = []
-        self.low_x = self.ctx.row.keep_out + self.ctx.hardening.guard_width
+        self.low_x = self.ctx.pin_edge
         self.high_x = cell.width - self.low_x
 
     # spacing
@@ -477,9 +530,6 @@ class Search:
             distance = rect.distance(other)
             if other.net != rect.net and distance < space:
                 return False
-            # shapes of one net either touch or keep the spacing, so no notch is left between them
-            if other.net == rect.net and 0 < distance < space:
-                return False
         if rect.layer == "poly":
             for other in self.activ:
                 if rect.distance(other) < self.plan.poly_active:
@@ -487,13 +537,28 @@ class Search:
         return True
 
     def fits(self, shapes):
-        return all(self.clear(shape) for shape in shapes)
+        return all(self.clear(shape) for shape in shapes) and self.no_notch(shapes)
+
+    def no_notch(self, shapes):
+        """Shapes of one net, merged, keep their own spacing too, so no slit or notch is left."""
+        import klayout.db as db
+        nets = {(shape.layer, shape.net) for shape in shapes if shape.layer in ("metal1", "poly")}
+        for layer, net in nets:
+            region = db.Region()
+            for rect in self.placed + shapes:
+                if rect.layer == layer and rect.net == net:
+                    region.insert(db.Box(rect.x1, rect.y1, rect.x2, rect.y2))
+            space = self.ctx.metal_space if layer == "metal1" else self.ctx.poly_space
+            if not region.merged().space_check(space).is_empty():
+                return False
+        return True
 
     # elements
 
     def elements(self):
         """Trunks of diffusion nets first, since they have the fewest options, then the gate pads,
-        then trunks that reach a pad, the pin bars of outputs and last the rail straps."""
+        each followed by the trunk that reaches it, the straps, the pin bars of outputs and last
+        the rail straps."""
         plan = self.plan
         ports = plan.signal_ports()
         pads = {}
@@ -501,9 +566,6 @@ class Search:
             if column.gate is not None:
                 pads.setdefault(column.gate, []).append(index)
         # one pad per gate net; its poly flag runs across every column of that gate
-        items = [("pad", indexes[0], net in ports) for net, indexes in pads.items()]
-        items.sort(key=lambda item: (not item[2], item[1]))
-
         members = {}
         for key, slot in self.signal_slots.items():
             members.setdefault(slot.net, []).append(("slot", key))
@@ -512,10 +574,16 @@ class Search:
         self.members = members
         joined = sorted((net for net, found in members.items() if len(found) > 1),
                         key=lambda net: (-len(members[net]), net))
-        plain = [("route", net, None) for net in joined if net not in pads]
-        reaching = [("route", net, None) for net in joined if net in pads]
-        return plain + items + reaching + [("straps", None, None)] + [("pin", net, None) for net in ports] \
-            + [("rails", None, None)]
+        items = [("route", net, None) for net in joined if net not in pads]
+        # outputs get their landings before the pads crowd them
+        items += [("early pin", net, None) for net in ports if net in members and net not in pads]
+
+        # input pins first; a pad that joins diffusion is followed at once by its trunk, which it constrains
+        for net, indexes in sorted(pads.items(), key=lambda item: (item[0] not in ports, item[1][0])):
+            items.append(("pad", indexes[0], net in ports))
+            if net in joined:
+                items.append(("route", net, None))
+        return items + [("straps", None, None)] + [("pin", net, None) for net in ports] + [("rails", None, None)]
 
     def run(self):
         self.items = self.elements()
@@ -572,6 +640,8 @@ class Search:
             return self.route_options(key)
         if kind == "pin":
             return self.pin_options(key)
+        if kind == "early pin":
+            return self.pin_options(key, early=True)
         if kind == "straps":
             return self.strap_options()
         return self.rail_options()
@@ -612,11 +682,15 @@ class Search:
                                                lowest, highest, [y - cont // 2])
             return found
 
+        # an inner pad joins a trunk anyway, so a coarse grid of places will do
         height = max(cont + 2 * ctx.metal_end, via)
-        for shift in sorted(range(-PAD_REACH, PAD_REACH + 1, STEP * 2), key=lambda s: (abs(s), s)):
+        low = plan.contact_low + -plan.contact_low % 5
+        high = plan.contact_high - plan.contact_high % 5
+        heights = sorted({low, high, (low + high) // 2 - (low + high) // 2 % 5})
+        for shift in sorted(range(-PAD_REACH, PAD_REACH + 1, INNER_STEP), key=lambda s: (abs(s), s)):
             cx = centre + shift - cont // 2
             cx -= cx % 5
-            for cy in range(plan.contact_low + -plan.contact_low % 5, plan.contact_high + 1, STEP * 2):
+            for cy in heights:
                 bar = (cx - side, cy - (height - cont) // 2, cx + cont + side, cy + cont + (height - cont) // 2)
                 found += self._pads_in_bar(net, index, bar, [cx], lowest, highest, [cy])
         return found
@@ -674,11 +748,11 @@ class Search:
             x1, x2 = self.gate_x[number]
             rows = plan.columns[number].rows
             if rows == ("nmos",):
-                top = plan.span["nmos"][1] + ctx.endcap
+                top = plan.column_span("nmos", number)[1] + ctx.endcap
                 if py2 > top:
                     shapes.append(Rect("poly", x1, top, x2, py2, net))
             elif rows == ("pmos",):
-                bottom = plan.span["pmos"][0] - ctx.endcap
+                bottom = plan.column_span("pmos", number)[0] - ctx.endcap
                 if py1 < bottom:
                     shapes.append(Rect("poly", x1, py1, x2, bottom, net))
         shapes.append(Rect("pc", cx, cy, cx + cont, cy + cont, net))
@@ -822,13 +896,18 @@ class Search:
                         break
         return count
 
-    def pin_options(self, net):
+    def pin_options(self, net, early=False):
+        """Nothing where the net's metal already lands two vias, else a bar on a Metal2 track
+        across two Metal1 tracks that touches the net. Before the straps are drawn, a bar also
+        covers one contact of the net's slots, so that its strap is sure to meet it."""
         import klayout.db as db
         plan = self.plan
         region = self.net_region(net)
         if self.points(region) >= MIN_POINTS:
             return [[]]
-        if region.is_empty():
+        contacts = [self._contact_rect(slot, bottom) for slot in self.signal_slots.values() if slot.net == net
+                    for bottom in slot.bottoms] if early else []
+        if region.is_empty() and not contacts:
             return []
         long_half, short_half = plan.landings[0]
         via = plan.via_width
@@ -836,10 +915,12 @@ class Search:
         tracks_y = plan.tracks.y.between(self.ctx.row.rail, self.ctx.row.height - self.ctx.row.rail)
         for x in plan.tracks.x.between(self.low_x, self.high_x):
             for low, high in zip(tracks_y, tracks_y[1:]):
-                bar = Rect("metal1", x - via // 2, low - long_half, x + via // 2, high + long_half, net)
-                if region.interacting(db.Region(db.Box(bar.x1, bar.y1, bar.x2, bar.y2))).is_empty():
-                    continue
-                options.append([bar])
+                bar = (x - via // 2, low - long_half, x + via // 2, high + long_half)
+                if not region.interacting(db.Region(db.Box(*bar))).is_empty():
+                    options.append([Rect("metal1", *bar, net)])
+                for x1, y1, x2, y2 in contacts:
+                    if x1 < bar[2] and bar[0] < x2 and bar[1] <= y1 and y2 <= bar[3]:
+                        options.append([Rect("metal1", min(bar[0], x1), bar[1], max(bar[2], x2), bar[3], net)])
         return options
 
     # rail straps, as many contacts from the rail as there is room for
@@ -880,6 +961,10 @@ class Search:
             for box in cell.shapes(*layers):
                 regions.setdefault(box.net, db.Region()).insert(db.Box(box.x1, box.y1, box.x2, box.y2))
             nets = sorted(regions, key=str)
+            for net in nets:
+                if not regions[net].merged().space_check(space).is_empty():
+                    raise UbrikError(f"{self.plan.subckt.path}: {cell.name}: the builder left {net} closer to "
+                                     f"itself than {space} nm on {layers[0]}, a fault of the builder")
             for index, net in enumerate(nets):
                 for other in nets[index + 1:]:
                     close = regions[net].merged().separation_check(regions[other].merged(), space)

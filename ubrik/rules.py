@@ -156,7 +156,7 @@ class Bands:
         pmos_bottom = row.nwell_bottom + rules.nm("NW.c")
         # Magic grows pSD by pSD.i around a PFET gate, and that pSD must stay pSD.d1 off the well tie.
         pmos_top = row.height - row.tie_half - rules.nm("pSD.d1") - rules.nm("pSD.i")
-        pair_budget = pmos_top - nmos_bottom - hardening.np_min
+        pair_budget = pmos_top - nmos_bottom - hardening.np_min if hardening else None
 
         # A substrate guard tap keeps pSD.b to the pSD around the pMOS band, which starts pSD.i
         # below the lowest pMOS Activ in our cells and in the kit's. HR_GR has each guard tap
@@ -164,7 +164,7 @@ class Bands:
         ptap_guard_top = pmos_bottom - rules.nm("pSD.i") - rules.nm("pSD.b") - rules.nm("pSD.c1")
         ntap_guard_bottom = row.nwell_bottom + rules.nm("NW.e")
         well_edge = row.nwell_bottom - rules.nm("NW.d")
-        if ptap_guard_top <= well_edge:
+        if hardening and ptap_guard_top <= well_edge:
             nmos_top, rule = ptap_guard_top, "the substrate guard tap's top (HR_GR, pSD.b to the pMOS pSD)"
         else:
             nmos_top, rule = well_edge, "NW.d below the NWell"
@@ -234,7 +234,7 @@ def check_bands(subckt, bands):
                 f"over the {bands.limit(polarity)}")
         if widest[polarity] is None or width > widest[polarity][0]:
             widest[polarity] = (width, device)
-    if widest["nmos"] and widest["pmos"]:
+    if widest["nmos"] and widest["pmos"] and bands.pair_budget is not None:
         (nwidth, ndevice), (pwidth, pdevice) = widest["nmos"], widest["pmos"]
         if nwidth + pwidth > bands.pair_budget:
             raise UbrikError(

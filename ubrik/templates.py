@@ -38,6 +38,11 @@ def mos_caps(subckt):
     return caps
 
 
+def decap_gate(ctx, sites):
+    """Gate length of a decap `sites` wide: what is left between the contacted diffusion ends."""
+    return sites * ctx.row.site - 2 * (ctx.device_edge + ctx.cont_enclosure + ctx.cont + ctx.cont_gate)
+
+
 def decap(ctx, subckt, sites):
     """One nMOS and one pMOS capacitor, gates split between the rows and each diffusion contacted at both ends.
 
@@ -60,11 +65,13 @@ def decap(ctx, subckt, sites):
     cont, enclosure, space = ctx.cont, ctx.cont_enclosure, ctx.metal_space
 
     # columns: guard, diffusion end with contacts, gate, diffusion end, guard
-    left_diff = edge + guard + ctx.active_space
+    left_diff = ctx.device_edge
     right_diff = cell.width - left_diff
     left_cont = left_diff + enclosure
     right_cont = right_diff - enclosure - cont
     gate = (left_cont + cont + ctx.cont_gate, right_cont - ctx.cont_gate)
+    if gate[1] - gate[0] != decap_gate(ctx, sites):
+        raise UbrikError(f"{subckt.path}: the decap's gate and decap_gate disagree, a fault of the builder")
     if gate[1] - gate[0] != nlength:
         raise UbrikError(f"{subckt.path}: {sites} sites give {gate[1] - gate[0]} nm gates, the netlist asks {nlength} nm")
 

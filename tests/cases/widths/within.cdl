@@ -1,0 +1,5 @@
+* A pair within the bands, left as it is
+.SUBCKT within Y A VDD VSS
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN0 Y A VSS VSS sg13_lv_nmos w=0.70u l=0.13u
+.ENDS

@@ -167,3 +167,16 @@ def test_tielo_wires_each_gate_from_its_diffusion():
         for box in contacts["pc"] + contacts["ndc"] + contacts["pdc"]:
             assert (db.Region(db.Box(box.x1, box.y1, box.x2, box.y2)) - metal).is_empty(), net
     assert not any(box.layer.startswith("metal2") for box in cell.boxes)
+
+
+@pytest.mark.parametrize("turned_first", [False, True])
+def test_the_narrower_of_two_orders_wins_in_either_order(ctx, monkeypatch, turned_first):
+    import ubrik.logic
+
+    # The search's own NAND2 orientation needs seven sites and the turned one six.
+    found = ubrik.logic.variants
+    monkeypatch.setattr(ubrik.logic, "variants",
+                        lambda symbolic: found(symbolic)[::-1] if turned_first else found(symbolic))
+    cell = build(ctx, "nand2_widest_nmos")
+    assert cell.width == 6 * ctx.row.site
+    assert "diffusion turned" in cell.note

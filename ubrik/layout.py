@@ -43,6 +43,7 @@ class Cell:
     labels: list = field(default_factory=list)
     cell_class: str = "CORE"
     source: str = ""
+    note: str = ""
 
     def add(self, layer, x1, y1, x2, y2, net=None):
         self.boxes.append(Box(layer, x1, y1, x2, y2, net))

@@ -175,17 +175,19 @@ def variants(symbolic):
     the other column orders. The search's order is the best by its own cost, but a wire that the
     pads block can need another."""
     found = [symbolic]
+    origins = ["the shared search's order"]
 
-    def add(cells):
+    def add(cells, origin):
         for cell in cells:
             if all(any(cell.rows[polarity].slots != other.rows[polarity].slots for polarity in ROWS)
                    for other in found):
                 found.append(cell)
+                origins.append(origin)
 
     columns = [tuple(symbolic.rows[polarity].devices[index] for polarity in ROWS)
                for index in range(symbolic.columns)]
     add(_oriented(symbolic, {polarity: [column[number] for column in columns]
-                             for number, polarity in enumerate(ROWS)}))
+                             for number, polarity in enumerate(ROWS)}), "the search's order, diffusion turned")
     filled = [column for column in columns if any(column)]
     if len(filled) <= ORDER_LIMIT:
         for order in permutations(range(len(filled))):
@@ -193,7 +195,9 @@ def variants(symbolic):
             if order[::-1] < order:
                 continue
             add(_oriented(symbolic, {polarity: [filled[index][number] for index in order]
-                                     for number, polarity in enumerate(ROWS)}))
+                                     for number, polarity in enumerate(ROWS)}), "another column order")
+    for cell, origin in zip(found, origins):
+        cell.origin = origin
     return found[:VARIANT_LIMIT]
 
 
@@ -237,7 +241,9 @@ def logic(ctx, subckt, symbolic):
                         raise UbrikError(f"{subckt.path}: {subckt.name}: the layout search passed CELL_LIMIT, "
                                          f"{CELL_LIMIT} shape options, up to {sites} sites ({last})")
                     try:
-                        return plan.draw(left, shift, sites)
+                        cell = plan.draw(left, shift, sites)
+                        cell.note = plan.describe()
+                        return cell
                     except RoutingFailure as error:
                         failure = error
                         last = str(error)
@@ -278,6 +284,14 @@ class Plan:
         self.contact_high = pbottom - ctx.cont_poly_active - ctx.cont
         if self.contact_high < self.contact_low:
             raise UbrikError(f"{subckt.path}: no room for a gate contact between the rows")
+
+    def describe(self):
+        """The gate order and slots that were drawn, and where they came from."""
+        origin = getattr(self.symbolic, "origin", "the shared search's order")
+        gates = " ".join(column.gate or "-" for column in self.columns)
+        rows = "; ".join(f"{polarity} " + " ".join(net or "-" for net in self.symbolic.rows[polarity].slots)
+                         for polarity in ROWS)
+        return f"columns {gates} ({origin}); slots {rows}"
 
     def _span(self, polarity, width):
         bands = self.ctx.bands

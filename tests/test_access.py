@@ -187,15 +187,19 @@ BUF_1_X = [
 ]
 
 
-def test_hand_count_buf_1_x(kit_macros, kit, shapes):
-    macro = kit_macros["sg13g2_buf_1"]
-    pin = pin_of(macro, "X")
+def check_hand_count(macro, name, table, kit, shapes):
+    pin = pin_of(macro, name)
     box = pin.region.bbox()
     crossings = [(x, y) for x in kit.x.between(box.left, box.right) for y in kit.y.between(box.bottom, box.top)]
-    assert crossings == [(x, y) for x, y, _, _ in BUF_1_X]
-    for x, y, fits, why in BUF_1_X:
+    assert crossings == [(x, y) for x, y, _, _ in table]
+    for x, y, fits, why in table:
         assert pin.fits(x, y, shapes) == fits, why
-    assert count(macro, pin, kit, shapes) == sum(fits for _, _, fits, _ in BUF_1_X) == 3
+    assert count(macro, pin, kit, shapes) == sum(fits for _, _, fits, _ in table)
+
+
+def test_hand_count_buf_1_x(kit_macros, kit, shapes):
+    check_hand_count(kit_macros["sg13g2_buf_1"], "X", BUF_1_X, kit, shapes)
+    assert sum(fits for _, _, fits, _ in BUF_1_X) == 3
 
 
 # orientation and offset
@@ -410,14 +414,7 @@ NAND2 = {
 
 @pytest.mark.parametrize("name", sorted(NAND2))
 def test_hand_count_ub_spare_nand2(name, kit, shapes):
-    macro = macro_of(ROOT / "lef" / "ub_spare_nand2.lef")
-    pin = pin_of(macro, name)
-    box = pin.region.bbox()
-    crossings = [(x, y) for x in kit.x.between(box.left, box.right) for y in kit.y.between(box.bottom, box.top)]
-    assert crossings == [(x, y) for x, y, _, _ in NAND2[name]]
-    for x, y, fits, why in NAND2[name]:
-        assert pin.fits(x, y, shapes) == fits, why
-    assert count(macro, pin, kit, shapes) == sum(fits for _, _, fits, _ in NAND2[name])
+    check_hand_count(macro_of(ROOT / "lef" / "ub_spare_nand2.lef"), name, NAND2[name], kit, shapes)
 
 
 @pytest.mark.parametrize("path", UB_LEFS, ids=lambda path: path.stem)

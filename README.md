@@ -46,4 +46,7 @@ sign-off's `rebuilt` check fails until they agree. `ubrik graph CDL --subckt NAM
 diffusion graphs, the Euler path, the gaps and the tracks of one subcircuit. `ubrik access LEF...`
 counts the on-grid Via1 landings of every signal pin, on the technology LEF's tracks or, with
 `--tracks platform`, on the flow platform's; every signal pin of a `ub_` cell needs two on the
-former (`doc/pin_access.rst`).
+former (`doc/pin_access.rst`). `ubrik widths` runs the generator on the kit's own netlists and
+prints its widths beside the kit's, under the kit's rules alone and with ours (`doc/widths.rst`),
+and `ubrik pairing CDL...` prints the thesis's pairing rule beside the exact mode for every row
+(`doc/pairing.rst`).

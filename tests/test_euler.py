@@ -247,6 +247,58 @@ def test_single_row_with_loops_only():
     assert result.nets == ["VSS", "VSS"] and result.cost == (0, 1, 1)
 
 
+@pytest.mark.parametrize("name, costs", [
+    ("loops", {(1, 4), (2, 6)}),
+    ("loops_reversed", {(1, 4), (2, 6)}),
+    ("spans", {(2, 5), (2, 6)}),
+    ("spans_reversed", {(2, 5), (2, 6)}),
+])
+def test_single_row_gate_order_whatever_the_card_order(name, costs):
+    # The search meets the dearer path first in loops_reversed and spans, and the cheaper
+    # one first in the other two, so neither the first nor the last path found will do.
+    graph = diffusion_graph(read_subckt(CASES / "gate_order.cdl", name).devices, "nmos")
+    assert all_euler_costs(graph) == costs
+    assert euler_path(graph).cost == (0,) + min(costs)
+    assert euler_path(graph, "exact").cost == (0,) + min(costs)
+
+
+def pairing_costs(graph):
+    """Cost of the best path of each pairing, in the order all_pairings offers them."""
+    return {tuple(numbered_pairs(graph, pairs)): (len(pairs),) + min(all_euler_costs(graph.with_pseudo_edges(pairs)))
+            for pairs in all_pairings(graph)}
+
+
+def numbered_pairs(graph, pairs):
+    return [tuple(sorted((graph.numbers[left], graph.numbers[right]))) for left, right in pairs]
+
+
+@pytest.mark.parametrize("name, cheap, dear", [("odd_four", (2, 3), (3, 4)), ("odd_four_reversed", (1, 3), (1, 2))])
+def test_exact_pairing_whatever_the_numbering(name, cheap, dear):
+    # w-u is the cheap pseudo-edge and w-v the dear one. all_pairings offers w-v before w-u
+    # in odd_four and after it, last of all, in odd_four_reversed.
+    graph = diffusion_graph(read_subckt(CASES / "pairing.cdl", name).devices, "nmos")
+    costs = pairing_costs(graph)
+    offered = list(costs)
+    assert costs[(cheap,)] == (1, 2, 8) == min(costs.values())
+    assert costs[(dear,)] == (1, 3, 12)
+    assert list(costs.values()).count(min(costs.values())) == 1
+    assert (offered.index((dear,)) < offered.index((cheap,))) == (name == "odd_four")
+    exact = euler_path(graph, "exact")
+    assert numbered_pairs(graph, exact.pseudo_edges) == [cheap]
+    assert exact.cost == (1, 2, 8)
+
+
+@pytest.mark.parametrize("name, pair, cost", [("odd_four", (3, 4), (1, 3, 12)),
+                                              ("odd_four_reversed", (1, 3), (1, 2, 8))])
+def test_thesis_pairing_follows_the_numbering(name, pair, cost):
+    # u and v tie on three edges, and the rule takes the later number, which is v in
+    # odd_four and u in odd_four_reversed.
+    graph = diffusion_graph(read_subckt(CASES / "pairing.cdl", name).devices, "nmos")
+    thesis = euler_path(graph, "thesis")
+    assert numbered_pairs(graph, thesis.pseudo_edges) == [pair]
+    assert thesis.cost == cost
+
+
 # shared rows
 
 def test_nand2_needs_two_columns_and_keeps_y_aligned():
@@ -330,6 +382,57 @@ def test_a_gate_in_both_rows_keeps_one_column():
     assert cell.columns == 5
     placement = shared_order(*shared(devices))
     assert placement.cost == min(all_order_costs(*shared(devices))) == (5, 3, 10, -1)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_first_tie_break_takes_fewer_columns(reverse):
+    # Both rows are two-device chains. In reverse card order the search first places B
+    # drain first in both rows, so A only fits after an empty column.
+    nmos_devices = [mos("MN0", "VSS", "A", "n1"), mos("MN1", "n1", "B", "n2")]
+    pmos_devices = [mos("MP0", "p1", "A", "Y", "pmos"), mos("MP1", "Y", "B", "VDD", "pmos")]
+    costs = all_order_costs(tuple(nmos_devices), tuple(pmos_devices))
+    assert {(2, 0, 0, 0), (3, 2, 6, 0)} <= costs
+    if reverse:
+        nmos_devices.reverse()
+        pmos_devices.reverse()
+    placement = shared_order(nmos_devices, pmos_devices)
+    assert placement.cost == (2, 0, 0, 0)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_second_tie_break_takes_fewer_tracks(reverse):
+    # A and C close a loop in both rows and B sits apart, so every order takes 4 columns.
+    # In reverse card order the first order found runs both loops from the far side
+    # (n1 Y n1 and VDD Y VDD), which costs 3 tracks and 6 pitches. Run from Y they need 2 and 5.
+    nmos_devices = [mos("MN0", "Y", "A", "n1"), mos("MN1", "n2", "B", "VSS"), mos("MN2", "n1", "C", "Y")]
+    pmos_devices = [mos("MP0", "Y", "A", "VDD", "pmos"), mos("MP1", "Y", "B", "p1", "pmos"),
+                    mos("MP2", "VDD", "C", "Y", "pmos")]
+    costs = all_order_costs(tuple(nmos_devices), tuple(pmos_devices))
+    assert {(4, 2, 5, -2), (4, 3, 6, 0)} <= costs
+    assert min(cost[0] for cost in costs) == 4
+    if reverse:
+        nmos_devices.reverse()
+        pmos_devices.reverse()
+    placement = shared_order(nmos_devices, pmos_devices)
+    assert placement.cost == (4, 2, 5, -2)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_third_tie_break_takes_less_metal(reverse):
+    # The nMOS row needs a break, so the pMOS chain gets an empty column too. Every order
+    # takes 3 columns and 1 track; the best keeps p1 on both sides of the empty column
+    # (1 pitch), and the first order met in reverse card order stretches p1 over 3.
+    nmos_devices = [mos("MN0", "Y", "A", "n1"), mos("MN1", "VSS", "B", "n2")]
+    pmos_devices = [mos("MP0", "VDD", "A", "p1", "pmos"), mos("MP1", "p1", "B", "Y", "pmos")]
+    costs = all_order_costs(tuple(nmos_devices), tuple(pmos_devices))
+    assert {cost[:2] for cost in costs} == {(3, 1)}
+    assert {(3, 1, 1, 0), (3, 1, 3, 0)} <= costs
+    if reverse:
+        nmos_devices.reverse()
+        pmos_devices.reverse()
+    placement = shared_order(nmos_devices, pmos_devices)
+    assert placement.cost == (3, 1, 1, 0)
+    assert placement.slots["pmos"][1:3] == ["p1", "p1"]
 
 
 @pytest.mark.parametrize("reverse", [False, True])

@@ -145,6 +145,15 @@ def test_thesis_rule_prefers_degree_three_over_one(reverse):
     assert [set(pair) for pair in thesis_pairing(graph)] == [{"h", "m"}]
 
 
+@pytest.mark.parametrize("name, later", [("odd_four", "v"), ("odd_four_reversed", "u")])
+def test_thesis_rule_tie_follows_the_card_order(name, later):
+    # u and v both have three edges, so the card order decides which one joins w
+    graph = diffusion_graph(read_subckt(CASES / "pairing.cdl", name).devices, "nmos")
+    degrees = graph.degrees()
+    assert degrees["u"] == degrees["v"] == 3 and degrees["w"] == 5
+    assert [set(pair) for pair in thesis_pairing(graph)] == [{"w", later}]
+
+
 def test_thesis_rule_repeats_until_two_are_left():
     devices = [mos(f"M{index}", "hub", f"G{index}", f"leaf{index}") for index in range(5)]
     graph = diffusion_graph(devices, "nmos")

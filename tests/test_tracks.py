@@ -94,6 +94,51 @@ def test_left_edge_takes_the_fewest_tracks(reverse):
                     assert spans[other][1] < first or last < spans[other][0]
 
 
+# Spans a 0-2, c 1-4, b 3-8 and e 5-7: never more than two at once
+CROSSING = ["a", "c", "a", "b", "c", "e", "b", "e", "b"]
+
+
+def first_fit_by_end(slots):
+    """Track count when nets are packed in the order their spans end, each on the first
+    track it fits. This greedy misses the least count for some orders."""
+    tracks = []
+    for span in sorted(intervals(slots).values(), key=lambda span: (span[1], span[0])):
+        for track in tracks:
+            if not any(span[0] <= other[1] and other[0] <= span[1] for other in track):
+                track.append(span)
+                break
+        else:
+            tracks.append([span])
+    return len(tracks)
+
+
+def check_tracks(tracks, slots):
+    spans = intervals(slots)
+    assert sorted(net for track in tracks for net in track) == sorted(spans)
+    for track in tracks:
+        for one in track:
+            for other in track:
+                if one != other:
+                    assert spans[other][1] < spans[one][0] or spans[one][1] < spans[other][0], (one, other)
+
+
+def test_crossing_spans_trap_a_greedy_packing():
+    # Forward, b ends last and finds a and e on one track and c on the other.
+    assert [first_fit_by_end(CROSSING), first_fit_by_end(CROSSING[::-1])] == [3, 2]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_tracks_whatever_the_span_order(reverse):
+    slots = CROSSING[::-1] if reverse else CROSSING
+    assert overlap_depth(list(intervals(slots).values())) == 2
+    tracks = left_edge(slots)
+    assert len(tracks) == 2
+    check_tracks(tracks, slots)
+    thesis = thesis_tracks(path_of(slots))
+    assert thesis.count == 2
+    check_tracks(thesis.tracks, slots)
+
+
 @pytest.mark.parametrize("spans", [[(0, 5), (1, 2), (3, 4)], [(3, 4), (1, 2), (0, 5)]])
 def test_depth_is_the_greatest_overlap(spans):
     assert overlap_depth(spans) == 2

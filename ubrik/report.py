@@ -1,11 +1,12 @@
-"""The ubrik graph command: diffusion graphs, paths and tracks of one subcircuit."""
+"""The ubrik graph and pairing commands: diffusion graphs, paths, pairings and tracks."""
 
 import json
 from dataclasses import dataclass, field
 
-from ubrik.euler import EXPANSION_LIMIT, euler_path, located, place, row_path, row_pseudo_edges
-from ubrik.graph import BREAK, BREAK_TEXT, POLARITIES, GraphError, diffusion_graph, row_devices
-from ubrik.netlist import read_subckt
+from ubrik.euler import (EXPANSION_LIMIT, PAIRINGS, SearchLimitError, euler_path, located, place, row_path,
+                         row_pseudo_edges)
+from ubrik.graph import BREAK, BREAK_TEXT, POLARITIES, GraphError, diffusion_graph, row_devices, thesis_pairing
+from ubrik.netlist import NetlistError, list_subckts, read_subckt
 from ubrik.tracks import thesis_tracks
 
 
@@ -187,4 +188,142 @@ def graph_command(args):
         print(json.dumps(report_json(report), indent=2))
     else:
         print(report_text(report))
+    return 0
+
+
+# ubrik pairing
+
+@dataclass
+class PairingRow:
+    subckt: str
+    polarity: str
+    mode: str
+    pseudo_edges: str             # as printed, in Step 1 numbers
+    cost: tuple = None            # (gaps, tracks, metal length), None on failure
+    thesis_tracks: int = 0
+    failure: str = ""
+
+
+@dataclass
+class SharedLine:
+    subckt: str
+    columns: int = 0
+    gaps: dict = field(default_factory=dict)
+    tracks: int = 0
+    thesis_tracks: int = 0
+    metal_length: int = 0
+    failure: str = ""
+
+
+@dataclass
+class EmptyLine:
+    subckt: str
+
+
+def _numbered_pairs(graph, pairs):
+    numbered = sorted(sorted((graph.numbers[left], graph.numbers[right])) for left, right in pairs)
+    return " ".join(f"{left}-{right}" for left, right in numbered) or "none"
+
+
+def _pairing_row(subckt, graph, mode, limit):
+    try:
+        result = euler_path(graph, mode, limit)
+    except (GraphError, SearchLimitError) as error:
+        # The thesis rule still names its pseudo-edges when they leave the graph split.
+        pairs = _numbered_pairs(graph, thesis_pairing(graph)) if mode == "thesis" else "-"
+        failure = str(error).removeprefix(f"{graph.polarity} row: ")
+        return PairingRow(subckt.name, graph.polarity, mode, pairs, failure=failure)
+    return PairingRow(subckt.name, graph.polarity, mode, _numbered_pairs(graph, result.pseudo_edges),
+                      result.cost, thesis_tracks(result.labels()).count)
+
+
+def _shared_line(subckt, limit):
+    try:
+        cell = place(subckt, limit=limit)
+    except SearchLimitError as error:
+        # place() puts the .SUBCKT card in front, which the table already names
+        return SharedLine(subckt.name, failure=str(error).removeprefix(f"{subckt.path}:{subckt.line}: "))
+    rows = cell.rows.values()
+    return SharedLine(subckt.name, cell.columns,
+                      {row.polarity: row.gaps for row in rows},
+                      sum(len(row.tracks) for row in rows),
+                      sum(thesis_tracks(row_path(row)).count for row in rows),
+                      sum(row.metal_length for row in rows))
+
+
+def pairing_study(subckt, limit=EXPANSION_LIMIT):
+    """Rows of the pairing table for one subcircuit, then its shared line if it has both rows."""
+    with located(subckt):
+        filled = [polarity for polarity in POLARITIES if row_devices(subckt.devices, polarity)]
+        if not filled:
+            return [EmptyLine(subckt.name)]
+        lines = []
+        for polarity in filled:
+            graph = diffusion_graph(subckt.devices, polarity)
+            lines += [_pairing_row(subckt, graph, mode, limit) for mode in PAIRINGS]
+        if len(filled) == 2:
+            lines.append(_shared_line(subckt, limit))
+    return lines
+
+
+def pairing_subckts(paths, names=None):
+    """Subcircuits to study, file by file. Every name must be found in at least one file."""
+    outlines = [(path, list_subckts(path)) for path in paths]
+    if names:
+        wanted = {name.lower() for name in names}
+        found = {name.lower() for _, listed in outlines for name in listed}
+        missing = [name for name in names if name.lower() not in found]
+        if missing:
+            raise NetlistError(f"subcircuit {', '.join(missing)} not found in {', '.join(map(str, paths))}")
+        outlines = [(path, [name for name in listed if name.lower() in wanted]) for path, listed in outlines]
+    return [read_subckt(path, name) for path, listed in outlines for name in listed]
+
+
+PAIRING_HEADING = """\
+Pseudo-edges of each row's diffusion graph taken alone, by the thesis's rule and by the exact
+search. Nets are numbered as in Step 1, tracks is the left-edge count that the search minimises,
+thesis tracks is the count of the thesis's own track steps, and metal is in gate pitches.
+A subcircuit with both rows is placed by the shared search, which places its own breaks, so its
+per-row figures are the rows taken alone and its shared line is the placed cell."""
+
+PAIRING_COLUMNS = ("subckt", "row", "mode", "pseudo-edges", "gaps", "tracks", "thesis tracks", "metal")
+
+
+def pairing_text(lines):
+    cells = []
+    for line in lines:
+        if isinstance(line, SharedLine):
+            if line.failure:
+                text = line.failure
+            else:
+                gaps = " and ".join(f"{polarity} {count}" for polarity, count in line.gaps.items())
+                text = (f"columns {line.columns}, gaps {gaps}, tracks {line.tracks} "
+                        f"(thesis steps {line.thesis_tracks}), metal {line.metal_length}")
+            cells.append([line.subckt, "shared", text])
+        elif isinstance(line, EmptyLine):
+            cells.append([line.subckt, "none", "no MOS transistors to place"])
+        elif line.cost is None:
+            cells.append([line.subckt, line.polarity, line.mode, line.pseudo_edges, line.failure])
+        else:
+            gaps, tracks, metal = line.cost
+            cells.append([line.subckt, line.polarity, line.mode, line.pseudo_edges,
+                          str(gaps), str(tracks), str(line.thesis_tracks), str(metal)])
+
+    # The last cell of a line is not padded, so a failure or shared text may run on.
+    widths = [len(title) for title in PAIRING_COLUMNS]
+    for row in cells:
+        for index, text in enumerate(row[:-1]):
+            widths[index] = max(widths[index], len(text))
+
+    def joined(row):
+        return "  ".join(text.ljust(widths[index]) for index, text in enumerate(row[:-1])) + "  " + row[-1]
+
+    return "\n".join([PAIRING_HEADING, "", joined(list(PAIRING_COLUMNS))] + [joined(row) for row in cells])
+
+
+def pairing_command(args):
+    lines = []
+    for subckt in pairing_subckts(args.cdls, args.subckt):
+        lines += pairing_study(subckt)
+    print(pairing_text(lines))
     return 0

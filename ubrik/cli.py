@@ -45,11 +45,35 @@ def main(argv=None):
     widths.add_argument("--cdl", help="the kit's CDL (default under $PDK_ROOT)")
     widths.add_argument("--lef", help="the kit's cell LEF (default under $PDK_ROOT)")
 
+    characterise = commands.add_parser("characterise", help="ngspice tables, capacitance, leakage and energy of cells")
+    characterise.add_argument("cells", nargs="*")
+    characterise.add_argument("--corner", choices=["tt", "ss"], required=True)
+    characterise.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, one thread each")
+    characterise.add_argument("--out", default="build/char")
+
+    liberty = commands.add_parser("liberty", help="write a corner's Liberty from the characteriser's results")
+    liberty.add_argument("--corner", choices=["tt", "ss"], required=True)
+    liberty.add_argument("--char", default="build/char")
+    liberty.add_argument("--out", default="build/lib")
+
+    verilog = commands.add_parser("verilog", help="write each cell's Verilog model, with delays from the tt Liberty")
+    verilog.add_argument("--lib", help="the tt Liberty (default: the one in build/lib)")
+    verilog.add_argument("--out", default="build/verilog")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "graph":
             from ubrik.report import graph_command
             return graph_command(args)
+        if args.command == "characterise":
+            from ubrik.characterise import characterise_command
+            return characterise_command(args)
+        if args.command == "liberty":
+            from ubrik.liberty import liberty_command
+            return liberty_command(args)
+        if args.command == "verilog":
+            from ubrik.verilog import verilog_command
+            return verilog_command(args)
         if args.command == "widths":
             from ubrik.widths import widths_command
             return widths_command(args)

@@ -1,0 +1,141 @@
+from pathlib import Path
+
+import pytest
+
+from ubrik.build import schematic
+from ubrik.characterise import (arc_point, arc_run, dc_run, directions, execute, expression, parse_results,
+                                read_cell, sense, setup, truth_table)
+from ubrik.errors import UbrikError
+from ubrik.netlist import read_subckt
+
+CASES = Path(__file__).parent / "cases" / "characterise"
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return setup("tt")
+
+
+@pytest.fixture(scope="module")
+def nand2(tmp_path_factory):
+    # The schematic's devices as kit subcircuit calls stand in for the extracted netlist, so
+    # these tests need no layout build.
+    subckt = read_subckt(schematic("ub_spare_nand2"))
+    lines = [f".subckt {subckt.name} {' '.join(subckt.ports)}"]
+    for device in subckt.devices:
+        lines.append(f"X{device.name} {' '.join(device.terminals)} {device.model} w={device.w:.4g} l={device.l:.4g}")
+    lines.append(f".ends {subckt.name}")
+    netlist = tmp_path_factory.mktemp("nand2") / "ub_spare_nand2.spice"
+    netlist.write_text("\n".join(lines) + "\n")
+    return read_cell("ub_spare_nand2", "logic", schematic("ub_spare_nand2"), netlist, 0.0)
+
+
+# switch-level functions
+
+@pytest.mark.parametrize("name, functions", [
+    ("ub_spare_nand2", {"Y": "!(A&B)"}),
+    ("ub_spare_aoi21", {"Y": "!((A1&A2)|B1)"}),
+    ("ub_tielo", {"L_LO": "0"}),
+])
+def test_function_from_the_transistors(name, functions):
+    subckt = read_subckt(schematic(name), name)
+    inputs, outputs = directions(subckt)
+    table = truth_table(subckt, inputs, outputs)
+    assert {output: expression(inputs, values) for output, values in table.items()} == functions
+
+
+def test_aoi21_b1_side_states():
+    subckt = read_subckt(schematic("ub_spare_aoi21"), "ub_spare_aoi21")
+    inputs, outputs = directions(subckt)
+    values = truth_table(subckt, inputs, outputs)["Y"]
+    assert sense(inputs, values, "B1") == ("negative_unate", [{"A1": 0, "A2": 0}, {"A1": 0, "A2": 1},
+                                                             {"A1": 1, "A2": 0}])
+    assert sense(inputs, values, "A1") == ("negative_unate", [{"A2": 1, "B1": 0}])
+
+
+# one arc point against a 1 ps step
+
+def test_arc_point_against_a_fine_step(typical, nand2, tmp_path):
+    points = []
+    for step in (None, 1e-12):
+        run = arc_run(nand2, typical, "Y", "A", {"B": 1}, 1, tmp_path / f"step_{step}", step=step)
+        assert run.slew == 0.0966
+        points.append(arc_point(run, execute(run), 1))
+    normal, fine = points
+    for edge in ("rise", "fall"):
+        for figure in ("delay", "slew"):
+            assert normal[edge][figure] == pytest.approx(fine[edge][figure], rel=0.02), (edge, figure)
+    # The falling output's energy is a small difference of two charges, so energy is judged as
+    # rise plus fall, as the sign-off compares it.
+    energy = lambda point: point["rise"]["energy"] + point["fall"]["energy"]
+    assert energy(normal) == pytest.approx(energy(fine), rel=0.02)
+
+
+# broken ngspice output
+
+@pytest.mark.parametrize("case, problem", [
+    ("arc_garbled.log", "garbled result on log line 184"),
+    ("arc_truncated.log", "the ngspice output is truncated"),
+    ("arc_missing.log", "measurement delay1_3 failed"),
+])
+def test_broken_output_names_cell_arc_and_corner(typical, nand2, tmp_path, case, problem):
+    run = arc_run(nand2, typical, "Y", "A", {"B": 1}, 1, tmp_path)
+    parse_results((CASES / "arc_good.log").read_text(), run)
+    with pytest.raises(UbrikError, match=r"ub_spare_nand2 A->Y at tt \(run folder .*\): " + problem):
+        parse_results((CASES / case).read_text(), run)
+
+
+def test_deck_that_does_not_converge(typical, nand2, tmp_path):
+    run = dc_run(nand2, typical, tmp_path)
+    run.arc = "A->Y"
+    run.body = (CASES / "no_convergence.sp").read_text().splitlines()
+    run.lines = ["tran 1p 2n", "meas tran top max v(x)", "echo ubrik top $&top"]
+    run.names = ["top"]
+    with pytest.raises(UbrikError, match=r"ub_spare_nand2 A->Y at tt \(run folder .*\): ngspice did not converge"):
+        execute(run)
+
+
+# internal energy by a second integration
+
+def test_energy_against_a_whole_edge_integration(typical, nand2, tmp_path):
+    # The characteriser integrates the supply in ngspice over its window. Here one copy of the
+    # cell is run on its own, its supply current written out and integrated by the trapezoid rule
+    # over a longer window, with leakage taken from the quiet current before the edge.
+    import subprocess
+
+    run = arc_run(nand2, typical, "Y", "A", {"B": 1}, 1, tmp_path / "characteriser")
+    point = arc_point(run, execute(run), 1)
+
+    vdd, load = typical.corner.vdd, typical.grid.index_2[1]
+    ramp = typical.grid.index_1[1] / (typical.grid.slew_upper["rise"] - typical.grid.slew_lower["rise"])
+    start, window = 1.0, 4.0                                  # ns
+    falls = start + ramp + window
+    wave = f"PWL(0 0 {start}n 0 {start + ramp}n {vdd} {falls}n {vdd} {falls + ramp}n 0)"
+    folder = tmp_path / "second"
+    folder.mkdir()
+    table = folder / "supply.txt"
+    deck = "\n".join([
+        "* second integration of the supply energy, ub_spare_nand2 A->Y",
+        f'.lib "{typical.models}" {typical.section}',
+        f'.include "{nand2.netlist.resolve()}"',
+        f".temp {typical.corner.temp:g}",
+        f"Vdd vdd 0 {vdd}", f"Vin a 0 {wave}", f"Vb b 0 {vdd}",
+        "X1 y a b vdd 0 ub_spare_nand2", f"Cload y 0 {load}p",
+        ".control", *(f"pre_osdi {module}" for module in typical.osdi), "set num_threads=1",
+        f"tran 1p {falls + ramp + window}n", f"wrdata {table} i(Vdd)", ".endc", ".end", ""])
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    samples = [tuple(map(float, line.split()[:2])) for line in table.read_text().splitlines() if line.strip()]
+
+    def energy(begin, end):
+        inside = [(time, current) for time, current in samples if begin <= time <= end]
+        quiet = next(current for time, current in reversed(samples) if time < begin)
+        total = sum((t2 - t1) * (i1 + i2) / 2 for (t1, i1), (t2, i2) in zip(inside, inside[1:]))
+        return (-total + quiet * (inside[-1][0] - inside[0][0])) * vdd
+
+    # The input falls at the second edge and the output rises, charging the load through VDD.
+    rise = energy(falls * 1e-9, (falls + ramp + window) * 1e-9) - load * 1e-12 * vdd * vdd
+    print(f"rise energy: characteriser {point['rise']['energy']:.5g} pJ, whole edge {rise * 1e12:.5g} pJ")
+    assert rise * 1e12 == pytest.approx(point["rise"]["energy"], rel=0.10)

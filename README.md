@@ -1,7 +1,7 @@
 # UBRIK
 
 ```
-make          # installs the ubrik package and builds every listed cell into build/
+make          # installs the ubrik package, builds every listed cell into build/ and characterises it
 make check    # runs the tests, the sign-off (signoff run signoff/ubrik.toml) and the pin access count
 ```
 
@@ -32,6 +32,7 @@ the list of what is not built or not met yet, which CI prints at the end of ever
 | `cells/` | hand CDL of each cell, and `library.toml`, which says how each is drawn |
 | `rules/` | `row.toml` (row template), `hardening.toml` (locked) |
 | `layout/`, `lef/` | committed Magic scripts and LEF files, generated and saying so |
+| `lib/`, `verilog/` | committed Liberty (tt and ss) and Verilog models, generated and saying so |
 | `signoff/` | `ubrik.toml`, the locked `ubrik.limits.toml`, and `pending` |
 | `flow/` | `tracks.tcl`, the technology LEF's routing tracks for OpenROAD |
 | `doc/` | notes and tables in reStructuredText |
@@ -40,8 +41,10 @@ the list of what is not built or not met yet, which CI prints at the end of ever
 ## Working on a cell
 
 `make` regenerates `build/layout/<cell>.tcl` from the CDL, runs Magic on the committed
-`layout/<cell>.tcl` and writes `build/gds/` and `build/lef/`. After a change to a CDL or to the
-generator, `make views` copies the fresh scripts and LEF files over the committed ones; the
+`layout/<cell>.tcl` and writes `build/gds/` and `build/lef/`. It then extracts each cell with
+`signoff extract`, characterises it in ngspice at tt and ss (`ubrik characterise`, `JOBS` runs
+at once, one thread each) and writes `build/lib/` and `build/verilog/` (`doc/characterisation.rst`). After a change to a CDL or to the
+generator, `make views` copies the fresh scripts, LEF, Liberty and Verilog files over the committed ones; the
 sign-off's `rebuilt` check fails until they agree. `ubrik graph CDL --subckt NAME` prints the
 diffusion graphs, the Euler path, the gaps and the tracks of one subcircuit. `ubrik access LEF...`
 counts the on-grid Via1 landings of every signal pin, on the technology LEF's tracks or, with

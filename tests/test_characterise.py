@@ -74,13 +74,13 @@ def test_arc_point_against_a_fine_step(typical, nand2, tmp_path):
 # broken ngspice output
 
 @pytest.mark.parametrize("case, problem", [
-    ("arc_garbled.log", "garbled result on log line 184"),
-    ("arc_truncated.log", "the ngspice output is truncated"),
-    ("arc_missing.log", "measurement delay1_3 failed"),
+    ("arc_garbled.out", "garbled result on log line 184"),
+    ("arc_truncated.out", "the ngspice output is truncated"),
+    ("arc_missing.out", "measurement delay1_3 failed"),
 ])
 def test_broken_output_names_cell_arc_and_corner(typical, nand2, tmp_path, case, problem):
     run = arc_run(nand2, typical, "Y", "A", {"B": 1}, 1, tmp_path)
-    parse_results((CASES / "arc_good.log").read_text(), run)
+    parse_results((CASES / "arc_good.out").read_text(), run)
     with pytest.raises(UbrikError, match=r"ub_spare_nand2 A->Y at tt \(run folder .*\): " + problem):
         parse_results((CASES / case).read_text(), run)
 

@@ -139,3 +139,30 @@ def test_energy_against_a_whole_edge_integration(typical, nand2, tmp_path):
     rise = energy(falls * 1e-9, (falls + ramp + window) * 1e-9) - load * 1e-12 * vdd * vdd
     print(f"rise energy: characteriser {point['rise']['energy']:.5g} pJ, whole edge {rise * 1e12:.5g} pJ")
     assert rise * 1e12 == pytest.approx(point["rise"]["energy"], rel=0.10)
+
+
+# the kit's grid
+
+def test_kit_grid_is_the_kit_libertys():
+    from ubrik.characterise import kit_grid
+
+    grid = kit_grid()
+    assert grid.index_1[1] == 0.0966 and grid.index_2[1] == 0.0234 and len(grid.index_1) == len(grid.index_2) == 7
+    assert grid.slew_lower == {"rise": 0.2, "fall": 0.2} and grid.output_threshold["fall"] == 0.5
+
+
+@pytest.mark.parametrize("text, cause", [
+    ("library (x) {\n  slew_lower_threshold_pct_rise : 20;\n}\n", "no lu_table_template TIMING_DELAY_7x7ds1"),
+    ('library (x) {\n  lu_table_template (TIMING_DELAY_7x7ds1) {\n    index_1 ("0.1, 0.2");\n  }\n}\n',
+     "has no index_2"),
+    ('library (x) {\n  lu_table_template (TIMING_DELAY_7x7ds1) {\n    index_1 ("0.1");\n    index_2 ("1");\n'
+     '  }\n}\n', "no usable input_threshold_pct_rise"),
+    ("library (x) {\n  lu_table_template (TIMING_DELAY_7x7ds1) {\n", "not closed"),
+])
+def test_kit_grid_from_a_broken_liberty_fails(tmp_path, text, cause):
+    from ubrik.characterise import kit_grid
+
+    path = tmp_path / "kit.lib"
+    path.write_text(text)
+    with pytest.raises(UbrikError, match=cause):
+        kit_grid(path)

@@ -213,3 +213,34 @@ def test_garbled_result_names_the_file(tmp_path):
     (folder / "ub_tap_gr.json").write_text('{"cell": "ub_tap_gr", ')
     with pytest.raises(UbrikError, match=rf"{re.escape(str(folder / 'ub_tap_gr.json'))}: not a readable result"):
         liberty_command(command(tmp_path, tmp_path / "char"))
+
+
+def test_thresholds_are_the_characterisers(tmp_path):
+    def wider(data):
+        data["thresholds"].update(slew_lower_threshold_pct_rise=10, slew_upper_threshold_pct_rise=90)
+    text = write_liberty([corrupted(tmp_path, "ub_spare_nand2", wider)], tmp_path / "x.lib").read_text()
+    assert "slew_lower_threshold_pct_rise : 10;" in text and "slew_upper_threshold_pct_rise : 90;" in text
+    assert "slew_lower_threshold_pct_fall : 20;" in text
+
+
+def no_thresholds(data):
+    del data["thresholds"]
+
+
+def threshold_past_100(data):
+    data["thresholds"]["output_threshold_pct_rise"] = 150
+
+
+@pytest.mark.parametrize("change", [no_thresholds, threshold_past_100])
+def test_results_without_usable_thresholds_are_refused(tmp_path, change):
+    bad = corrupted(tmp_path, "ub_spare_nand2", change)
+    with pytest.raises(UbrikError, match=rf"{re.escape(str(bad))}: thresholds must give"):
+        write_liberty([bad], tmp_path / "x.lib")
+
+
+def test_cells_measured_at_other_thresholds_are_refused(tmp_path):
+    def other(data):
+        data["thresholds"]["input_threshold_pct_rise"] = 40
+    bad = corrupted(tmp_path, "ub_spare_aoi21", other)
+    with pytest.raises(UbrikError, match=rf"{re.escape(str(bad))}: thresholds is"):
+        write_liberty([RESULTS / "ub_spare_nand2.json", bad], tmp_path / "x.lib")

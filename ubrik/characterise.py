@@ -75,32 +75,40 @@ def corner(name, path=None):
 
 
 def kit_grid(path=None):
-    path = Path(path) if path else pdk_root() / KIT_LIBERTY
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise UbrikError(f"{path}: can't read the kit's Liberty ({error.strerror})")
+    """Index values and thresholds of the kit's Liberty, read with our own Liberty reader."""
+    from ubrik.liberty import numbers, read_liberty
 
-    template = re.search(r"lu_table_template\s*\(\s*" + TEMPLATE + r"\s*\)\s*\{(.*?)\}", text, re.S)
-    if not template:
+    path = Path(path) if path else pdk_root() / KIT_LIBERTY
+    library = read_liberty(path)
+    template = library.one("lu_table_template", TEMPLATE)
+    if template is None:
         raise UbrikError(f"{path}: no lu_table_template {TEMPLATE}")
     indices = {}
     for key in ("index_1", "index_2"):
-        found = re.search(key + r'\s*\(\s*"([^"]*)"\s*\)', template.group(1))
-        if not found:
+        if key not in template.complex:
             raise UbrikError(f"{path}: template {TEMPLATE} has no {key}")
-        indices[key] = tuple(float(value) for value in found.group(1).split(","))
+        indices[key] = tuple(numbers(" ".join(template.complex[key][0])))
 
     def share(attribute):
-        found = re.search(r"^\s*" + attribute + r"\s*:\s*([0-9.]+)\s*;", text, re.M)
-        if not found:
-            raise UbrikError(f"{path}: the kit's Liberty has no {attribute}")
-        return float(found.group(1)) / 100
+        try:
+            return float(library.attributes[attribute]) / 100
+        except (KeyError, ValueError):
+            raise UbrikError(f"{path}: the kit's Liberty has no usable {attribute}") from None
 
     both = lambda stem: {edge: share(f"{stem}_{edge}") for edge in ("rise", "fall")}
     return Grid(indices["index_1"], indices["index_2"], both("input_threshold_pct"),
                 both("output_threshold_pct"), both("slew_lower_threshold_pct"),
                 both("slew_upper_threshold_pct"))
+
+
+def thresholds(grid):
+    """The thresholds the tables were measured with, in percent, under Liberty's attribute names."""
+    found = {}
+    for stem, shares in (("input_threshold_pct", grid.input_threshold), ("output_threshold_pct", grid.output_threshold),
+                         ("slew_lower_threshold_pct", grid.slew_lower), ("slew_upper_threshold_pct", grid.slew_upper)):
+        for edge in ("fall", "rise"):
+            found[f"{stem}_{edge}"] = _sig(shares[edge] * 100)
+    return found
 
 
 def model_section(process, path=None):
@@ -698,6 +706,7 @@ def assemble(cell, setup_, runs, results):
             "temp": int(corner.temp) if corner.temp == int(corner.temp) else corner.temp,
             "kind": cell.kind, "area": cell.area,
             "index_1": list(grid.index_1), "index_2": list(grid.index_2),
+            "thresholds": thresholds(grid),
             "pins": pins, "leakage": leakage,
             "leakage_mean": _sig(sum(entry["value"] for entry in leakage) / len(leakage)),
             "arcs": arcs,

@@ -69,6 +69,11 @@ def _index(data, key, where):
     return values
 
 
+THRESHOLDS = ("input_threshold_pct_fall", "input_threshold_pct_rise", "output_threshold_pct_fall",
+              "output_threshold_pct_rise", "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+              "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise")
+
+
 def check_result(data, where):
     for key in ("cell", "corner", "process"):
         if not isinstance(data.get(key), str) or not data[key]:
@@ -80,6 +85,10 @@ def check_result(data, where):
         _fail(where, f"kind {data.get('kind')!r} is none of {', '.join(KINDS)}")
     index_1 = _index(data, "index_1", where)
     index_2 = _index(data, "index_2", where)
+    limits = data.get("thresholds")
+    if not isinstance(limits, dict) or sorted(limits) != sorted(THRESHOLDS) \
+            or not all(_real(value) and 0 < value < 100 for value in limits.values()):
+        _fail(where, f"thresholds must give {', '.join(THRESHOLDS)} in percent")
 
     pins = data.get("pins")
     if not isinstance(pins, dict):
@@ -142,7 +151,7 @@ def check_result(data, where):
 def _shared(cells):
     """The corner and grid that every cell must share, taken from the first."""
     first, first_where = cells[0]
-    keys = ("corner", "process", "vdd", "temp", "index_1", "index_2")
+    keys = ("corner", "process", "vdd", "temp", "index_1", "index_2", "thresholds")
     for data, where in cells[1:]:
         for key in keys:
             if data[key] != first[key]:
@@ -203,16 +212,13 @@ def _header(out, name, shared):
     out.attribute("default_max_capacitance", number(index_2[-1]))
     out.attribute("default_max_transition", number(index_1[-1]))
 
+    # the thresholds the characteriser measured with
     out.line()
-    out.attribute("input_threshold_pct_fall", "50")
-    out.attribute("input_threshold_pct_rise", "50")
-    out.attribute("output_threshold_pct_fall", "50")
-    out.attribute("output_threshold_pct_rise", "50")
+    for key in THRESHOLDS[:4]:
+        out.attribute(key, number(shared["thresholds"][key]))
     out.attribute("slew_derate_from_library", "1")
-    out.attribute("slew_lower_threshold_pct_fall", "20")
-    out.attribute("slew_lower_threshold_pct_rise", "20")
-    out.attribute("slew_upper_threshold_pct_fall", "80")
-    out.attribute("slew_upper_threshold_pct_rise", "80")
+    for key in THRESHOLDS[4:]:
+        out.attribute(key, number(shared["thresholds"][key]))
 
     out.line()
     out.attribute("nom_process", "1")

@@ -51,5 +51,6 @@ box 0um -0.22um 0.96um 0.22um
 label VSS c metal1
 port make 2
 # text sub! 0.48 0.785
+# text well 0.48 2.81
 gds write $gds_out
 quit -noprompt

@@ -62,8 +62,16 @@ def test_tap_carries_substrate_marker_and_text(built):
     marker = region(layout, (40, 0))
     ptap = region(layout, (1, 0)) & db.Region(db.Box(-1000, -1000, 2000, 1750))
     assert (ptap - marker).is_empty()
-    texts = [shape.text.string for shape in layout.top_cells()[0].shapes(layout.find_layer(63, 0)).each()]
-    assert texts == ["sub!"]
+    texts = {shape.text.string: shape.text.trans.disp
+             for shape in layout.top_cells()[0].shapes(layout.find_layer(63, 0)).each()}
+    assert sorted(texts) == ["sub!", "well"]
+
+    # the deck's ptap1 needs sub! over the marker, its ntap1 a well text inside the NWell
+    def inside(layer, point):
+        return not region(layout, layer).interacting(db.Region(db.Box(point.x - 1, point.y - 1,
+                                                                       point.x + 1, point.y + 1))).is_empty()
+    assert inside((40, 0), texts["sub!"]) and not inside((31, 0), texts["sub!"])
+    assert inside((31, 0), texts["well"])
 
 
 def test_only_the_tap_has_a_substrate_marker(built):

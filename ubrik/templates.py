@@ -15,11 +15,14 @@ def tap_gr(ctx, name, sites=2):
     guard_tap(ctx, cell, x1, x2, "p", ctx.ptap_guard_top, substrate="ptap")
     guard_tap(ctx, cell, x1, x2, "n", ctx.ntap_guard_bottom)
 
-    # the kit's LVS deck takes a ptap1 only under a sub! text
+    # The kit's LVS deck takes a ptap1 only under a sub! text and an ntap1 only in an NWell
+    # that holds a well text, so each guard tap carries its text.
     x = cell.width // 2
-    y = (ctx.row.tie_half + ctx.ptap_guard_top) // 2
-    y -= y % 5
-    cell.labels.append(Label("sub!", "text", (x, y, x, y)))
+    for text, low, high in (("sub!", ctx.row.tie_half, ctx.ptap_guard_top),
+                            ("well", ctx.ntap_guard_bottom, cell.height - ctx.row.tie_half)):
+        y = (low + high) // 2
+        y -= y % 5
+        cell.labels.append(Label(text, "text", (x, y, x, y)))
     return cell
 
 

@@ -38,13 +38,13 @@ box 2.56um -0.08um 2.72um 0.08um
 paint psc
 box 2.56um 3.7um 2.72um 3.86um
 paint nsc
-box 0.7um 0.48um 2.18um 1.42um
+box 0.7um 0.48um 2.18um 0.98um
 paint ndiff
-box 1.04um 0.48um 1.84um 1.42um
+box 1.04um 0.48um 1.84um 0.98um
 paint nmos
-box 0.7um 2.42um 2.18um 3.3um
+box 0.7um 2.06um 2.18um 3.3um
 paint pdiff
-box 1.04um 2.42um 1.84um 3.3um
+box 1.04um 2.06um 1.84um 3.3um
 paint pmos
 box 0.19um 0.15um 0.49um 1.42um
 paint psd
@@ -92,43 +92,43 @@ box 2.46um 2.15um 2.62um 3.78um
 paint metal1
 box 1.04um 0.3um 1.84um 0.48um
 paint poly
-box 1.04um 1.42um 1.84um 1.49um
+box 1.04um 0.98um 1.84um 1.05um
 paint poly
-box 1.04um 1.49um 2.18um 1.79um
+box 1.04um 1.05um 2.18um 1.35um
 paint poly
-box 1.95um 1.56um 2.11um 1.72um
+box 1.95um 1.12um 2.11um 1.28um
 paint pc
 box 1.04um 3.3um 1.84um 3.48um
 paint poly
-box 1.04um 2.35um 1.84um 2.42um
+box 1.04um 1.99um 1.84um 2.06um
 paint poly
-box 0.7um 2.05um 1.84um 2.35um
+box 0.7um 1.69um 1.84um 1.99um
 paint poly
-box 0.77um 2.12um 0.93um 2.28um
+box 0.77um 1.76um 0.93um 1.92um
 paint pc
-box 0.77um 0.7um 0.93um 0.86um
+box 0.77um 0.65um 0.93um 0.81um
 paint ndc
-box 0.77um 1.04um 0.93um 1.2um
-paint ndc
-box 0.77um 0um 0.93um 2.33um
+box 0.77um 0um 0.93um 1.97um
 paint metal1
-box 1.95um 0.665um 2.11um 0.825um
+box 1.95um 0.615um 2.11um 0.775um
 paint ndc
-box 1.95um 1.005um 2.11um 1.165um
-paint ndc
-box 1.95um 0um 2.11um 1.215um
+box 1.95um 0um 2.11um 0.825um
 paint metal1
-box 0.77um 2.645um 0.93um 2.805um
+box 0.77um 2.295um 0.93um 2.455um
 paint pdc
-box 0.77um 2.985um 0.93um 3.145um
+box 0.77um 2.635um 0.93um 2.795um
 paint pdc
-box 0.77um 2.595um 0.93um 3.78um
+box 0.77um 2.975um 0.93um 3.135um
+paint pdc
+box 0.77um 2.245um 0.93um 3.78um
 paint metal1
-box 1.95um 2.61um 2.11um 2.77um
+box 1.95um 2.26um 2.11um 2.42um
 paint pdc
-box 1.95um 2.95um 2.11um 3.11um
+box 1.95um 2.6um 2.11um 2.76um
 paint pdc
-box 1.95um 1.51um 2.11um 3.78um
+box 1.95um 2.94um 2.11um 3.1um
+paint pdc
+box 1.95um 1.07um 2.11um 3.78um
 paint metal1
 box 0um 3.56um 2.88um 4um
 label VDD c metal1

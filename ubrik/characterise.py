@@ -395,15 +395,21 @@ class Run:
         return f"{self.cell.name} {self.arc} at {self.setup.corner.name} (run folder {self.folder})"
 
     def deck(self):
-        corner = self.setup.corner
-        head = [f"* ubrik characterisation of {self.cell.name}, {self.arc}, corner {corner.name}",
-                f'.lib "{self.setup.models}" {self.setup.section}',
-                f'.include "{self.cell.netlist.resolve()}"',
-                f".temp {corner.temp:g}",
-                ".options nopage"]
-        control = [".control", *(f"pre_osdi {module}" for module in self.setup.osdi),
-                   "set num_threads=1", *self.lines, f"echo {END}", ".endc", ".end"]
-        return "\n".join(head + self.body + control) + "\n"
+        return deck_text(self.setup, f"ubrik characterisation of {self.cell.name}, {self.arc}",
+                         self.cell.netlist, self.body, self.lines)
+
+
+def deck_text(setup_, title, netlist, body, lines):
+    """An ngspice deck at the setup's corner: models, the netlist if any, body and control lines."""
+    corner = setup_.corner
+    head = [f"* {title}, corner {corner.name}",
+            f'.lib "{setup_.models}" {setup_.section}',
+            *([f'.include "{Path(netlist).resolve()}"'] if netlist else []),
+            f".temp {corner.temp:g}",
+            ".options nopage"]
+    control = [".control", *(f"pre_osdi {module}" for module in setup_.osdi),
+               "set num_threads=1", *lines, f"echo {END}", ".endc", ".end"]
+    return "\n".join(head + body + control) + "\n"
 
 
 def _instance(cell, copy, nets):

@@ -1,0 +1,4 @@
+* a capacitance with a unit after its suffix
+.subckt decap VDD VSS
+Cw0 VDD VSS 1fF
+.ends decap

@@ -5,9 +5,9 @@ UBRIK := $(PYTHON) -m ubrik.cli
 # ngspice runs at once in the characterisation, one thread each
 JOBS ?= $(shell nproc)
 
-.PHONY: all layout gds lef extract char lib verilog views check test signoff access clean
+.PHONY: all layout gds lef extract char lib verilog decap views check test signoff access kitlvs clean
 
-all: layout gds lef lib verilog
+all: layout gds lef lib verilog decap
 
 # The package and its test tools, once per build folder
 build/.installed: pyproject.toml
@@ -39,14 +39,20 @@ lib: char
 verilog: lib
 	$(UBRIK) verilog
 
+# The decap's datasheet capacitance from large devices, beside the kit's decap
+decap: extract
+	signoff extract signoff/ubrik.toml sg13g2_decap_4
+	$(UBRIK) decap --jobs $(JOBS)
+
 # Copy the generated views over the committed ones, after a change to the generator or a CDL
 views: layout
 	cp build/layout/*.tcl layout/
-	$(MAKE) gds lef lib verilog
+	$(MAKE) gds lef lib verilog decap
 	cp build/lef/*.lef lef/
 	mkdir -p lib verilog
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+	cp build/doc/datasheets/*.rst doc/datasheets/
 
 test: build/.installed
 	$(PYTHON) -m pytest -q
@@ -59,7 +65,13 @@ access: build/.installed
 	$(UBRIK) access lef/*.lef
 	$(UBRIK) access lef/*.lef --tracks platform
 
-check: test signoff access
+# The kit's KLayout LVS of the tap cell, whose ties signoff does not judge. It runs Magic itself
+# and installs nothing, because signoff's faults run it in a copy of the project.
+kitlvs:
+	$(UBRIK) magic ub_tap_gr
+	$(UBRIK) kitlvs build/gds/ub_tap_gr.gds cells/ub_tap_gr/ub_tap_gr_ties.cdl --cell ub_tap_gr
+
+check: test signoff access kitlvs
 
 clean:
 	rm -rf build

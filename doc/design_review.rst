@@ -47,32 +47,32 @@ First reading
      - medium
      - Four sites can't hold contacted MOS capacitors between guard taps at both edges.
      - ub_decap_4 keeps its name at six sites with contacted capacitors. Diffusion ends butted to the guard taps were tried in four sites and fail the kit's pSD.c, pSD.c1 and pSD.j at the butt's corners.
-     - ``signoff`` ``drc``, ``lvs`` and ``abutment`` pass for the six-site cell. The capacitance bench is not written yet (``brief:bench:decap_capacitance``).
+     - ``signoff`` ``drc``, ``lvs`` and ``abutment`` pass for the six-site cell. The ``decap`` bench (``benches/decap_4.sp``) and its spec rows ``decap_capacitance`` (within 10 % of the datasheet value at tt and ss) and ``decap_leakage`` pass; the datasheet value comes from ``ubrik decap`` (``doc/datasheets/ub_decap_4.rst``).
    * - 7
      - medium
      - The tap's ptap fault can't be caught unless the tie is extracted as a device, which the kit's LVS deck does only under the Substrate marker and a ``sub!`` text.
      - ub_tap_gr's ptap is painted as Magic's ``ptap`` (Substrate marker 40/0) with a ``sub!`` text on TEXT 63/0. Its well ties are ``nsd``/``nsc``, never ``ntap``.
-     - ``tests/test_layout.py`` checks the marker over the ptap, the text, and that no cell has nBuLay. ``signoff`` ``drc`` and ``lvs`` pass with them in place. The project's own LVS of the tap and its fault are not written yet (``brief:fault:tap_gr_ptap_contacts``).
+     - ``tests/test_layout.py`` checks the marker over the ptap, the text, and that no cell has nBuLay. ``signoff`` ``drc`` and ``lvs`` pass with them in place, and with the ``well`` text that the deck needs for an ``ntap1``. ``ubrik kitlvs`` runs the kit's KLayout LVS deck on ub_tap_gr against ``cells/ub_tap_gr/ub_tap_gr_ties.cdl`` in CI (``make kitlvs``), and the ``[[fault]]`` ``tap_gr_ptap_contacts`` removes every ptap contact, which ``tests/test_kitlvs.py`` checks, and must fail it. ``routed`` is not built yet (``ubrik:routed``).
    * - 8
      - medium
      - Writers that write the committed views in place make ``rebuilt`` compare each file with itself.
      - Writers write to ``build/``, Magic runs the committed ``layout/*.tcl``, and ``[[rebuilt]]`` pairs each committed folder with its build twin.
-     - ``signoff`` ``rebuilt`` on ``layout/*.tcl`` and ``lef/*.lef``. The faults that need their own build lines are not planted yet (``brief:fault:*``).
+     - ``signoff`` ``rebuilt`` on ``layout/*.tcl``, ``lef/*.lef``, ``lib/*.lib``, ``verilog/*.v`` and the decap's capacitance table. ``signoff`` ``faults`` runs ``aoi21_a1_b1_swapped`` (its build regenerates the Tcl and runs Magic; ``logic`` fails), ``tielo_output_cut`` (Magic only; ``lvs`` fails) and ``tap_gr_ptap_contacts``. The two hardening faults are not planted yet (``brief:fault:tap_distance_just_past``, ``brief:fault:np_spacing_one_step``).
    * - 9
      - low
      - 7 by 7 tables at a 1 ps step take about 29 minutes on two cores.
      - The step is at most 5 ps and a twentieth of the fastest edge.
-     - Not built yet (``brief:view:liberty``).
+     - ``tests/test_characterise.py`` compares one ub_spare_nand2 arc at the chosen step with a run at 1 ps.
    * - 10
      - low
      - With an empty HOME ngspice finds no ``.spiceinit`` and stops on ``psp103va``.
      - Each deck loads the OSDI models from ``$PDK_ROOT`` itself.
-     - Not built yet (``brief:view:liberty``); CI already runs with an empty HOME.
+     - Every deck of ``ubrik characterise`` and ``ubrik decap`` loads the OSDI modules with ``pre_osdi``, and CI runs with an empty HOME.
    * - 11
      - low
      - A whole-file read of the kit's CDL stops at ``dpantenna``.
      - The reader parses only the subcircuit asked for.
-     - ``tests/test_netlist.py`` reads kit cells after and including ``sg13g2_antennanp``. The kit-width comparison is not built yet (``brief:generator:kit_widths``).
+     - ``tests/test_netlist.py`` reads kit cells after and including ``sg13g2_antennanp``. ``ubrik widths`` reads its eight kit cells one by one from the kit's CDL (``doc/widths.rst``).
    * - 12
      - low
      - The thesis's track example prints per-node lengths and a Step 5 pairing that disagree with its own path and rule.

@@ -60,6 +60,18 @@ def main(argv=None):
     verilog.add_argument("--lib", help="the tt Liberty (default: the one in build/lib)")
     verilog.add_argument("--out", default="build/verilog")
 
+    decap = commands.add_parser("decap", help="the decap's datasheet capacitance, and the decaps beside the kit's")
+    decap.add_argument("--corner", action="append", choices=["tt", "ss"], help="default: tt and ss")
+    decap.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, one thread each")
+    decap.add_argument("--runs", default="build/decap", help="run folders")
+    decap.add_argument("--out", default="build/doc/datasheets")
+
+    kitlvs = commands.add_parser("kitlvs", help="the kit's KLayout LVS deck on one cell, ties included")
+    kitlvs.add_argument("gds")
+    kitlvs.add_argument("schematic")
+    kitlvs.add_argument("--cell", required=True)
+    kitlvs.add_argument("--run-dir", help="the deck's run folder, emptied first (default build/kitlvs/CELL)")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "graph":
@@ -74,12 +86,18 @@ def main(argv=None):
         if args.command == "verilog":
             from ubrik.verilog import verilog_command
             return verilog_command(args)
+        if args.command == "decap":
+            from ubrik.decap import decap_command
+            return decap_command(args)
         if args.command == "widths":
             from ubrik.widths import widths_command
             return widths_command(args)
         if args.command == "pairing":
             from ubrik.report import pairing_command
             return pairing_command(args)
+        if args.command == "kitlvs":
+            from ubrik.kitlvs import kitlvs_command
+            return kitlvs_command(args)
         if args.command == "access":
             from ubrik.access import access_command
             return access_command(args)

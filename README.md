@@ -2,7 +2,8 @@
 
 ```
 make          # installs the ubrik package, builds every listed cell into build/ and characterises it
-make check    # runs the tests, the sign-off (signoff run signoff/ubrik.toml) and the pin access count
+make check    # runs the tests, the sign-off (signoff run signoff/ubrik.toml), the pin access count
+              # and the kit's LVS of the tap cell
 ```
 
 UBRIK is a library of radiation-hardened infrastructure cells for IHP SG13G2 rows. The cells
@@ -16,10 +17,11 @@ and writes the GDS, from which the LEF abstract is written.
 
 ## Tools
 
-The build needs Python 3.11, Magic, KLayout's Python module and the IHP SG13G2 kit under
-`$PDK_ROOT`; the tests also run OpenROAD, and `ubrik access --tracks platform` reads the flow
+The build needs Python 3.11, Magic, ngspice, KLayout (its Python module and the `klayout`
+program, which the kit's LVS deck runs) and the IHP SG13G2 kit under `$PDK_ROOT`; the tests also run OpenROAD, and `ubrik access --tracks platform` reads the flow
 scripts under `$FLOW_HOME`. The sign-off needs `signoff` (see `signoff help`), which judges DRC, LVS,
-extraction, the LEF, originality, abutment with the kit's cells and the rebuilt views.
+extraction, the LEF, originality, abutment with the kit's cells, logic, Liberty, the DC benches,
+the rebuilt views and the planted faults.
 A cell, view or figure is signed off only where the last line of `signoff run` is
 `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`,
 the list of what is not built or not met yet, which CI prints at the end of every run.
@@ -33,10 +35,11 @@ the list of what is not built or not met yet, which CI prints at the end of ever
 | `rules/` | `row.toml` (row template), `hardening.toml` (locked) |
 | `layout/`, `lef/` | committed Magic scripts and LEF files, generated and saying so |
 | `lib/`, `verilog/` | committed Liberty (tt and ss) and Verilog models, generated and saying so |
+| `benches/` | ngspice decks of the DC benches, which `signoff` runs |
 | `signoff/` | `ubrik.toml`, the locked `ubrik.limits.toml`, and `pending` |
 | `flow/` | `tracks.tcl`, the technology LEF's routing tracks for OpenROAD |
-| `doc/` | notes and tables in reStructuredText |
-| `tests/` | pytest; `cases/` holds inputs written here, `fixtures/` inputs taken from elsewhere |
+| `doc/` | notes and tables in reStructuredText, datasheets in `doc/datasheets/` |
+| `tests/` | pytest; `cases/` holds inputs written here, `fixtures/` inputs taken from elsewhere, `faults/` the planted faults' patches |
 
 ## Working on a cell
 
@@ -53,3 +56,9 @@ former (`doc/pin_access.rst`). `ubrik widths` runs the generator on the kit's ow
 prints its widths beside the kit's, under the kit's rules alone and with ours (`doc/widths.rst`),
 and `ubrik pairing CDL...` prints the thesis's pairing rule beside the exact mode for every row
 (`doc/pairing.rst`).
+
+Cells without logic get DC benches instead of a logic comparison. `ubrik decap` (`make decap`)
+computes the decap's datasheet capacitance from large devices and its drawn gate areas, and
+simulates it beside the kit's decap (`doc/datasheets/ub_decap_4.rst`). `ubrik kitlvs GDS CDL
+--cell NAME` (`make kitlvs`) runs the kit's KLayout LVS deck on the tap cell against a schematic
+that holds its `ptap1` and `ntap1`, which `signoff` does not judge (`doc/datasheets/ub_tap_gr.rst`).

@@ -5,7 +5,7 @@ UBRIK := $(PYTHON) -m ubrik.cli
 # ngspice runs at once in the characterisation, one thread each
 JOBS ?= $(shell nproc)
 
-.PHONY: all layout gds lef extract char lib verilog decap views check test signoff access kitlvs clean
+.PHONY: all layout gds lef extract char lib verilog decap views check test signoff access kitlvs harden clean
 
 all: layout gds lef lib verilog decap
 
@@ -71,7 +71,19 @@ kitlvs:
 	$(UBRIK) magic ub_tap_gr
 	$(UBRIK) kitlvs build/gds/ub_tap_gr.gds cells/ub_tap_gr/ub_tap_gr_ties.cdl --cell ub_tap_gr
 
-check: test signoff access kitlvs
+# The hardening rules on every cell, and on the tap row of kit cells between ub_tap_gr. Like
+# kitlvs it runs Magic itself and installs nothing, for signoff's faults.
+harden:
+	$(UBRIK) magic
+	status=0; \
+	for folder in cells/*/; do gds=build/gds/$$(basename $$folder).gds; echo "== $$gds"; \
+	    $(UBRIK) harden $$gds || status=1; done; \
+	echo "== build/harden/tap_row.gds"; \
+	$(PYTHON) tests/cases/harden/rows.py tests/cases/harden/tap_row.toml build/harden/tap_row.gds \
+	    --gds-dir build/gds && $(UBRIK) harden build/harden/tap_row.gds --scope block || status=1; \
+	exit $$status
+
+check: test signoff access kitlvs harden
 
 clean:
 	rm -rf build

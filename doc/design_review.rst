@@ -27,7 +27,7 @@ First reading
      - high
      - With HR_NP at 1.00 um an nMOS and the pMOS above it can be 1.82 um wide together, less than the kit's nand2_1, nor2_1, a21oi_1, inv_2 and tielo need.
      - Device bands are computed from the rule table and checked before the Euler step, with an error that names HR_NP. The hand CDLs size each pair within the bands.
-     - ``tests/test_rules.py``: a pair 5 nm over the budget stops with HR_NP, the same pair at the budget passes. The datasheets and the critical-charge report are not written yet (``brief:view:datasheet``, ``brief:qcrit``).
+     - ``tests/test_rules.py``: a pair 5 nm over the budget stops with HR_NP, the same pair at the budget passes. ``ubrik harden`` measures HR_NP on every cell in CI, and the ``[[fault]]`` ``np_spacing_one_step`` moves ub_spare_nand2's nMOS to 0.995 um, which it must fail. The datasheets and the critical-charge report are not written yet (``brief:view:datasheet``, ``brief:qcrit``).
    * - 3
      - high
      - A one-site filler can't hold a guard tap beside the kit's pSD, which runs up to 0.16 um past a kit cell's side.
@@ -42,7 +42,7 @@ First reading
      - high
      - Removing one tap from the routed block never lands just past HR_TAP.
      - HR_TAP's limit is tested on a tap row of kit cells between ub_tap_gr, at 10.005 um (must fail) and 10.000 um (must pass).
-     - Not built yet (``brief:harden:check``, ``brief:fault:tap_distance_just_past``).
+     - ``ubrik harden`` in block scope on the tap row ``tests/cases/harden/tap_row.toml``: the full row passes, the row without its middle tap fails at 10.005 um and its twin passes at 10.000 um (``tests/test_harden.py``); the ``[[fault]]`` ``tap_distance_just_past`` removes the middle tap and ``make harden`` must fail. The routed block is not built yet (``brief:harden:block``).
    * - 6
      - medium
      - Four sites can't hold contacted MOS capacitors between guard taps at both edges.

@@ -72,6 +72,15 @@ def main(argv=None):
     kitlvs.add_argument("--cell", required=True)
     kitlvs.add_argument("--run-dir", help="the deck's run folder, emptied first (default build/kitlvs/CELL)")
 
+    harden = commands.add_parser("harden", help="check the hardening rules HR_NP, HR_TAP and HR_GR on a GDS")
+    harden.add_argument("gds")
+    harden.add_argument("--cell", help="the cell to check (default: the file's only top cell)")
+    harden.add_argument("--scope", choices=["cell", "block"], default="cell",
+                        help="one library cell, or a placed row or block")
+    harden.add_argument("--taps-from", action="append", metavar="CELL",
+                        help="for HR_TAP, count only the guard taps in these cells (may be repeated)")
+    harden.add_argument("--rules", help="hardening rules (default rules/hardening.toml)")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "graph":
@@ -95,6 +104,9 @@ def main(argv=None):
         if args.command == "pairing":
             from ubrik.report import pairing_command
             return pairing_command(args)
+        if args.command == "harden":
+            from ubrik.harden import harden_command
+            return harden_command(args)
         if args.command == "kitlvs":
             from ubrik.kitlvs import kitlvs_command
             return kitlvs_command(args)

@@ -1,0 +1,73 @@
+Hardening check
+===============
+
+``ubrik harden`` checks the three hardening rules of ``rules/hardening.toml`` on a GDS with
+``klayout.db``. It reads every limit from that file and the kit's layers by their GDS numbers
+(Activ 1/0, GatPoly 5/0, Cont 6/0, pSD 14/0, NWell 31/0, prBoundary 189/4), and prints one line
+per rule with its worst figure, the place in um and the cell that holds it:
+
+.. code-block:: text
+
+   $ ubrik harden build/gds/ub_spare_nand2.gds
+   HR_NP   pass  least 1.000 um (min 1.00) at (1.470, 1.680) in ub_spare_nand2
+   HR_TAP  pass  farthest 0.950 um (max 10.00) at (1.440, 1.165) in ub_spare_nand2
+   HR_GR   pass  largest edge gap 0.190 um (max 0.50) in ub_spare_nand2
+   harden: pass
+
+A violation of any rule ends in ``harden: FAIL`` with the rules named, and exit status 1. A GDS
+that is missing or can't be read, a layer that the rules need (Activ, pSD, NWell, Cont,
+prBoundary), a cell that isn't there and a rules file without a key it needs are errors, which
+also exit non-zero. GatPoly may be absent, as it is in the tap cell, which then holds no
+transistor.
+
+What is measured
+----------------
+
+N+ Activ is Activ without pSD, P+ Activ is Activ under pSD. A transistor is N+ Activ outside
+NWell (nMOS) or P+ Activ inside NWell (pMOS) that meets GatPoly. A tie is P+ Activ outside NWell
+(ptap) or N+ Activ inside NWell (ntap), and its rail strip is the part within 0.15 um of a rail
+centre, which is the bottom or top edge of a placed cell's prBoundary. A guard tap is a piece of
+tie beyond its rail strip that touches the strip, reaches at least 1.00 um into the row, is at
+least 0.30 um wide, and has a contact at least every 0.48 um of its length. That last condition is
+taken on contact centres, counting the strip edge and the far end of the guard tap as ends of the
+list, so a guard tap that lost its last contact fails as well as one that lost a middle one.
+
+HR_NP
+  The least distance from N+ Activ outside NWell to P+ Activ inside NWell within one ``ub_`` cell.
+  Ties are never in either set, because a ptap is P+ outside NWell and an ntap N+ inside it.
+
+HR_TAP
+  For every transistor, the largest distance from a point of its Activ to the nearest guard tap
+  of its own well. A pMOS's own well is the NWell polygon that holds it. An nMOS's own well is the
+  substrate stripe, the y interval between two NWell stripes, that holds it, so a ptap in the next
+  row's stripe does not count. A transistor with no guard tap in its own well fails.
+
+HR_GR
+  Every ``ub_`` cell that holds a transistor or diode needs, for each well that holds devices and
+  at each side edge, a guard tap whose gap to the edge is at most 0.50 um and whose y span covers
+  every device Activ of that well in the cell. Where no tie serves, the line names the tie nearest
+  the edge and the condition it misses.
+
+Distances are exact on the 5 nm grid. All shapes are split into rectangles with integer
+nanometre corners, and distances are compared squared, in integers. HR_TAP takes the farthest
+5 nm grid point of each Activ rectangle by branch and bound. The bound of a rectangle is the least,
+over the guard taps, of the largest distance from one of its corners to that guard tap, because
+the distance to a rectangle is convex and no inner point can lie farther. A rectangle is dropped
+only where that bound can't beat the farthest point found so far, so the result is the same as a
+walk over every grid point (``tests/test_harden_geometry.py`` compares the two). No circle is
+drawn as a polygon, so a point 6 um across and 8 um up from a guard tap lies at exactly 10 um and
+passes.
+
+Scopes
+------
+
+``--scope cell`` (the default) checks one library cell: HR_NP and HR_GR if its name starts with
+``ub_``, HR_TAP on every transistor in it. ``--scope block`` checks a placed row or block: HR_NP
+and HR_GR on each ``ub_`` cell placed in it, in its own coordinates, and HR_TAP on every
+transistor of the flattened layout, kit cells included. ``--taps-from CELL`` counts for HR_TAP only
+the guard taps that lie in instances of the named cells, so that a block can be checked a second
+time with ``ub_tap_gr``'s taps alone and the fillers' taps left out.
+
+``make harden`` runs the check on every cell of the library and, in block scope, on a tap row of
+kit cells between three ``ub_tap_gr`` (``tests/cases/harden/tap_row.toml``), and ``make check``
+runs it in CI.

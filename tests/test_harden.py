@@ -1,0 +1,435 @@
+import importlib.util
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from ubrik.cli import main
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "harden"
+FAULTS = ROOT / "tests" / "faults"
+TAP_ROW = CASES / "tap_row.toml"
+RULES = ROOT / "rules" / "hardening.toml"
+RULE_NAMES = ["HR_NP", "HR_TAP", "HR_GR"]
+WORDS = {"pass", "FAIL", "n/a"}
+LIBRARY = ["ub_tap_gr", "ub_decap_4", "ub_spare_nand2", "ub_tielo", "ub_spare_aoi21"]
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(f"harden_{name}", CASES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[spec.name] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+rows = load("rows")
+cells = load("cells")
+
+
+# running the check
+
+class Report:
+    def __init__(self, code, out, err):
+        self.code, self.out, self.err = code, out, err
+        lines = [line for line in out.splitlines() if line.strip()]
+        assert len(lines) == 4, out + err
+        assert [line.split()[0] for line in lines[:3]] == RULE_NAMES, out
+        self.lines = {line.split()[0]: line for line in lines[:3]}
+        self.status = {name: line.split()[1] for name, line in self.lines.items()}
+        assert set(self.status.values()) <= WORDS, out
+        self.verdict = lines[3]
+
+        failed = [name for name in RULE_NAMES if self.status[name] == "FAIL"]
+        if failed:
+            assert self.verdict == f"harden: FAIL ({', '.join(failed)})" and code == 1, out
+        else:
+            assert self.verdict == "harden: pass" and code == 0, out
+
+    def passes(self):
+        return self.verdict == "harden: pass"
+
+    def figure(self, rule, text):
+        return text in self.lines[rule]
+
+
+def harden(capsys, gds, *options):
+    code = main(["harden", str(gds), *options])
+    captured = capsys.readouterr()
+    return Report(code, captured.out, captured.err)
+
+
+def refused(capsys, gds, *options):
+    code = main(["harden", str(gds), *options])
+    captured = capsys.readouterr()
+    assert code != 0, captured.out
+    assert captured.err.startswith("ubrik:"), captured.err
+    assert "harden: pass" not in captured.out
+    return captured.err
+
+
+def only_failure(report, rule):
+    assert report.status[rule] == "FAIL", report.out
+    assert all(report.status[other] != "FAIL" for other in RULE_NAMES if other != rule), report.out
+
+
+# cases
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("harden")
+    return folder, cells.library(folder)
+
+
+@pytest.fixture(scope="module")
+def nand2(built):
+    return built[1][cells.NAND2]
+
+
+@pytest.fixture(scope="module")
+def survivors(built):
+    folder = built[0]
+    return {case: cells.survivor(folder, case) for case in cells.SURVIVORS}
+
+
+def patched(patch, files, folder):
+    """Copies of the project files in folder, with the fault patch applied there."""
+    for name in files:
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, folder / name)
+    result = subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return [folder / name for name in files]
+
+
+def middle_tap(entries):
+    inner = [index for index, entry in enumerate(entries[1:-1], 1) if entry == "ub_tap_gr"]
+    assert len(inner) == 1, entries
+    return inner[0]
+
+
+def set_gap(entries, old, new):
+    gaps = [index for index, entry in enumerate(entries) if isinstance(entry, dict)]
+    assert len(gaps) == 1 and entries[gaps[0]]["gap"] == old, entries
+    return entries[:gaps[0]] + [{"gap": new}] + entries[gaps[0] + 1:]
+
+
+@pytest.fixture(scope="module")
+def tap_rows(tmp_path_factory):
+    """The committed row, the row after the fault patch, and the twin spaced 10 nm closer."""
+    folder = tmp_path_factory.mktemp("tap_rows")
+    full = rows.read_row(TAP_ROW)[1]
+    patched_row = patched(FAULTS / "tap_distance_just_past.patch", ["tests/cases/harden/tap_row.toml"], folder)[0]
+    without = rows.read_row(patched_row)[1]
+    return {"full": full, "without": without, "twin": set_gap(without, 0.43, 0.42)}
+
+
+def row_gds(built, entries, name):
+    folder = built[0]
+    rows.place_row(entries, folder / f"{name}.gds", folder, top=name)
+    return folder / f"{name}.gds"
+
+
+# HR_TAP figures from the cells' own geometry, apart from harden
+
+GRID_NM = 5
+NWELL_BOTTOM_NM = 1750
+STRIP_NM = 150
+GUARD_SPANS_NM = {"substrate": (150, 1420), "nwell": (1990, 3630)}
+
+
+def geometry(name, sources):
+    """Device Activ x spans per well and guard tap x spans per well, in nm from the cell's edge."""
+    cell = sources.cell(name)
+    layout = cell.layout()
+    nm = round(layout.dbu * 1000)
+
+    def layer(number):
+        index = layout.find_layer(number, 0)
+        return db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
+
+    height = rows.boundary(cell).height() * 1000
+    activ, gate = layer(1), layer(5)
+    devices, guards = {"substrate": [], "nwell": []}, {"substrate": [], "nwell": []}
+    for piece in activ.interacting(gate).each():
+        box = piece.bbox()
+        well = "nwell" if box.bottom * nm >= NWELL_BOTTOM_NM else "substrate"
+        low, high = GUARD_SPANS_NM[well]
+        # distances are horizontal only while every device lies within the guard taps' y span
+        assert low <= box.bottom * nm and box.top * nm <= high, (name, box)
+        devices[well].append((box.left * nm, box.right * nm))
+    strips = db.Region()
+    for centre in (0, round(height)):
+        strips.insert(db.Box(-10 ** 6, (centre - STRIP_NM) // nm, 10 ** 6, (centre + STRIP_NM) // nm))
+    for piece in (activ.not_interacting(gate) - strips).each():
+        box = piece.bbox()
+        if box.height() * nm < 1000:
+            continue
+        well = "nwell" if box.bottom * nm >= NWELL_BOTTOM_NM else "substrate"
+        assert (box.bottom * nm, box.top * nm) == GUARD_SPANS_NM[well], (name, box)
+        guards[well].append((box.left * nm, box.right * nm))
+    return devices, guards
+
+
+def expected_farthest(entries, folder, taps_from=None):
+    """The farthest 5 nm grid point of any device Activ from a guard tap of its well, in um."""
+    sources = rows.Sources(folder)
+    x = 0
+    devices, guards = {"substrate": [], "nwell": []}, {"substrate": [], "nwell": []}
+    for entry in entries:
+        if isinstance(entry, dict):
+            # a gap of 0.48 um or more would split the NWell into two stripes
+            assert round(entry["gap"] * 1000) < 480
+            x += round(entry["gap"] * 1000)
+            continue
+        cell_devices, cell_guards = geometry(entry, sources)
+        for well in devices:
+            devices[well] += [(x + left, x + right) for left, right in cell_devices[well]]
+            if taps_from is None or entry in taps_from:
+                guards[well] += [(x + left, x + right) for left, right in cell_guards[well]]
+        x += round(rows.boundary(sources.cell(entry)).width() * 1000)
+    farthest = 0
+    for well in devices:
+        for left, right in devices[well]:
+            for point in range(left, right + 1, GRID_NM):
+                nearest = min(max(low - point, point - high, 0) for low, high in guards[well])
+                farthest = max(farthest, nearest)
+    return farthest / 1000
+
+
+def test_tap_row_figures_from_geometry(built, tap_rows):
+    folder = built[0]
+    assert expected_farthest(tap_rows["without"], folder) == pytest.approx(10.005, abs=1e-9)
+    assert expected_farthest(tap_rows["twin"], folder) == pytest.approx(10.000, abs=1e-9)
+    assert expected_farthest(tap_rows["full"], folder) < 10.0
+
+
+# library cells
+
+@pytest.mark.parametrize("name", LIBRARY)
+def test_library_cell_passes(built, capsys, name):
+    report = harden(capsys, built[1][name])
+    assert report.passes(), report.out
+
+
+def test_library_list_matches_layout_scripts(built):
+    assert sorted(built[1]) == sorted(LIBRARY)
+
+
+# HR_NP
+
+def test_np_as_drawn_is_exactly_one_micron(capsys, nand2):
+    report = harden(capsys, nand2)
+    assert report.status["HR_NP"] == "pass" and report.figure("HR_NP", "least 1.000 um"), report.out
+
+
+@pytest.mark.parametrize("edge, status, least", [(1.18, "pass", "1.000"), (1.185, "FAIL", "0.995")])
+def test_np_nmos_top_edge(built, capsys, nand2, edge, status, least):
+    report = harden(capsys, cells.np_spacing(nand2, built[0], edge))
+    assert report.status["HR_NP"] == status and report.figure("HR_NP", f"least {least} um"), report.out
+    assert report.status["HR_TAP"] == "pass" and report.status["HR_GR"] == "pass", report.out
+
+
+@pytest.mark.parametrize("left, right", [(1.185, 1.19), (1.19, 1.185)])
+def test_np_reports_the_least_of_two(built, capsys, nand2, left, right):
+    report = harden(capsys, cells.np_pair(nand2, built[0], left, right))
+    only_failure(report, "HR_NP")
+    assert report.figure("HR_NP", "least 0.990 um"), report.out
+
+
+def test_np_fault_patch(tmp_path, capsys):
+    script = patched(FAULTS / "np_spacing_one_step.patch", ["layout/ub_spare_nand2.tcl"], tmp_path)[0]
+    report = harden(capsys, cells.magic(script, tmp_path / "gds"))
+    only_failure(report, "HR_NP")
+    assert report.figure("HR_NP", "least 0.995 um"), report.out
+
+
+# HR_GR
+
+@pytest.mark.parametrize("width, status", [(0.295, "FAIL"), (0.30, "pass")])
+def test_gr_guard_tap_width(built, capsys, nand2, width, status):
+    report = harden(capsys, cells.narrow_ptap(nand2, built[0], width))
+    assert report.status["HR_GR"] == status, report.out
+    assert report.status["HR_NP"] == "pass" and report.status["HR_TAP"] == "pass", report.out
+    if status == "FAIL":
+        assert report.figure("HR_GR", "0.295 um"), report.out
+
+
+@pytest.mark.parametrize("pitch, status", [(0.485, "FAIL"), (0.48, "pass")])
+def test_gr_contact_pitch(built, capsys, nand2, pitch, status):
+    report = harden(capsys, cells.ntap_pitch(nand2, built[0], pitch))
+    assert report.status["HR_GR"] == status, report.out
+    assert report.status["HR_NP"] == "pass" and report.status["HR_TAP"] == "pass", report.out
+    if status == "FAIL":
+        assert report.figure("HR_GR", "pitch 0.485 um"), report.out
+
+
+@pytest.mark.parametrize("gap, status", [(0.505, "FAIL"), (0.50, "pass")])
+def test_gr_edge_gap(built, capsys, nand2, gap, status):
+    report = harden(capsys, cells.edge_gap(nand2, built[0], gap))
+    assert report.status["HR_GR"] == status, report.out
+    assert report.status["HR_NP"] == "pass" and report.status["HR_TAP"] == "pass", report.out
+    if status == "FAIL":
+        assert report.figure("HR_GR", "0.505 um"), report.out
+
+
+# The nsc at y 2.54 is the second of four (centres 2.28, 2.62, 2.96, 3.30), so its neighbours
+# are 0.68 um apart. The psc at y 1.065 is the last of three, so the contact at 0.805 is left
+# 0.615 um from the guard tap's far end at 1.42.
+@pytest.mark.parametrize("case, pitch", [("no_nsc", "0.680"), ("no_psc", "0.615")])
+def test_gr_review_survivors(capsys, survivors, case, pitch):
+    report = harden(capsys, survivors[case])
+    only_failure(report, "HR_GR")
+    assert report.figure("HR_GR", f"pitch {pitch} um"), report.out
+
+
+def test_paint_lookup_needs_exactly_one_box():
+    text = (cells.LAYOUT / f"{cells.NAND2}.tcl").read_text()
+    with pytest.raises(cells.CaseError):
+        cells.without_paint(text, "nsc", 0.26, 2.55)
+    with pytest.raises(cells.CaseError):
+        cells.without_paint(text + "box 0.26um 2.54um 0.42um 2.7um\npaint nsc\n", "nsc", 0.26, 2.54)
+    assert len(cells.without_paint(text, "nsc", 0.26, 2.54).splitlines()) == len(text.splitlines()) - 2
+
+
+@pytest.mark.parametrize("order", [("no_nsc", "no_psc"), ("no_psc", "no_nsc")])
+def test_gr_reports_the_largest_excess(built, capsys, survivors, order):
+    entries = [f"{cells.NAND2}_{case}" for case in order]
+    report = harden(capsys, row_gds(built, entries, "gr_" + "_".join(order)), "--scope", "block")
+    assert report.status["HR_GR"] == "FAIL" and report.status["HR_NP"] == "pass", report.out
+    assert report.figure("HR_GR", "pitch 0.680 um"), report.out
+
+
+# HR_TAP on the tap row
+
+def test_tap_row_passes(built, capsys, tap_rows):
+    report = harden(capsys, row_gds(built, tap_rows["full"], "tap_row"), "--scope", "block")
+    assert report.passes(), report.out
+    farthest = expected_farthest(tap_rows["full"], built[0])
+    assert report.figure("HR_TAP", f"farthest {farthest:.3f} um"), report.out
+
+
+def test_tap_row_without_middle_tap_fails(built, capsys, tap_rows):
+    report = harden(capsys, row_gds(built, tap_rows["without"], "tap_row_without"), "--scope", "block")
+    only_failure(report, "HR_TAP")
+    assert report.figure("HR_TAP", "farthest 10.005 um"), report.out
+
+
+def test_tap_row_twin_at_limit_passes(built, capsys, tap_rows):
+    report = harden(capsys, row_gds(built, tap_rows["twin"], "tap_row_twin"), "--scope", "block")
+    assert report.passes(), report.out
+    assert report.figure("HR_TAP", "farthest 10.000 um"), report.out
+
+
+def test_fault_patch_takes_out_only_the_middle_tap(tap_rows):
+    full = tap_rows["full"]
+    index = middle_tap(full)
+    assert tap_rows["without"] == full[:index] + full[index + 1:]
+
+
+@pytest.mark.parametrize("gaps", [(0.43, 0.44), (0.44, 0.43)])
+def test_tap_reports_the_farthest_of_two(built, capsys, tap_rows, gaps):
+    span = tap_rows["without"][:-2]
+    entries = span + [{"gap": gaps[0]}] + span + [{"gap": gaps[1]}, "ub_tap_gr"]
+    assert expected_farthest(entries, built[0]) == pytest.approx(10.010, abs=1e-9)
+    report = harden(capsys, row_gds(built, entries, "tap_two_spans"), "--scope", "block")
+    only_failure(report, "HR_TAP")
+    assert report.figure("HR_TAP", "farthest 10.010 um"), report.out
+
+
+# R1: only guard taps in the named cells count
+
+@pytest.fixture(scope="module")
+def guard_row(built, tap_rows):
+    cells.guard_only(built[1]["ub_tap_gr"], built[0])
+    entries = list(tap_rows["full"])
+    entries[middle_tap(entries)] = "guard_only"
+    return entries, row_gds(built, entries, "guard_row")
+
+
+def test_guard_only_counts_by_default(capsys, guard_row):
+    report = harden(capsys, guard_row[1], "--scope", "block")
+    assert report.passes(), report.out
+
+
+def test_taps_from_named_cells_only(built, capsys, guard_row):
+    entries, gds = guard_row
+    farthest = expected_farthest(entries, built[0], taps_from={"ub_tap_gr"})
+    assert farthest > 10.0
+    report = harden(capsys, gds, "--scope", "block", "--taps-from", "ub_tap_gr")
+    only_failure(report, "HR_TAP")
+    assert report.figure("HR_TAP", f"farthest {farthest:.3f} um"), report.out
+
+
+def test_taps_from_both_cells(capsys, guard_row):
+    report = harden(capsys, guard_row[1], "--scope", "block", "--taps-from", "ub_tap_gr", "--taps-from", "guard_only")
+    assert report.passes(), report.out
+
+
+# inputs that must be refused
+
+def test_missing_gds(tmp_path, capsys):
+    refused(capsys, tmp_path / "nothing.gds")
+
+
+def test_truncated_gds(built, capsys, nand2):
+    refused(capsys, cells.truncated(nand2, built[0] / "truncated.gds"))
+
+
+def test_text_as_gds(tmp_path, capsys):
+    path = tmp_path / "text.gds"
+    path.write_text("HEADER 600\nthis is not a stream file\n")
+    refused(capsys, path)
+
+
+@pytest.mark.parametrize("layer, label", [(cells.ACTIV, "activ"), (cells.PR_BOUNDARY, "prboundary")])
+def test_missing_layer(built, capsys, nand2, layer, label):
+    refused(capsys, cells.without_layer(nand2, built[0], layer, label))
+
+
+def test_missing_cell(capsys, nand2):
+    refused(capsys, nand2, "--cell", "ub_nothing")
+
+
+def test_two_top_cells(built, capsys, nand2):
+    gds = cells.two_tops(nand2, built[1]["ub_tap_gr"], built[0] / "two_tops.gds")
+    refused(capsys, gds)
+    assert harden(capsys, gds, "--cell", cells.NAND2).passes()
+
+
+@pytest.mark.parametrize("line", ["max_contact_pitch = 0.48", "min = 1.00", "max = 10.0", "max_edge_distance = 0.50"])
+def test_rules_without_a_key(tmp_path, capsys, nand2, line):
+    text = RULES.read_text()
+    assert text.count(f"\n{line}\n") == 1
+    rules = tmp_path / "hardening.toml"
+    rules.write_text(text.replace(f"\n{line}\n", "\n"))
+    tomllib.loads(rules.read_text())
+    refused(capsys, nand2, "--rules", str(rules))
+
+
+# the row script
+
+def test_row_script_places_cells_abutted(built, tmp_path):
+    out = tmp_path / "tap_row.gds"
+    result = subprocess.run([sys.executable, str(CASES / "rows.py"), str(TAP_ROW), str(out),
+                             "--gds-dir", str(built[0])], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    layout = db.Layout()
+    layout.read(str(out))
+    top = layout.top_cell()
+    assert top.name == "tap_row"
+    places = sorted((inst.dcplx_trans.disp.x, inst.cell.name) for inst in top.each_inst())
+    assert places[0] == (0, "ub_tap_gr") and places[-1] == (pytest.approx(21.55), "ub_tap_gr")
+    assert [name for _, name in places] == [entry for entry in rows.read_row(TAP_ROW)[1] if isinstance(entry, str)]
+
+
+@pytest.mark.parametrize("entries", [["ub_tap_gr", {"gap": 0.432}, "ub_tap_gr"], ["ub_tap_gr", {"gap": -0.48}],
+                                     ["ub_nothing"], ["sg13g2_nothing"], [{"width": 0.48}], [3]])
+def test_row_script_refuses(built, tmp_path, entries):
+    with pytest.raises(rows.RowError):
+        rows.place_row(entries, tmp_path / "row.gds", built[0])

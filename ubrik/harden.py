@@ -1,0 +1,518 @@
+"""The hardening rules of rules/hardening.toml checked on a GDS with klayout.db.
+
+Every length is an integer number of nanometres, and every distance is compared squared, so a
+case on a limit and one 5 nm step past it can't trade places by rounding. HR_TAP takes the
+farthest 5 nm grid point of each transistor's Activ from the guard taps of its own well, found by
+branch and bound with an exact bound (the distance to a rectangle is largest at a corner).
+"""
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from ubrik.errors import UbrikError
+from ubrik.rules import Hardening, Row, um
+
+ACTIV, GATPOLY, PSD, NWELL, CONT, BOUNDARY = (1, 0), (5, 0), (14, 0), (31, 0), (6, 0), (189, 4)
+NEEDED = {"Activ": ACTIV, "pSD": PSD, "NWell": NWELL, "Cont": CONT, "prBoundary": BOUNDARY}
+GRID = 5
+RULES = ("HR_NP", "HR_TAP", "HR_GR")
+
+
+@dataclass
+class Finding:
+    rule: str
+    status: str             # "pass", "FAIL" or "n/a"
+    text: str
+
+
+def _place(x, y):
+    return f"({x / 1000:.3f}, {y / 1000:.3f})"
+
+
+def _limit(nanometres):
+    return f"{nanometres / 1000:.2f}"
+
+
+def _length(nanometres, limit=None, failed=False):
+    """um with three decimals, or four where three would show the limit on a failing figure."""
+    text = f"{nanometres / 1000:.3f}"
+    if failed and limit is not None and abs(float(text) * 1000 - limit) < 1e-6:
+        text = f"{nanometres / 1000:.4f}"
+    return text
+
+
+# geometry
+
+def _boxes(region):
+    """The region as rectangles (every shape of a row cell is Manhattan)."""
+    boxes = []
+    for polygon in region.merged().each():
+        if not polygon.is_box():
+            for part in polygon.decompose_trapezoids(db.Polygon.TD_simple):
+                if not part.is_box():
+                    raise UbrikError(f"a shape with a slanted edge at {_place(part.bbox().center().x, part.bbox().center().y)}: "
+                                     "the hardening check takes Manhattan layouts only")
+                boxes.append(part.bbox())
+        else:
+            boxes.append(polygon.bbox())
+    return boxes
+
+
+def box_distance2(a, b):
+    dx = max(0, b.left - a.right, a.left - b.right)
+    dy = max(0, b.bottom - a.top, a.bottom - b.top)
+    return dx * dx + dy * dy
+
+
+def point_distance2(x, y, box):
+    dx = max(0, box.left - x, x - box.right)
+    dy = max(0, box.bottom - y, y - box.top)
+    return dx * dx + dy * dy
+
+
+def _closest_points(a, b):
+    """A midpoint between the nearest points of two boxes, for the report."""
+    def axis(low_a, high_a, low_b, high_b):
+        if high_a < low_b:
+            return (high_a + low_b) // 2
+        if high_b < low_a:
+            return (high_b + low_a) // 2
+        return (max(low_a, low_b) + min(high_a, high_b)) // 2
+    return axis(a.left, a.right, b.left, b.right), axis(a.bottom, a.top, b.bottom, b.top)
+
+
+def farthest(box, guards):
+    """Largest squared distance from a grid point of box to its nearest guard box, and the point.
+
+    A box's bound is the least, over the guards, of the largest corner distance to that guard,
+    which no point inside can beat, so a box is dropped only where it can't hold a farther point.
+    """
+    if not guards:
+        return None
+    cache = {}
+
+    def nearest(x, y):
+        if (x, y) not in cache:
+            cache[(x, y)] = min(point_distance2(x, y, guard) for guard in guards)
+        return cache[(x, y)]
+
+    def snap_low(value):
+        return value + (-value) % GRID
+
+    def snap_high(value):
+        return value - value % GRID
+
+    left, bottom, right, top = snap_low(box.left), snap_low(box.bottom), snap_high(box.right), snap_high(box.top)
+    if left > right or bottom > top:
+        return None
+    best = (-1, left, bottom)
+    stack = [(left, bottom, right, top)]
+    while stack:
+        x1, y1, x2, y2 = stack.pop()
+        corners = [(x1, y1), (x1, y2), (x2, y1), (x2, y2)]
+        for x, y in corners:
+            value = nearest(x, y)
+            if value > best[0]:
+                best = (value, x, y)
+        bound = min(max(point_distance2(x, y, guard) for x, y in corners) for guard in guards)
+        if bound <= best[0]:
+            continue
+        if x2 - x1 >= y2 - y1 and x2 > x1:
+            middle = snap_high((x1 + x2) // 2)
+            stack += [(x1, y1, middle, y2), (middle + GRID, y1, x2, y2)] if middle + GRID <= x2 else \
+                [(x1, y1, middle, y2)]
+        elif y2 > y1:
+            middle = snap_high((y1 + y2) // 2)
+            stack += [(x1, y1, x2, middle), (x1, middle + GRID, x2, y2)] if middle + GRID <= y2 else \
+                [(x1, y1, x2, middle)]
+    return best
+
+
+# reading the layout
+
+@dataclass
+class Layers:
+    activ: object
+    gatpoly: object
+    psd: object
+    nwell: object
+    cont: object
+    boundary: object
+
+    @property
+    def nplus(self):
+        return self.activ - self.psd
+
+    @property
+    def pplus(self):
+        return self.activ & self.psd
+
+
+def read_layout(gds):
+    path = Path(gds)
+    if not path.is_file():
+        raise UbrikError(f"{path}: no GDS")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise UbrikError(f"{path}: can't read the GDS ({str(error).splitlines()[0]})")
+    scale = layout.dbu * 1000
+    if abs(scale - round(scale)) > 1e-9 or round(scale) < 1:
+        raise UbrikError(f"{path}: a database unit of {layout.dbu} um is no whole number of nanometres")
+    missing = [name for name, layer in NEEDED.items() if layout.find_layer(*layer) is None]
+    if missing:
+        raise UbrikError(f"{path}: no {', '.join(missing)} layer, which the hardening rules need")
+    return layout
+
+
+def layers_of(layout, cell):
+    magnify = db.ICplxTrans(round(layout.dbu * 1000))
+
+    def region(layer):
+        index = layout.find_layer(*layer)
+        if index is None:
+            return db.Region()
+        found = db.Region(cell.begin_shapes_rec(index))
+        return found.transformed(magnify).merged() if magnify.mag != 1 else found.merged()
+
+    return Layers(region(ACTIV), region(GATPOLY), region(PSD), region(NWELL), region(CONT), region(BOUNDARY))
+
+
+def placements(layout, top, names=None):
+    """(cell, transformation) of every instance below top, to any depth, optionally of named cells only."""
+    magnify = db.ICplxTrans(round(layout.dbu * 1000))
+    found = []
+
+    def walk(cell, trans):
+        for instance in cell.each_inst():
+            child = layout.cell(instance.cell_index)
+            for each in instance.cell_inst.each_cplx_trans():
+                placed = trans * each
+                if names is None or child.name in names:
+                    found.append((child, magnify * placed))
+                walk(child, placed)
+
+    walk(top, db.ICplxTrans())
+    return found
+
+
+def outline(layout, cell, trans=None):
+    """prBoundary box of a cell in nm, placed by trans."""
+    index = layout.find_layer(*BOUNDARY)
+    box = cell.dbbox_per_layer(index) if index is not None else None
+    if box is None or box.empty():
+        return None
+    nm = db.Box(round(box.left * 1000), round(box.bottom * 1000), round(box.right * 1000), round(box.top * 1000))
+    return nm.transformed(trans) if trans is not None else nm
+
+
+# ties and guard taps
+
+@dataclass
+class Tie:
+    """A piece of tie past its rail strip, with what it needs to be a guard tap."""
+    kind: str               # "ptap" or "ntap"
+    box: object             # bounding box, nm
+    region: object
+    width: int
+    reach: int
+    pitch: int
+    pitch_at: tuple
+    narrow: bool
+    failures: list = field(default_factory=list)
+
+    @property
+    def is_guard(self):
+        return not self.failures
+
+
+def strips(rails, tie_half, extent):
+    region = db.Region()
+    for y in rails:
+        region.insert(db.Box(extent.left - 1000, y - tie_half, extent.right + 1000, y + tie_half))
+    return region.merged()
+
+
+def ties(layers, rails, row, hardening):
+    """Every tie piece that leaves a rail strip into the row, judged against the guard-tap definition."""
+    extent = layers.activ.bbox()
+    if extent.empty():
+        return []
+    band = strips(rails, row.tie_half, extent)
+    found = []
+    for kind, region in (("ptap", layers.pplus - layers.nwell), ("ntap", layers.nplus & layers.nwell)):
+        strip = region & band
+        for polygon in (region - band).merged().each():
+            piece = db.Region(polygon)
+            if piece.interacting(strip.sized(1)).is_empty():
+                continue
+            box = polygon.bbox()
+            rail = min(rails, key=lambda y: min(abs(box.bottom - y), abs(box.top - y)))
+            upward = box.bottom >= rail
+            start = rail + row.tie_half if upward else rail - row.tie_half
+            end = box.top if upward else box.bottom
+            reach = abs(end - start)
+
+            # contact centres along the length, from the strip edge to the far end
+            centres = sorted(abs(contact.bbox().center().y - start)
+                             for contact in layers.cont.interacting(piece).each())
+            stops = [0] + centres + [reach]
+            gaps = [(later - earlier, earlier) for earlier, later in zip(stops, stops[1:])]
+            pitch, at = max(gaps)
+            pitch_at = (box.center().x, start + (at + pitch // 2) * (1 if upward else -1))
+
+            narrow = not piece.width_check(hardening.guard_width).is_empty()
+            tie = Tie(kind, box, piece, box.width(), reach, pitch, pitch_at, narrow)
+            if narrow:
+                tie.failures.append(("width", hardening.guard_width - box.width() if box.width() < hardening.guard_width
+                                     else GRID, f"width {_length(box.width())} um (min {_limit(hardening.guard_width)})"))
+            if reach < hardening.guard_reach:
+                tie.failures.append(("reach", hardening.guard_reach - reach,
+                                     f"reach {_length(reach)} um from its rail strip (min {_limit(hardening.guard_reach)})"))
+            if pitch > hardening.guard_contact_pitch:
+                tie.failures.append(("pitch", pitch - hardening.guard_contact_pitch,
+                                     f"contact pitch {_length(pitch, hardening.guard_contact_pitch, True)} um "
+                                     f"(max {_limit(hardening.guard_contact_pitch)}) at {_place(*pitch_at)}"))
+            found.append(tie)
+    return found
+
+
+# the three rules
+
+def devices(layers):
+    """Transistor Activ of each polarity: diffusion under or beside a gate."""
+    nmos = (layers.nplus - layers.nwell).interacting(layers.gatpoly)
+    pmos = (layers.pplus & layers.nwell).interacting(layers.gatpoly)
+    return nmos, pmos
+
+
+def hr_np(name, layers):
+    """(least squared distance, place) of N+ outside NWell to P+ inside NWell, or None."""
+    nplus, pplus = _boxes(layers.nplus - layers.nwell), _boxes(layers.pplus & layers.nwell)
+    best = None
+    for a in nplus:
+        for b in pplus:
+            value = box_distance2(a, b)
+            if best is None or value < best[0]:
+                best = (value, _closest_points(a, b), name)
+    return best
+
+
+def substrate_stripes(nwell):
+    """y intervals between the NWell stripes."""
+    spans = sorted((polygon.bbox().bottom, polygon.bbox().top) for polygon in nwell.each())
+    merged = []
+    for low, high in spans:
+        if merged and low <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], high)
+        else:
+            merged.append([low, high])
+    edges = [-math.inf] + [value for span in merged for value in span] + [math.inf]
+    return [(edges[i], edges[i + 1]) for i in range(0, len(edges), 2)]
+
+
+def hr_tap(layers, guards, owner):
+    """(largest squared distance or None for no guard tap, place, cell) over every transistor."""
+    nmos, pmos = devices(layers)
+    stripes = substrate_stripes(layers.nwell)
+    worst = None
+
+    def consider(value, x, y):
+        nonlocal worst
+        key = math.inf if value is None else value
+        if worst is None or key > (math.inf if worst[0] is None else worst[0]):
+            worst = (value, (x, y), owner(x, y))
+
+    ptaps = [tie for tie in guards if tie.kind == "ptap"]
+    ntaps = [tie for tie in guards if tie.kind == "ntap"]
+    for polygon in nmos.each():
+        box = polygon.bbox()
+        stripe = next(span for span in stripes if span[0] <= box.center().y <= span[1])
+        own = [tie.box for tie in ptaps if stripe[0] <= tie.box.center().y <= stripe[1]]
+        for part in _boxes(db.Region(polygon)):
+            result = farthest(part, own)
+            consider(None, part.center().x, part.center().y) if result is None else consider(*result)
+    for well in layers.nwell.each():
+        held = pmos.inside(db.Region(well))
+        if held.is_empty():
+            continue
+        own = [tie.box for tie in ntaps if well.inside(tie.box.center())]
+        for polygon in held.each():
+            for part in _boxes(db.Region(polygon)):
+                result = farthest(part, own)
+                consider(None, part.center().x, part.center().y) if result is None else consider(*result)
+    return worst
+
+
+def hr_gr(name, layers, cell_ties, edges, hardening):
+    """Failures as (excess, text) and the largest edge gap of the guard taps that serve."""
+    nplus, pplus = layers.nplus - layers.nwell, layers.pplus & layers.nwell
+    failures, largest = [], None
+    for kind, held, well_name in (("ptap", nplus, "substrate"), ("ntap", pplus, "NWell")):
+        if held.is_empty():
+            continue
+        span = held.bbox()
+        for side in ("left", "right"):
+            candidates = []
+            for tie in (tie for tie in cell_ties if tie.kind == kind):
+                gap = tie.box.left - edges.left if side == "left" else edges.right - tie.box.right
+                problems = list(tie.failures)
+                if gap > hardening.guard_edge:
+                    problems.append(("edge", gap - hardening.guard_edge,
+                                     f"edge gap {_length(gap, hardening.guard_edge, True)} um "
+                                     f"(max {_limit(hardening.guard_edge)})"))
+                if tie.box.bottom > span.bottom or tie.box.top < span.top:
+                    uncovered = max(0, tie.box.bottom - span.bottom) + max(0, span.top - tie.box.top)
+                    problems.append(("span", uncovered, f"spans y {um(tie.box.bottom)} to {um(tie.box.top)}, "
+                                     f"the {well_name} devices {um(span.bottom)} to {um(span.top)}"))
+                candidates.append((gap, problems))
+            serving = [gap for gap, problems in candidates if not problems]
+            if serving:
+                gap = min(serving)
+                largest = gap if largest is None else max(largest, gap)
+                continue
+            where = f"{name}: {kind} guard tap at the {side} edge"
+            if not candidates:
+                failures.append((math.inf, f"{where}: none"))
+                continue
+            gap, problems = min(candidates, key=lambda item: item[0])
+            excess, text = max(((excess, text) for _, excess, text in problems), key=lambda item: item[0])
+            failures.append((excess, f"{where}: {text}"))
+    return failures, largest
+
+
+# the check
+
+def check(gds, cell=None, scope="cell", taps_from=(), rules=None, row=None):
+    hardening = Hardening.load(rules)
+    row = Row.load(row)
+    layout = read_layout(gds)
+
+    if cell:
+        top = layout.cell(cell)
+        if top is None:
+            raise UbrikError(f"{gds}: no cell {cell}")
+    else:
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            raise UbrikError(f"{gds}: {len(tops)} top cells, so name one with --cell")
+        top = tops[0]
+    if scope not in ("cell", "block"):
+        raise UbrikError(f"scope {scope}: either cell or block")
+    layers = layers_of(layout, top)
+    if layers.activ.is_empty():
+        raise UbrikError(f"{gds}: {top.name} has no Activ")
+
+    # rows, from the outlines of the checked cell or of every placed cell
+    if scope == "cell":
+        outlines = [(top, outline(layout, top))]
+    else:
+        outlines = [(child, outline(layout, child, trans)) for child, trans in placements(layout, top)]
+    outlines = [(placed, box) for placed, box in outlines if box is not None]
+    if not outlines:
+        raise UbrikError(f"{gds}: no prBoundary in {top.name}"
+                         + (" or the cells placed in it" if scope == "block" else ""))
+    rails = sorted({y for _, box in outlines for y in (box.bottom, box.top)})
+
+    def owner(x, y):
+        if scope == "cell":
+            return top.name
+        holding = [placed.name for placed, box in outlines if box.contains(db.Point(x, y))]
+        return holding[-1] if holding else top.name
+
+    found_ties = ties(layers, rails, row, hardening)
+    guards = [tie for tie in found_ties if tie.is_guard]
+    if taps_from:
+        named = placements(layout, top, set(taps_from)) if scope == "block" else \
+            ([(top, None)] if top.name in taps_from else [])
+        if scope == "block":
+            unknown = [name for name in taps_from if layout.cell(name) is None]
+            if unknown:
+                raise UbrikError(f"{gds}: --taps-from names no cell of this layout: {', '.join(unknown)}")
+        areas = db.Region()
+        for placed, trans in named:
+            box = outline(layout, placed, trans)
+            if box is not None:
+                areas.insert(box)
+        guards = [tie for tie in guards if not tie.region.inside(areas).is_empty()]
+
+    # cells that HR_NP and HR_GR judge, each in its own coordinates
+    if scope == "cell":
+        library = [top] if top.name.startswith("ub_") else []
+    else:
+        library = sorted({placed.cell_index(): placed for placed, _ in placements(layout, top)
+                          if placed.name.startswith("ub_")}.values(), key=lambda each: each.name)
+    findings = []
+
+    # HR_NP
+    least = None
+    for each in library:
+        own = layers_of(layout, each) if scope == "block" else layers
+        result = hr_np(each.name, own)
+        if result is not None and (least is None or result[0] < least[0]):
+            least = result
+    if least is None:
+        findings.append(Finding("HR_NP", "n/a", "no ub_ cell with both N+ Activ outside NWell and P+ inside it"))
+    else:
+        value, place, name = least
+        failed = value < hardening.np_min ** 2
+        distance = math.sqrt(value)
+        findings.append(Finding("HR_NP", "FAIL" if failed else "pass",
+                                f"least {_length(distance, hardening.np_min, failed)} um (min {_limit(hardening.np_min)}) "
+                                f"at {_place(*place)} in {name}"))
+
+    # HR_TAP
+    worst = hr_tap(layers, guards, owner)
+    if worst is None:
+        findings.append(Finding("HR_TAP", "n/a", f"no transistor ({len(guards)} guard taps)"))
+    elif worst[0] is None:
+        findings.append(Finding("HR_TAP", "FAIL", f"no guard tap in the own well of the transistor at "
+                                f"{_place(*worst[1])} in {worst[2]}"))
+    else:
+        value, place, name = worst
+        failed = value > hardening.tap_max ** 2
+        findings.append(Finding("HR_TAP", "FAIL" if failed else "pass",
+                                f"farthest {_length(math.sqrt(value), hardening.tap_max, failed)} um "
+                                f"(max {_limit(hardening.tap_max)}) at {_place(*place)} in {name}"))
+
+    # HR_GR
+    failures, largest, judged = [], None, []
+    for each in library:
+        if scope == "block":
+            own = layers_of(layout, each)
+            edges = outline(layout, each)
+            if edges is None:
+                raise UbrikError(f"{gds}: {each.name} has no prBoundary")
+            own_ties = ties(own, [edges.bottom, edges.top], row, hardening)
+        else:
+            own, edges, own_ties = layers, outline(layout, each), found_ties
+        if (own.nplus - own.nwell).is_empty() and (own.pplus & own.nwell).is_empty():
+            continue
+        judged.append(each.name)
+        cell_failures, cell_largest = hr_gr(each.name, own, own_ties, edges, hardening)
+        failures += cell_failures
+        if cell_largest is not None:
+            largest = cell_largest if largest is None else max(largest, cell_largest)
+    if not judged:
+        findings.append(Finding("HR_GR", "n/a", "no ub_ cell holds a transistor or diode"))
+    elif failures:
+        excess, text = max(failures, key=lambda item: item[0])
+        more = f" (and {len(failures) - 1} more)" if len(failures) > 1 else ""
+        findings.append(Finding("HR_GR", "FAIL", text + more))
+    else:
+        findings.append(Finding("HR_GR", "pass", f"largest edge gap {_length(largest)} um "
+                                f"(max {_limit(hardening.guard_edge)}) in {', '.join(judged)}"))
+    return findings
+
+
+def harden_command(args):
+    findings = check(args.gds, args.cell, args.scope, args.taps_from or (), args.rules)
+    for finding in findings:
+        print(f"{finding.rule:7} {finding.status:5} {finding.text}")
+    failed = [finding.rule for finding in findings if finding.status == "FAIL"]
+    print(f"harden: FAIL ({', '.join(failed)})" if failed else "harden: pass")
+    return 1 if failed else 0

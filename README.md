@@ -2,8 +2,8 @@
 
 ```
 make          # installs the ubrik package, builds every listed cell into build/ and characterises it
-make check    # runs the tests, the sign-off (signoff run signoff/ubrik.toml), the pin access count
-              # and the kit's LVS of the tap cell
+make check    # runs the tests, the sign-off (signoff run signoff/ubrik.toml), the pin access count,
+              # the kit's LVS of the tap cell and the hardening check
 ```
 
 UBRIK is a library of radiation-hardened infrastructure cells for IHP SG13G2 rows. The cells
@@ -62,3 +62,7 @@ computes the decap's datasheet capacitance from large devices and its drawn gate
 simulates it beside the kit's decap (`doc/datasheets/ub_decap_4.rst`). `ubrik kitlvs GDS CDL
 --cell NAME` (`make kitlvs`) runs the kit's KLayout LVS deck on the tap cell against a schematic
 that holds its `ptap1` and `ntap1`, which `signoff` does not judge (`doc/datasheets/ub_tap_gr.rst`).
+
+`ubrik harden GDS` checks the hardening rules HR_NP, HR_TAP and HR_GR of `rules/hardening.toml`
+on one cell or, with `--scope block`, on a placed row or block (`doc/hardening.rst`). `make harden`
+runs it on every cell and on a tap row of kit cells between `ub_tap_gr`, and fails on a violation.

@@ -11,7 +11,7 @@ per rule with its worst figure, the place in um and the cell that holds it:
    $ ubrik harden build/gds/ub_spare_nand2.gds
    HR_NP   pass  least 1.000 um (min 1.00) at (1.470, 1.680) in ub_spare_nand2
    HR_TAP  pass  farthest 0.950 um (max 10.00) at (1.440, 1.165) in ub_spare_nand2
-   HR_GR   pass  largest edge gap 0.190 um (max 0.50) in ub_spare_nand2
+   HR_GR   pass  largest edge gap 0.190 um (max 0.50) at (2.880, 2.810) in ub_spare_nand2
    harden: pass
 
 A violation of any rule ends in ``harden: FAIL`` with the rules named, and exit status 1. A GDS
@@ -57,6 +57,33 @@ only where that bound can't beat the farthest point found so far, so the result 
 walk over every grid point (``tests/test_harden_geometry.py`` compares the two). No circle is
 drawn as a polygon, so a point 6 um across and 8 um up from a guard tap lies at exactly 10 um and
 passes.
+
+Cases
+-----
+
+``tests/cases/harden/`` makes every case from the committed layout scripts, with Magic and
+``klayout.db``, so the cases follow the cells. ub_spare_nand2 as drawn has its nMOS exactly
+1.000 um below its pMOS, and a copy one grid step closer fails HR_NP. Copies with a guard tap
+0.295 um wide, contacts 0.485 um apart or a guard tap 0.505 um from the edge fail HR_GR, and their
+twins at 0.300, 0.480 and 0.500 um pass. Two layouts that each lack one guard-tap contact (the
+``nsc`` at (0.26, 2.54) or the ``psc`` at (0.26, 1.065)) pass ``signoff``'s ``drc``, ``lvs``,
+``lef``, ``pex`` and ``abutment``, as a random draw at review found, and fail here on the contact
+pitch:
+
+.. code-block:: text
+
+   HR_GR   FAIL  ub_spare_nand2_no_nsc: ntap guard tap at the left edge: contact pitch 0.680 um (max 0.48) at (0.340, 2.620)
+   HR_GR   FAIL  ub_spare_nand2_no_psc: ptap guard tap at the left edge: contact pitch 0.615 um (max 0.48) at (0.340, 1.112)
+
+The tap row places ``ub_tap_gr``, kit inverters, NOR, NAND and buffers, a middle ``ub_tap_gr``,
+more kit cells and an end ``ub_tap_gr`` with no fillers and no partner row. It passes at 5.925 um.
+Without its middle tap, buf_8's Activ lies 10.005 um from the nearest guard tap and the row fails,
+while a twin with the last tap 10 nm closer passes at exactly 10.000 um. The test works both
+figures out from the cells' Activ on its own. With a cell that holds only guard taps in place of
+the middle tap, the row passes, and fails with ``--taps-from ub_tap_gr``. The ``[[fault]]``
+entries ``np_spacing_one_step`` and ``tap_distance_just_past`` plant the two failing cases in a
+copy of the project, where ``make harden`` must fail. These figures come from
+``tests/test_harden.py`` and ``make harden`` on the commit that added this section.
 
 Scopes
 ------

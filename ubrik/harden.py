@@ -349,7 +349,7 @@ def hr_tap(layers, guards, owner):
 
 
 def hr_gr(name, layers, cell_ties, edges, hardening):
-    """Failures as (excess, text) and the largest edge gap of the guard taps that serve."""
+    """Failures as (excess, text), and the largest edge gap of the guard taps that serve with its place."""
     nplus, pplus = layers.nplus - layers.nwell, layers.pplus & layers.nwell
     failures, largest = [], None
     for kind, held, well_name in (("ptap", nplus, "substrate"), ("ntap", pplus, "NWell")):
@@ -369,18 +369,21 @@ def hr_gr(name, layers, cell_ties, edges, hardening):
                     uncovered = max(0, tie.box.bottom - span.bottom) + max(0, span.top - tie.box.top)
                     problems.append(("span", uncovered, f"spans y {um(tie.box.bottom)} to {um(tie.box.top)}, "
                                      f"the {well_name} devices {um(span.bottom)} to {um(span.top)}"))
-                candidates.append((gap, problems))
-            serving = [gap for gap, problems in candidates if not problems]
+                candidates.append((gap, problems, tie.box))
+            edge = edges.left if side == "left" else edges.right
+            serving = [(gap, (edge, box.center().y)) for gap, problems, box in candidates if not problems]
             if serving:
-                gap = min(serving)
-                largest = gap if largest is None else max(largest, gap)
+                nearest = min(serving)
+                largest = nearest if largest is None else max(largest, nearest)
                 continue
             where = f"{name}: {kind} guard tap at the {side} edge"
             if not candidates:
-                failures.append((math.inf, f"{where}: none"))
+                failures.append((math.inf, f"{where}: none, devices at {_place(edge, span.center().y)}"))
                 continue
-            gap, problems = min(candidates, key=lambda item: item[0])
+            gap, problems, box = min(candidates, key=lambda item: item[0])
             excess, text = max(((excess, text) for _, excess, text in problems), key=lambda item: item[0])
+            if " at (" not in text:
+                text += f" at {_place(box.center().x, box.center().y)}"
             failures.append((excess, f"{where}: {text}"))
     return failures, largest
 
@@ -495,8 +498,8 @@ def check(gds, cell=None, scope="cell", taps_from=(), rules=None, row=None):
         judged.append(each.name)
         cell_failures, cell_largest = hr_gr(each.name, own, own_ties, edges, hardening)
         failures += cell_failures
-        if cell_largest is not None:
-            largest = cell_largest if largest is None else max(largest, cell_largest)
+        if cell_largest is not None and (largest is None or cell_largest[0] > largest[0]):
+            largest = (*cell_largest, each.name)
     if not judged:
         findings.append(Finding("HR_GR", "n/a", "no ub_ cell holds a transistor or diode"))
     elif failures:
@@ -504,8 +507,9 @@ def check(gds, cell=None, scope="cell", taps_from=(), rules=None, row=None):
         more = f" (and {len(failures) - 1} more)" if len(failures) > 1 else ""
         findings.append(Finding("HR_GR", "FAIL", text + more))
     else:
-        findings.append(Finding("HR_GR", "pass", f"largest edge gap {_length(largest)} um "
-                                f"(max {_limit(hardening.guard_edge)}) in {', '.join(judged)}"))
+        gap, place, name = largest
+        findings.append(Finding("HR_GR", "pass", f"largest edge gap {_length(gap)} um "
+                                f"(max {_limit(hardening.guard_edge)}) at {_place(*place)} in {name}"))
     return findings
 
 

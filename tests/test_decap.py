@@ -117,6 +117,16 @@ def test_large_device_lies_below_its_oxide_capacitance(typical, tmp_path):
         assert values["leak"] > 0
 
 
+def test_large_device_figures_scale_with_area(typical, tmp_path):
+    # A device four times the area gives about the same figures per um^2, so neither is off by
+    # its area. The 10 um nMOS leaks 4 % more per um^2 than the 20 um one, from its gate edges.
+    for polarity in ("nmos", "pmos"):
+        small = execute(large_device(typical, polarity, tmp_path / f"{polarity}10"))
+        big = execute(large_device(typical, polarity, tmp_path / f"{polarity}20", side=20.0))
+        assert big["cap"] / 400 == pytest.approx(small["cap"] / 100, rel=0.01), polarity
+        assert big["leak"] / 400 == pytest.approx(small["leak"] / 100, rel=0.06), polarity
+
+
 def test_cell_bench_refuses_a_cell_that_is_no_decap(typical, tmp_path):
     netlist = tmp_path / "inv.spice"
     netlist.write_text(".subckt inv A Y VDD VSS\n.ends inv\n")

@@ -148,10 +148,10 @@ class Bench:
         return deck_text(self.setup, f"ubrik decap study, {self.title}", self.include, self.body, lines)
 
 
-def large_device(setup_, polarity, folder):
-    """A 10 by 10 um capacitor of one polarity, biased as in the decap: inverted, gate at the far rail."""
+def large_device(setup_, polarity, folder, side=LARGE):
+    """A square capacitor of one polarity, side um wide, biased as in the decap: inverted, gate at the far rail."""
     vdd = setup_.corner.vdd
-    size = f"w={LARGE:g}u l={LARGE:g}u"
+    size = f"w={side:g}u l={side:g}u"
     if polarity == "nmos":
         body = [f"Vsup supply 0 dc {vdd:g} ac 1", f"Xcap 0 supply 0 0 {DEVICES['nmos']} {size}"]
     else:
@@ -218,6 +218,9 @@ def study(corners, jobs=1, out="build/decap", cell=CELL, kit_cell=KIT_CELL):
     for path in (gds, lef, *netlists.values()):
         if not path.exists():
             raise UbrikError(f"{path}: missing (run make extract, and signoff extract signoff/ubrik.toml {kit_cell})")
+    if netlists[cell].stat().st_mtime < gds.stat().st_mtime:
+        raise UbrikError(f"{netlists[cell]}: older than {gds}, so it may not be the netlist of this layout "
+                         f"(run signoff extract signoff/ubrik.toml)")
     gate = gate_areas(gds, cell)
     wiring = wiring_capacitance(netlists[cell], cell)
     areas = {cell: cell_area(lef, cell), kit_cell: cell_area(pdk_root() / KIT_LEF, kit_cell)}
@@ -255,7 +258,7 @@ def study(corners, jobs=1, out="build/decap", cell=CELL, kit_cell=KIT_CELL):
 
 DATASHEET_TABLE = "datasheet"
 COLUMNS = ("corner", "supply V", "temp C", "nMOS gate um2", "pMOS gate um2", "nMOS fF/um2", "pMOS fF/um2",
-           "wiring fF", "datasheet fF", "W L Cox fF")
+           "wiring fF", "datasheet fF", "W L Cox fF", "nMOS pW/um2", "pMOS pW/um2")
 KIT_COLUMNS = ("cell", "corner", "C fF", "area um2", "fF/um2", "leakage pW", "pW/fF")
 
 
@@ -273,7 +276,8 @@ def render(estimates, measured, cell=CELL):
              "netlists; do not edit.", ""]
     rows = [(e.corner, f"{e.vdd:g}", f"{e.temp:g}", f"{e.gate['nmos']:.4f}", f"{e.gate['pmos']:.4f}",
              f"{e.per_area['nmos']:.3f}", f"{e.per_area['pmos']:.3f}", f"{e.wiring:.3f}",
-             f"{e.datasheet:.2f}", f"{e.wlcox:.2f}") for e in estimates]
+             f"{e.datasheet:.2f}", f"{e.wlcox:.2f}", f"{e.leak_per_area['nmos']:.1f}",
+             f"{e.leak_per_area['pmos']:.1f}") for e in estimates]
     lines += _simple_table(f"{cell} capacitance between VDD and VSS", f"{cell}-{DATASHEET_TABLE}", COLUMNS, rows)
     rows = [(m.cell, m.corner, f"{m.cap:.2f}", f"{m.area:.3f}", f"{m.per_area:.3f}", f"{m.leak:.1f}",
              f"{m.leak_per_cap:.2f}") for m in measured]

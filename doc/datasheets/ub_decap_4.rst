@@ -27,7 +27,7 @@ MP0        sg13_lv_pmos    1.24    0.80    VSS (S, D, B on VDD)
 The pMOS fills its device band (2.06 to 3.30 um), and the nMOS takes 0.50 of the 0.58 um that
 HR_NP leaves it (1.82 um for a pair). Most of the gate area is pMOS because an nMOS capacitor
 leaks about five times more per um^2 at the same capacitance per um^2 (470 against 92 pW/um^2 and
-12.7 against 12.2 fF/um^2 at tt in a 10 by 10 um device). The first drawing, with 0.94 um of nMOS
+12.7 against 12.2 fF/um^2 at tt in a 10 by 10 um device, from the table below). The first drawing, with 0.94 um of nMOS
 and 0.88 um of pMOS, gave 18.5 fF and 534 pW at tt, 28.8 pW/fF against the kit decap's 21.8.
 With 0.50 and 1.24 um the cell gives 5 % less capacitance and leaks 31 % less, which puts its
 leakage per fF below the kit decap's at both corners.
@@ -42,7 +42,9 @@ cell and measured by AC at 1 MHz, and the capacitance that Magic extracts betwee
 added. The W L Cox column is the oxide capacitance of the same gate areas, from the model card's
 ``toxo`` and ``epsroxo`` with the corner's ``toxo`` factor. It lies about 30 % above the datasheet
 value because the model includes poly depletion and the depth of the inversion layer, and a test
-keeps the ratio between 0.6 and 0.9, so that a factor of two in either figure is caught.
+keeps the ratio between 0.6 and 0.9, so that a factor of two in either figure is caught. The last
+two columns give the leakage power per um^2 of the same large devices, gate edges included (a
+20 by 20 um nMOS leaks 4 % less per um^2 in ``tests/test_decap.py``).
 
 The sign-off's ``decap`` bench (``benches/decap_4.sp``) simulates the extracted cell between VDD
 and VSS at the corner's supply, and its spec rows require the capacitance to lie within 10 % of

@@ -433,3 +433,8 @@ def test_row_script_places_cells_abutted(built, tmp_path):
 def test_row_script_refuses(built, tmp_path, entries):
     with pytest.raises(rows.RowError):
         rows.place_row(entries, tmp_path / "row.gds", built[0])
+
+
+def test_taps_from_a_cell_that_is_not_there_is_refused(capsys, nand2, guard_row):
+    assert "names no cell" in refused(capsys, nand2, "--taps-from", "ub_tap_gr")
+    assert "names no cell" in refused(capsys, guard_row[1], "--scope", "block", "--taps-from", "ub_nothing")

@@ -430,12 +430,11 @@ def check(gds, cell=None, scope="cell", taps_from=(), rules=None, row=None):
     found_ties = ties(layers, rails, row, hardening)
     guards = [tie for tie in found_ties if tie.is_guard]
     if taps_from:
+        unknown = [name for name in taps_from if layout.cell(name) is None]
+        if unknown:
+            raise UbrikError(f"{gds}: --taps-from names no cell of this layout: {', '.join(unknown)}")
         named = placements(layout, top, set(taps_from)) if scope == "block" else \
             ([(top, None)] if top.name in taps_from else [])
-        if scope == "block":
-            unknown = [name for name in taps_from if layout.cell(name) is None]
-            if unknown:
-                raise UbrikError(f"{gds}: --taps-from names no cell of this layout: {', '.join(unknown)}")
         areas = db.Region()
         for placed, trans in named:
             box = outline(layout, placed, trans)

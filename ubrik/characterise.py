@@ -297,13 +297,9 @@ class Cell:
 
 
 def gds_area(path):
-    import klayout.db as db
+    from ubrik.gds import read_gds
 
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise UbrikError(f"{path}: can't read the GDS ({error})")
+    layout = read_gds(path)
     top = layout.top_cell()
     layer = layout.find_layer(*BOUNDARY)
     box = top.bbox_per_layer(layer) if layer is not None else None

@@ -31,11 +31,9 @@ def gate_areas(gds, name):
     """Drawn gate area (um^2) of each polarity: Activ under GatPoly, inside NWell for pMOS."""
     import klayout.db as db
 
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise UbrikError(f"{gds}: can't read the GDS ({error})")
+    from ubrik.gds import read_gds
+
+    layout = read_gds(gds)
     cell = layout.cell(name)
     if cell is None:
         raise UbrikError(f"{gds}: no cell {name}")

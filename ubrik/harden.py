@@ -13,6 +13,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ubrik.errors import UbrikError
+from ubrik.gds import read_gds
 from ubrik.rules import Hardening, Row, um
 
 ACTIV, GATPOLY, PSD, NWELL, CONT, BOUNDARY = (1, 0), (5, 0), (14, 0), (31, 0), (6, 0), (189, 4)
@@ -153,13 +154,7 @@ class Layers:
 
 def read_layout(gds):
     path = Path(gds)
-    if not path.is_file():
-        raise UbrikError(f"{path}: no GDS")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise UbrikError(f"{path}: can't read the GDS ({str(error).splitlines()[0]})")
+    layout = read_gds(path)
     scale = layout.dbu * 1000
     if abs(scale - round(scale)) > 1e-9 or round(scale) < 1:
         raise UbrikError(f"{path}: a database unit of {layout.dbu} um is no whole number of nanometres")

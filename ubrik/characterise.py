@@ -324,10 +324,7 @@ def read_cell(name, kind, cdl, extracted, area):
     functions = truth_table(subckt, inputs, outputs, spelled["VDD"], spelled["VSS"]) if outputs else {}
 
     extracted = Path(extracted)
-    header = re.search(r"^\s*\.subckt\s+(\S+)\s+([^\n]*)", extracted.read_text(), re.M | re.I)
-    if not header or header.group(1).lower() != name.lower():
-        raise UbrikError(f"{extracted}: no .subckt {name}")
-    ports = header.group(2).split()
+    ports = extracted_ports(extracted, name)
     if sorted(port.upper() for port in ports) != sorted(port.upper() for port in subckt.ports):
         raise UbrikError(f"{extracted}: ports {' '.join(ports)} differ from the schematic's "
                          f"{' '.join(subckt.ports)}")
@@ -337,15 +334,32 @@ def read_cell(name, kind, cdl, extracted, area):
     return Cell(name, kind, ports, inputs, outputs, functions, extracted, spelled["VDD"], spelled["VSS"], area)
 
 
+def extracted_ports(path, name):
+    """Port order of a subcircuit in an extracted netlist."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise UbrikError(f"{path}: can't read the extracted netlist ({error.strerror})")
+    header = re.search(rf"^\s*\.subckt\s+{re.escape(name)}(?:\s+([^\n]*))?$", text, re.M | re.I)
+    if not header:
+        raise UbrikError(f"{path}: no .subckt {name}")
+    return (header.group(1) or "").split()
+
+
+def check_fresh(extracted, gds):
+    """An extracted netlist older than its GDS may belong to an earlier layout."""
+    if Path(extracted).stat().st_mtime < Path(gds).stat().st_mtime:
+        raise UbrikError(f"{extracted}: older than {gds}, so it may not be the netlist of this layout "
+                         f"(run signoff extract signoff/ubrik.toml)")
+
+
 def load_cell(name, entry):
     extracted = EXTRACTED / f"{name}.spice"
     gds = GDS / f"{name}.gds"
     for path, how in ((gds, "make"), (extracted, "signoff extract signoff/ubrik.toml")):
         if not path.exists():
             raise UbrikError(f"{path}: missing, so {name} can't be characterised (run {how})")
-    if extracted.stat().st_mtime < gds.stat().st_mtime:
-        raise UbrikError(f"{extracted}: older than {gds}, so it may not be the netlist of this layout "
-                         f"(run signoff extract signoff/ubrik.toml)")
+    check_fresh(extracted, gds)
     return read_cell(name, entry["drawn"], schematic(name), extracted, gds_area(gds))
 
 

@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from ubrik.characterise import EXTRACTED, GDS, deck_text, execute_all, setup
+from ubrik.characterise import EXTRACTED, GDS, check_fresh, deck_text, execute_all, extracted_ports, setup
 from ubrik.errors import UbrikError
 from ubrik.netlist import parse_value
 from ubrik.rules import ROOT, pdk_root, um
@@ -158,11 +158,8 @@ def large_device(setup_, polarity, folder, side=LARGE):
 
 
 def cell_bench(setup_, name, netlist, folder):
-    header = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s+([^\n]*)", Path(netlist).read_text(), re.M | re.I)
-    if not header:
-        raise UbrikError(f"{netlist}: no .subckt {name}")
     nodes = {"VDD": "supply", "VSS": "0"}
-    ports = header.group(1).split()
+    ports = extracted_ports(netlist, name)
     if sorted(port.upper() for port in ports) != sorted(nodes):
         raise UbrikError(f"{netlist}: {name} has ports {' '.join(ports)}, a decap has VDD and VSS")
     body = [f"Vsup supply 0 dc {setup_.corner.vdd:g} ac 1",
@@ -216,9 +213,7 @@ def study(corners, jobs=1, out="build/decap", cell=CELL, kit_cell=KIT_CELL):
     for path in (gds, lef, *netlists.values()):
         if not path.exists():
             raise UbrikError(f"{path}: missing (run make extract, and signoff extract signoff/ubrik.toml {kit_cell})")
-    if netlists[cell].stat().st_mtime < gds.stat().st_mtime:
-        raise UbrikError(f"{netlists[cell]}: older than {gds}, so it may not be the netlist of this layout "
-                         f"(run signoff extract signoff/ubrik.toml)")
+    check_fresh(netlists[cell], gds)
     gate = gate_areas(gds, cell)
     wiring = wiring_capacitance(netlists[cell], cell)
     areas = {cell: cell_area(lef, cell), kit_cell: cell_area(pdk_root() / KIT_LEF, kit_cell)}

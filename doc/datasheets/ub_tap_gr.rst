@@ -25,8 +25,9 @@ The well tie is painted as ``nsd`` because Magic's ``ntap`` type would add nBuLa
 
 ``signoff`` does not judge a tap's ties in its own cell, so ``make kitlvs`` runs the kit's deck
 (``ubrik kitlvs``) on the tap against ``cells/ub_tap_gr/ub_tap_gr_ties.cdl``, which holds both ties
-with their drawn areas. The deck compares A and P to about one part in a million, so a tie drawn
-smaller or larger fails as well as an open one. It prints:
+with their drawn areas. The deck compares A and P to about one part in a million (a ptap1 with A
+1.024602 instead of 1.0246 um^2 fails in ``tests/test_kitlvs.py``), so a tie drawn smaller or
+larger fails as well as an open one. On the commit that added this page, ``make kitlvs`` prints:
 
 .. code-block:: text
 
@@ -45,6 +46,7 @@ DC bench
 
 The ``tap`` bench (``benches/tap_gr.sp``) holds the extracted tap between the corner's supply and
 ground and prints the current from VDD to VSS. Its spec row ``tap_rail_current`` allows 1 nA at tt
-and ss. Magic's extraction keeps no well diode, so a clean tap draws no current at all, and a
+and ss. Magic's extraction keeps no well diode, so a clean tap draws no current at all (0 nA at
+both corners in ``signoff run``), and a
 short between the rails or between the wells shows as a resistor or a merged net that fails the
 row or the run.

@@ -1,6 +1,10 @@
 # UBRIK cells: `make` rebuilds every listed cell into build/, `make check` tests and signs off.
 
-PYTHON ?= python3
+# The package lives in a virtual environment of this build folder, which sees the system's site
+# packages for the kit's klayout module. Every recipe runs that environment's Python.
+HOST_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 UBRIK := $(PYTHON) -m ubrik.cli
 # ngspice runs at once in the characterisation, one thread each
 JOBS ?= $(shell nproc)
@@ -11,8 +15,9 @@ all: layout gds lef lib verilog decap
 
 # The package and its test tools, once per build folder
 build/.installed: pyproject.toml
+	rm -rf $(VENV)
+	$(HOST_PYTHON) -m venv --system-site-packages $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
-	mkdir -p build
 	touch $@
 
 layout: build/.installed
@@ -65,15 +70,15 @@ access: build/.installed
 	$(UBRIK) access lef/*.lef
 	$(UBRIK) access lef/*.lef --tracks platform
 
-# The kit's KLayout LVS of the tap cell, whose ties signoff does not judge. It runs Magic itself
-# and installs nothing, because signoff's faults run it in a copy of the project.
-kitlvs:
+# The kit's KLayout LVS of the tap cell, whose ties signoff does not judge. It runs Magic itself,
+# because signoff's faults run it in a copy of the project.
+kitlvs: build/.installed
 	$(UBRIK) magic ub_tap_gr
 	$(UBRIK) kitlvs build/gds/ub_tap_gr.gds cells/ub_tap_gr/ub_tap_gr_ties.cdl --cell ub_tap_gr
 
 # The hardening rules on every cell, and on the tap row of kit cells between ub_tap_gr. Like
-# kitlvs it runs Magic itself and installs nothing, for signoff's faults.
-harden:
+# kitlvs it runs Magic itself, for signoff's faults.
+harden: build/.installed
 	$(UBRIK) magic
 	status=0; \
 	for folder in cells/*/; do gds=build/gds/$$(basename $$folder).gds; echo "== $$gds"; \

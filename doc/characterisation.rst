@@ -28,6 +28,10 @@ and the tap and the decap get area and leakage only.
 
 The Verilog models take their ``specify`` delays from the tt Liberty at one index point, input
 slew 0.0966 ns and load 0.0234 pF (``SPECIFY_SLEW`` and ``SPECIFY_LOAD`` in ``ubrik/verilog.py``).
+Their ports come from the cell's CDL and their function from the Liberty. Before it writes any
+model, ``ubrik verilog`` evaluates each Liberty function in every input state and compares it
+with the switch-level function of the CDL's transistors, so a Liberty whose NAND reads ``A&B``
+stops with the cell, the pin and the first state where the two differ.
 
 Results beside the kit
 ----------------------

@@ -2,7 +2,8 @@ Design review
 =============
 
 The UBRIK architecture was read for faults before any design work, and a second reading added four more cases
-(R1 to R4). Each row gives the failing case, its severity, the fix, and the test or run that covers
+(R1 to R4). A third reading, of the built library at d236cc4 as a new user meets it on a fresh clone with
+an empty HOME, found the faults S1 to S10. Each row gives the failing case, its severity, the fix, and the test or run that covers
 it. Where the covering part is not built yet, the row says so and ``signoff/pending`` holds the row
 named in the last column.
 
@@ -21,7 +22,7 @@ First reading
    * - 1
      - high
      - Painting GDS layer names (``Activ``, ``pSD``) in Magic paints nothing, and Magic still exits 0.
-     - The builder paints Magic types. The Magic step fails on any ``Unrecognized layer`` or error line of its log.
+     - The builder paints Magic types. The Magic step fails on any line of its log that a clean run does not print (S6).
      - ``tests/test_layout.py``: every cell's GDS is read back and its Activ, GatPoly and Metal1 equal the builder's shapes; a script that paints ``Activ`` must fail.
    * - 2
      - high
@@ -32,7 +33,7 @@ First reading
      - high
      - A one-site filler can't hold a guard tap beside the kit's pSD, which runs up to 0.16 um past a kit cell's side.
      - No ``ub_`` Activ within 0.19 um of a side edge, ub_tap_gr at least two sites, ub_filltap_1 ties only through its strips.
-     - ``signoff`` ``abutment`` with the ``library.abuts`` list passes for the three cells drawn. ub_filltap_1 and the block are not built yet (``brief:cell:ub_filltap_1``, ``brief:block:taps_fill_spares``).
+     - ``signoff`` ``abutment`` with the ``library.abuts`` list passes for the five cells drawn (ub_tap_gr, ub_decap_4, ub_spare_nand2, ub_tielo, ub_spare_aoi21). ub_filltap_1 and the block are not built yet (``brief:cell:ub_filltap_1``, ``brief:block:taps_fill_spares``).
    * - 4
      - high
      - The block held no instance of some row cells, while ``routed`` needs every one.
@@ -57,7 +58,7 @@ First reading
      - medium
      - Writers that write the committed views in place make ``rebuilt`` compare each file with itself.
      - Writers write to ``build/``, Magic runs the committed ``layout/*.tcl``, and ``[[rebuilt]]`` pairs each committed folder with its build twin.
-     - ``signoff`` ``rebuilt`` on ``layout/*.tcl``, ``lef/*.lef``, ``lib/*.lib``, ``verilog/*.v`` and the decap's capacitance table. ``signoff`` ``faults`` runs ``aoi21_a1_b1_swapped`` (its build regenerates the Tcl and runs Magic; ``logic`` fails), ``tielo_output_cut`` (Magic only; ``lvs`` fails) and ``tap_gr_ptap_contacts``. The two hardening faults are not planted yet (``brief:fault:tap_distance_just_past``, ``brief:fault:np_spacing_one_step``).
+     - ``signoff`` ``rebuilt`` on ``layout/*.tcl``, ``lef/*.lef``, ``lib/*.lib``, ``verilog/*.v`` and the decap's capacitance table. ``signoff`` ``faults`` runs ``aoi21_a1_b1_swapped`` (its build regenerates the Tcl and runs Magic; ``logic`` fails), ``tielo_output_cut`` (Magic only; ``lvs`` fails) and ``tap_gr_ptap_contacts`` (``make kitlvs`` fails), and the two hardening faults ``np_spacing_one_step`` and ``tap_distance_just_past`` (``make harden`` fails).
    * - 9
      - low
      - 7 by 7 tables at a 1 ps step take about 29 minutes on two cores.
@@ -115,3 +116,69 @@ column stays until the part is built and the case is shown.
      - Access points counted only where the block happens to place each spare gate say nothing of the same pin one site or one row away on the platform's default tracks.
      - On the default tracks, each pin's on-grid access points are counted at every distinct site and row offset against the tracks, in each allowed orientation, and the least is reported.
      - ``brief:block:pin_access``
+
+Third reading
+-------------
+
+Each case below was a test that failed before its fix. The severities follow the order of the
+reading, most serious first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - high
+     - ``make`` ran ``pip install -e .`` into whatever ``python3`` was, so the last clone to run ``make`` took over the machine's one ``ubrik`` command, and a PEP 668 interpreter stopped at ``externally-managed-environment``.
+     - ``make`` installs the package into ``build/venv`` (``--system-site-packages``, for the kit's ``klayout``). Every recipe, fault build line and bench script runs ``build/venv/bin/python``. ``requires-python`` only excludes Python 3.10 and older, which can't import ``tomllib``.
+     - ``tests/test_install.py``: two clones installed one after the other each run their own ``ubrik``, the machine's interpreter gains none, and Python 3.10 fails to import the package.
+   * - S2
+     - high
+     - ``ubrik harden`` in cell scope passed a row (kit inverter copy between two taps) that fails HR_NP at 0.745 um in block scope, and called a kit inverter a cell without both diffusions.
+     - Cell scope refuses a top cell that places other cells and names ``--scope block``. On a cell that is not a ``ub_`` cell, HR_NP and HR_GR say they apply to ``ub_`` cells only.
+     - ``tests/test_harden.py``: ``test_row_in_cell_scope_is_refused``, ``test_row_in_block_scope_fails_on_the_kit_copy``, ``test_kit_cell_is_no_ub_cell``, ``test_ub_cell_without_both_diffusions``.
+   * - S3
+     - high
+     - ub_tap_gr without the well contact at (0.40, 2.54) passed in cell scope, because HR_GR skips a cell without devices.
+     - A ``ub_`` cell without devices has every tie piece past its rail strips judged against the guard-tap definition, and a ``CORE WELLTAP`` cell (class from ``cells/library.toml``) needs a ptap and an ntap guard tap. ``CORE SPACER`` filltaps have their guard taps judged but need none.
+     - ``tests/test_harden.py``: ``test_tap_without_a_guard_contact_fails`` (the mutant made by ``tests/cases/harden/taps.py`` from the committed script), ``test_tap_guard_limits`` (width, reach and contact pitch at and one step past each limit, in both wells), ``test_tap_without_a_guard_tap_of_one_well``, ``test_tap_passes_with_both_guard_taps``. ``make harden`` runs every cell in CI.
+   * - S4
+     - medium
+     - ``ubrik access`` printed ``ub_`` pins with one landing and exited 0, so ``make check`` never enforced the bar of two.
+     - It exits 1 when a signal pin of a ``ub_`` macro has fewer than two landings on the technology LEF's tracks. Kit macros and the platform's tracks are reported only.
+     - ``tests/test_access.py``: ``test_bar_on_kit_tracks`` (a ``ub_`` pin with two passes, with one or none fails, a kit pin with one passes, both orders), ``test_platform_tracks_are_reported_only``, ``test_cli_bar``. ``make access`` in CI.
+   * - S5
+     - medium
+     - A CDL with ``sg13_hv_nmos``, ``l=0.10u`` or ``w=0.15u`` built thin-oxide devices, a 0.10 um gate, or stopped with a message naming no card.
+     - Before placement the builder refuses every model but ``sg13_lv_nmos`` and ``sg13_lv_pmos``, a gate under Gat.a1 or Gat.a2, and a finger narrower than Cnt.a with Cnt.c on both sides, each with the card's file and line. The decap template names its own least width.
+     - ``tests/test_rules.py`` (each limit at and 5 nm past, nMOS and pMOS, with fingers), ``tests/test_build.py``: ``test_build_names_the_card_it_cant_draw``, ``test_least_contacted_finger_and_least_gate_build``, ``test_decap_names_its_least_contacted_width``.
+   * - S6
+     - medium
+     - With a label line removed from ``layout/ub_tap_gr.tcl`` Magic logged ``Exactly one label may be present under the cursor box`` and ``ubrik magic`` exited 0.
+     - The script runs one command at a time behind a marker line, a Tcl error stops the run, and any line that a clean run does not print fails the step with the script line that caused it.
+     - ``tests/test_magic.py``: one case for each known message (19), an unknown line, the tap without each label, clean runs of the five committed scripts, and the earlier GDS kept after a failed run.
+   * - S7
+     - low
+     - An output folder under a file or under ``/proc``, a cell list or rules file with bytes that are not UTF-8, ``min = "one"`` in a rules file and a Liberty that is not UTF-8 ended as ``internal error``. ``min = -1.0`` was accepted. ``ubrik verilog`` and ``ubrik build`` wrote some files before they stopped on a bad cell.
+     - Output folders are checked before any work. Every file set is written to scratch names and renamed only when all are written. Each length of the rules files must be a positive number on the grid. An OS error that names a file ends in one line that names it.
+     - ``tests/test_errors.py``, ``tests/test_rules.py`` (the loaders), ``tests/test_liberty.py`` and ``tests/test_verilog.py`` (folders, UTF-8, no partial output), ``tests/test_kitlvs.py`` (the run folder).
+   * - S8
+     - low
+     - The Verilog header said the function came from the CDL, and a Liberty with ``Y = A & B`` for the NAND gave a wrong model with exit 0.
+     - ``ubrik verilog`` compares each Liberty function with the switch-level function of the CDL's transistors in every input state and stops on a difference, naming the state. The header names both sources.
+     - ``tests/test_verilog.py``: ``test_wrong_function_is_refused``, ``test_equal_function_written_differently``, ``test_output_missing_from_the_liberty``.
+   * - S9
+     - low
+     - Messages that named the wrong cause: a hierarchical CDL (``unknown model inv``), ``kitlvs --cell nosuch`` (``the kit's LVS deck exited with 1``), an empty Liberty (``the library is not closed``), a missing layout script.
+     - Each names its cause: hierarchy is not read (with the instance), the missing cell, an empty file, and ``make views`` or ``build/layout`` for the script.
+     - ``tests/test_netlist.py`` and ``tests/test_graph.py`` (hierarchy), ``tests/test_kitlvs.py`` (missing cell), ``tests/test_liberty.py`` (empty file), ``tests/test_magic.py`` (missing script).
+   * - S10
+     - low
+     - Stale words: the widths note said the decap bench was not written, rows 3 and 8 above counted three cells and no hardening faults, and the README named neither the sign-off's cell list nor that ``make check`` rebuilds everything.
+     - The documents are brought up to date.
+     - Read in this change, not tested.

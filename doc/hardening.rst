@@ -17,8 +17,9 @@ per rule with its worst figure, the place in um and the cell that holds it:
 A violation of any rule ends in ``harden: FAIL`` with the rules named, and exit status 1. A GDS
 that is missing or can't be read, a layer that the rules need (Activ, pSD, NWell, Cont,
 prBoundary), a cell that isn't there and a rules file without a key it needs are errors, which
-also exit non-zero. GatPoly may be absent, as it is in the tap cell, which then holds no
-transistor.
+also exit non-zero. So is a cell checked in cell scope that places other cells, because a row
+must be checked with ``--scope block`` (see Scopes below). GatPoly may be absent, as it is in the
+tap cell, which then holds no transistor.
 
 What is measured
 ----------------
@@ -58,14 +59,44 @@ walk over every grid point (``tests/test_harden_geometry.py`` compares the two).
 drawn as a polygon, so a point 6 um across and 8 um up from a guard tap lies at exactly 10 um and
 passes.
 
+Tap and filler cells
+--------------------
+
+A ``ub_`` cell that holds no transistor or diode is there for its guard taps, which serve HR_TAP
+in the rows it is placed in. In cell scope the HR_TAP line of such a cell judges the guard taps it
+draws instead of distances. Every piece of tie beyond the rail strips must be a guard tap as
+defined above, joined to its strip, so a guard tap that falls short can't drop out of the count
+unseen. A cell of class ``CORE WELLTAP`` must also draw at
+least one guard tap of each well, a ptap in its substrate and an ntap in its NWell. A cell of
+another class, such as a filler that holds guard taps (``CORE SPACER``), needs none, but every
+one it draws is judged. The line names each guard tap that passes, or the worst fault with its
+place:
+
+.. code-block:: text
+
+   $ ubrik harden build/gds/ub_tap_gr.gds
+   HR_NP   n/a   ub_tap_gr has no N+ Activ outside NWell and no P+ Activ inside NWell
+   HR_TAP  pass  no transistor, and the 2 guard taps of ub_tap_gr (CORE WELLTAP) meet the guard-tap definition: ptap at (0.480, 0.785), ntap at (0.480, 2.810)
+   HR_GR   n/a   no ub_ cell holds a transistor or diode
+   harden: pass
+
+The class is the ``class`` key of the cell's entry in the cell list (``cells/library.toml``, or the
+file given with ``--library``), which is the key that ``ubrik lef`` writes into the cell's LEF. The
+check reads the cell list for every ``ub_`` cell in cell scope. A cell list that is missing or
+can't be read, and a cell without devices that has no entry or no ``class`` key there, are errors,
+since the check can't know which guard taps the cell needs. In block scope the placed tap cells
+are judged through HR_TAP only, because a guard tap that falls short there leaves the transistors
+near it farther from a guard tap that counts.
+
 Cases
 -----
 
 ``tests/cases/harden/`` makes every case from the committed layout scripts, with Magic and
-``klayout.db``, so the cases follow the cells. ub_spare_nand2 as drawn has its nMOS exactly
-1.000 um below its pMOS, and a copy one grid step closer fails HR_NP. Copies with a guard tap
-0.295 um wide, contacts 0.485 um apart or a guard tap 0.505 um from the edge fail HR_GR, and their
-twins at 0.300, 0.480 and 0.500 um pass. Two layouts that each lack one guard-tap contact (the
+``klayout.db``, so the cases follow the cells (``cells.py``, ``taps.py``, ``rows.py`` and
+``scope.py``). ub_spare_nand2 as drawn has its nMOS exactly 1.000 um below its pMOS, and a copy
+one grid step closer fails HR_NP. Copies with a guard tap 0.295 um wide, contacts 0.485 um apart
+or a guard tap 0.505 um from the edge fail HR_GR, and their twins at 0.300, 0.480 and 0.500 um
+pass. Two layouts that each lack one guard-tap contact (the
 ``nsc`` at (0.26, 2.54) or the ``psc`` at (0.26, 1.065)) pass ``signoff``'s ``drc``, ``lvs``,
 ``lef``, ``pex`` and ``abutment``, as a random draw at review found, and fail here on the contact
 pitch:
@@ -74,6 +105,17 @@ pitch:
 
    HR_GR   FAIL  ub_spare_nand2_no_nsc: ntap guard tap at the left edge: contact pitch 0.680 um (max 0.48) at (0.340, 2.620)
    HR_GR   FAIL  ub_spare_nand2_no_psc: ptap guard tap at the left edge: contact pitch 0.615 um (max 0.48) at (0.340, 1.112)
+
+The tap cell as drawn passes with both guard taps. Without the ``nsc`` at (0.40, 2.54) its ntap
+guard tap has contacts 0.680 um apart and the cell fails. Copies with either guard tap 0.295 um
+wide, reaching 0.995 um from its rail strip or with contacts 0.485 um apart fail, and their twins
+at 0.300, 1.000 and 0.480 um pass. A copy without its ptap guard tap, one without its ntap guard
+tap, and copies with either guard tap cut 0.05 um off its rail strip fail. Two copies with faults
+of unequal excess in both wells, one each way round, report the larger.
+
+``scope.py`` writes ``my_row``, which places ``ub_tap_gr``, a copy of the kit's ``sg13g2_inv_1``
+named ``ub_kit_inv_1``, and ``ub_tap_gr``. Cell scope refuses it, and block scope fails it on
+HR_NP at 0.745 um, the kit inverter's own n-to-p spacing.
 
 The tap row places ``ub_tap_gr``, kit inverters, NOR, NAND and buffers, a middle ``ub_tap_gr``,
 more kit cells and an end ``ub_tap_gr`` with no fillers and no partner row. It passes at 5.925 um.
@@ -89,11 +131,17 @@ Scopes
 ------
 
 ``--scope cell`` (the default) checks one library cell: HR_NP and HR_GR if its name starts with
-``ub_``, HR_TAP on every transistor in it. ``--scope block`` checks a placed row or block: HR_NP
-and HR_GR on each ``ub_`` cell placed in it, in its own coordinates, and HR_TAP on every
-transistor of the flattened layout, kit cells included. ``--taps-from CELL`` counts for HR_TAP only
-the guard taps that lie in instances of the named cells, so that a block can be checked a second
-time with ``ub_tap_gr``'s taps alone and the fillers' taps left out.
+``ub_``, HR_TAP on every transistor in it, and the guard taps of a tap or filler cell. A cell that
+places other cells is refused with a message that names ``--scope block``, because its HR_NP and
+HR_GR would otherwise look at the row's top cell only and judge nothing. On a cell that is not a
+``ub_`` cell, such as a kit cell, the HR_NP and HR_GR lines say that they apply to ``ub_`` cells
+only.
+
+``--scope block`` checks a placed row or block: HR_NP and HR_GR on each ``ub_`` cell placed in
+it, in its own coordinates, and HR_TAP on every transistor of the flattened layout, kit cells
+included. ``--taps-from CELL`` counts for HR_TAP only the guard taps that lie in instances of the
+named cells, so that a block can be checked a second time with ``ub_tap_gr``'s taps alone and the
+fillers' taps left out.
 
 ``make harden`` runs the check on every cell of the library and, in block scope, on a tap row of
 kit cells between three ``ub_tap_gr`` (``tests/cases/harden/tap_row.toml``), and ``make check``

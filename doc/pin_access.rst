@@ -13,8 +13,14 @@ The pin pattern
 ---------------
 
 Every signal pin of a ``ub_`` cell must hold at least two access points on the technology LEF's
-tracks (Metal2 vertical at x = k * 0.48 um, Metal1 horizontal at y = k * 0.42 um). The logic
-builder gets there in one of three ways:
+tracks (Metal2 vertical at x = k * 0.48 um, Metal1 horizontal at y = k * 0.42 um).
+``ubrik access`` enforces this bar. On those tracks it exits with 1 when a signal pin of a ``ub_``
+macro falls short, and its last line names every such pin with its count. A short pin of any other
+macro, such as a kit cell, is listed as ``reported`` and never fails the command, and neither does
+any pin on the platform's tracks. ``make access`` runs it on the
+committed LEFs as part of ``make check``.
+
+The logic builder gets there in one of three ways:
 
 * an input pin is a bar centred on a Metal2 track across two Metal1 tracks, 0.21 um wide and
   0.71 um tall, holding the gate's poly contact (widened where the contact sits right over a gate
@@ -80,5 +86,6 @@ Metal1 no longer repeats with the row, so the count moves with the placement. Ev
 kit cell above falls to 0 at some placement, and so do ours. A vertical input bar 0.21 um wide
 takes a via only where a Metal2 track runs along its centre, which happens at one site offset in
 seven, and its 0.71 um height holds at most one Metal1 track at a 0.48 um pitch. The platform
-figure is therefore informational. The bar of two applies on the technology LEF's
-tracks, which the block and users' flows take from ``flow/tracks.tcl``.
+figure is therefore informational, and ``ubrik access --tracks platform`` exits with 0 whatever it
+counts. The bar of two applies on the technology LEF's tracks, which the block and users' flows
+take from ``flow/tracks.tcl``.

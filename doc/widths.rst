@@ -28,8 +28,9 @@ NAND at six sites, as ``make`` builds it.
 ``ub_decap_4`` keeps its name at six sites. Both of its capacitors are contacted at both ends with
 0.80 um gates. A four-site version with diffusion ends butted to the guard taps was drawn first
 and failed the kit's pSD.c, pSD.c1 and pSD.j checks at the corners where each butted end meets the
-free edge of its guard tap, so that form is not used. Its capacitance is stated with the decap
-bench, which is not written yet.
+free edge of its guard tap, so that form is not used. Its capacitance (18.14 fF at tt, from
+``make decap``) is stated in its datasheet page, and the ``decap`` bench holds the simulated value
+within 10 % of it at tt and ss.
 
 The kit's cells tap their wells through their own tie strips, so ``ub_tap_gr`` has no kit
 counterpart. It is two sites wide, the least that holds a guard tap beside the kit's pSD.

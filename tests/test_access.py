@@ -5,8 +5,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from ubrik.access import (Grid, Placement, access_command, count, enclosures, kit_tracks, period,
-                          platform_placements, platform_tracks, read_macros, routing_layers, survey)
+from ubrik.access import (MIN_POINTS, Grid, Placement, access_command, count, enclosures, kit_tracks,
+                          period, platform_placements, platform_tracks, read_macros, routing_layers, survey)
 from ubrik.cli import main
 from ubrik.errors import UbrikError
 from ubrik.rules import Row, RuleTable
@@ -266,7 +266,8 @@ def test_command_prints_table_and_misses(capsys):
     lines = out.splitlines()
     header = next(index for index, line in enumerate(lines) if line.split() == ["cell", "pin", "count"])
     assert lines[header + 1].split() == ["fit_exact", "A", "1"]
-    misses = lines[lines.index("Pins with fewer than two access points:") + 1:]
+    misses = lines[lines.index("Pins with fewer than 2 access points:") + 1:-2]
+    assert misses[0].split() == ["cell", "pin", "points", "verdict"]
     assert [line.split()[0] for line in misses[1:]] == [
         "fit_exact", "narrow_x", "narrow_y", "turned", "turned_narrow_x", "turned_narrow_y",
         "off_track", "split_ports", "half_port", "shifted_origin"]
@@ -284,12 +285,96 @@ def test_command_one_cell_on_platform_tracks(capsys):
 
 def test_cli_access_on_committed_lefs(capsys):
     assert main(["access", *map(str, UB_LEFS)]) == 0
-    assert "No signal pins: ub_decap_4 ub_tap_gr" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "No signal pins: ub_decap_4 ub_tap_gr" in out
+    assert out.splitlines()[-1].startswith("access: pass, all ")
 
 
 def test_cli_stops_on_a_garbled_lef(capsys):
     assert main(["access", str(CASES / "rect_three_numbers.lef")]) == 1
     assert "rect_three_numbers.lef:17:" in capsys.readouterr().err
+
+
+# the bar of two on the kit's tracks
+
+def test_bar_cases_sit_either_side_of_the_bar(kit, shapes):
+    found = {name: counts(macro_of(CASES / f"{name}.lef"), kit, shapes)["A"]
+             for name in ("ub_two", "ub_one", "ub_zero", "kit_one")}
+    assert found == {"ub_two": MIN_POINTS, "ub_one": MIN_POINTS - 1, "ub_zero": 0, "kit_one": MIN_POINTS - 1}
+
+
+@pytest.mark.parametrize("names, code", [
+    (["ub_two"], 0),
+    (["ub_one"], 1),
+    (["ub_zero"], 1),
+    (["kit_one"], 0),
+    (["ub_two", "ub_one"], 1),
+    (["ub_one", "ub_two"], 1),
+    (["ub_two", "kit_one"], 0),
+])
+def test_bar_on_kit_tracks(names, code, capsys):
+    result, out = run(capsys, [CASES / f"{name}.lef" for name in names])
+    assert result == code, out
+    verdict = out.splitlines()[-1]
+    assert verdict.startswith("access: FAIL" if code else "access: pass")
+    for name in names:
+        assert (f"{name} A" in verdict) == (name in ("ub_one", "ub_zero")), verdict
+
+
+def test_bar_names_every_failing_pin(capsys):
+    code, out = run(capsys, [CASES / "ub_zero.lef", CASES / "ub_two.lef", CASES / "ub_one.lef"])
+    assert code == 1
+    assert out.splitlines()[-1].endswith("(ub_zero A 0, ub_one A 1)")
+
+
+@pytest.mark.parametrize("names", [["ub_one"], ["ub_zero", "ub_two"]])
+def test_platform_tracks_are_reported_only(names, capsys):
+    code, out = run(capsys, [CASES / f"{name}.lef" for name in names], tracks="platform")
+    assert code == 0, out
+    assert out.splitlines()[-1].startswith("access: report only")
+
+
+def test_cli_bar(capsys):
+    assert main(["access", str(CASES / "ub_one.lef")]) == 1
+    assert main(["access", str(CASES / "ub_two.lef")]) == 0
+    assert main(["access", str(CASES / "ub_one.lef"), "--tracks", "platform"]) == 0
+
+
+def test_kit_cell_with_one_landing_passes(capsys):
+    # sg13g2_nand2_1 has one landing on A and B
+    assert main(["access", str(CELL_LEF), "--cell", "sg13g2_nand2_1"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    misses = lines[lines.index("Pins with fewer than 2 access points:") + 2:-2]
+    assert [line.split() for line in misses] == [["sg13g2_nand2_1", "A", "1", "reported"],
+                                                 ["sg13g2_nand2_1", "B", "1", "reported"]]
+    assert lines[-1] == "access: pass, no signal pin of a ub_ cell to judge"
+
+
+@pytest.mark.parametrize("text", ["", "VERSION 5.8 ;\nEND LIBRARY\n"])
+def test_cli_lef_without_macros_fails(text, tmp_path, capsys):
+    path = tmp_path / "empty.lef"
+    path.write_text(text)
+    assert main(["access", str(path)]) == 1
+    assert capsys.readouterr().err == f"ubrik: {path}: no MACRO in this LEF\n"
+
+
+def test_cli_binary_lef_fails(tmp_path, capsys):
+    path = tmp_path / "binary.lef"
+    path.write_bytes(bytes(range(256)))
+    assert main(["access", str(path)]) == 1
+    assert capsys.readouterr().err == f"ubrik: {path}:1: holds a NUL byte, which no LEF text has\n"
+
+
+def test_cli_lef_that_is_not_utf8_fails(tmp_path, capsys):
+    path = tmp_path / "latin.lef"
+    path.write_bytes((CASES / "ub_two.lef").read_bytes().replace(b"MACRO ub_two", b"MACRO ub_tw\xf6"))
+    assert main(["access", str(path)]) == 1
+    assert capsys.readouterr().err == f"ubrik: {path}:6: byte 0xf6 is not UTF-8\n"
+
+
+def test_cli_missing_lef_fails(tmp_path, capsys):
+    assert main(["access", str(tmp_path / "nokit.lef")]) == 1
+    assert "no such LEF file" in capsys.readouterr().err
 
 
 def test_macro_in_two_lefs(capsys):
@@ -421,4 +506,4 @@ def test_hand_count_ub_spare_nand2(name, kit, shapes):
 def test_committed_cells_give_every_signal_pin_two_landings(path, kit, shapes):
     macro = macro_of(path)
     for pin in macro.signal_pins():
-        assert count(macro, pin, kit, shapes) >= 2, pin.name
+        assert count(macro, pin, kit, shapes) >= MIN_POINTS, pin.name

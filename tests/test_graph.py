@@ -344,3 +344,13 @@ def test_the_break_is_one_object_that_no_net_can_equal():
     # The reader takes any word holding "=" for a parameter, so no net can be spelt this way.
     assert "=" in BREAK_TEXT and not any(space in BREAK_TEXT for space in " \t")
     assert diffusion_graph([mos("M0", "a", "X", "b")], "nmos").with_pseudo_edges([("a", "b")]).edges[1].label is BREAK
+
+
+def test_graph_says_hierarchy_is_not_read(capsys):
+    path = CASES / "hier.cdl"
+    assert main(["graph", str(path), "--subckt", "buf"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith(f"ubrik: {path}:8: X0: calls subcircuit inv")
+    assert "hierarchical netlists are not read" in captured.err
+    assert "unknown model" not in captured.err

@@ -67,8 +67,8 @@ def harden(capsys, gds, *options):
 def refused(capsys, gds, *options):
     code = main(["harden", str(gds), *options])
     captured = capsys.readouterr()
-    assert code != 0, captured.out
-    assert captured.err.startswith("ubrik:"), captured.err
+    assert code == 1, captured.out + captured.err
+    assert captured.err.startswith("ubrik:") and "internal error" not in captured.err, captured.err
     assert "harden: pass" not in captured.out
     return captured.err
 
@@ -438,3 +438,143 @@ def test_row_script_refuses(built, tmp_path, entries):
 def test_taps_from_a_cell_that_is_not_there_is_refused(capsys, nand2, guard_row):
     assert "names no cell" in refused(capsys, nand2, "--taps-from", "ub_tap_gr")
     assert "names no cell" in refused(capsys, guard_row[1], "--scope", "block", "--taps-from", "ub_nothing")
+
+
+# scope: a row is no cell
+
+scope = load("scope")
+taps = load("taps")
+
+
+@pytest.fixture(scope="module")
+def my_row(built):
+    return scope.my_row(built[0])
+
+
+def test_row_in_cell_scope_is_refused(capsys, my_row):
+    message = refused(capsys, my_row)
+    assert "places other cells" in message and "--scope block" in message, message
+    assert "--scope block" in refused(capsys, my_row, "--cell", "my_row")
+
+
+def test_row_in_block_scope_fails_on_the_kit_copy(capsys, my_row):
+    report = harden(capsys, my_row, "--scope", "block")
+    assert report.status["HR_NP"] == "FAIL", report.out
+    assert report.figure("HR_NP", "least 0.745 um") and report.figure("HR_NP", "in ub_kit_inv_1"), report.out
+
+
+def test_row_of_library_cells_passes_in_block_scope(built, capsys):
+    report = harden(capsys, row_gds(built, ["ub_tap_gr", cells.NAND2, "ub_tap_gr"], "library_row"), "--scope", "block")
+    assert report.passes(), report.out
+    assert report.figure("HR_NP", f"in {cells.NAND2}"), report.out
+
+
+def test_kit_cell_is_no_ub_cell(capsys):
+    report = harden(capsys, rows.kit_gds(), "--cell", scope.KIT_CELL)
+    assert report.status["HR_NP"] == "n/a", report.out
+    assert report.figure("HR_NP", f"applies to ub_ cells only, and {scope.KIT_CELL} is not one"), report.out
+    assert report.status["HR_GR"] == "n/a", report.out
+
+
+def test_ub_cell_without_both_diffusions(built, capsys):
+    report = harden(capsys, built[1]["ub_tap_gr"])
+    assert report.figure("HR_NP", "ub_tap_gr has no N+ Activ outside NWell and no P+ Activ inside NWell"), report.out
+
+
+# the welltap cell's own guard taps
+
+@pytest.fixture(scope="module")
+def tap_cases(tmp_path_factory):
+    return taps.all_cases(tmp_path_factory.mktemp("taps"))
+
+
+def test_tap_passes_with_both_guard_taps(capsys, tap_cases):
+    report = harden(capsys, tap_cases["ub_tap_gr"])
+    assert report.passes() and report.status["HR_TAP"] == "pass", report.out
+    assert report.figure("HR_TAP", "the 2 guard taps of ub_tap_gr (CORE WELLTAP)"), report.out
+    assert report.figure("HR_TAP", "ptap at (0.480, 0.785), ntap at (0.480, 2.810)"), report.out
+
+
+def test_tap_without_a_guard_contact_fails(capsys, tap_cases):
+    report = harden(capsys, tap_cases["no_nsc"])
+    only_failure(report, "HR_TAP")
+    assert report.figure("HR_TAP", "ntap guard tap at (0.480, 2.810): contact pitch 0.680 um"), report.out
+
+
+@pytest.mark.parametrize("kind", ["ptap", "ntap"])
+@pytest.mark.parametrize("case, status, figure", [
+    ("width295", "FAIL", "width 0.295 um"), ("width300", "pass", None),
+    ("reach995", "FAIL", "reach 0.995 um"), ("reach1000", "pass", None),
+    ("pitch485", "FAIL", "contact pitch 0.485 um"), ("pitch480", "pass", None)])
+def test_tap_guard_limits(capsys, tap_cases, kind, case, status, figure):
+    report = harden(capsys, tap_cases[f"{kind}_{case}"])
+    assert report.status["HR_TAP"] == status, report.out
+    if figure:
+        only_failure(report, "HR_TAP")
+        assert report.figure("HR_TAP", f"{kind} guard tap at") and report.figure("HR_TAP", figure), report.out
+    else:
+        assert report.figure("HR_TAP", "the 2 guard taps"), report.out
+
+
+@pytest.mark.parametrize("kind, well, place", [("ptap", "substrate", "(0.480, 0.875)"),
+                                               ("ntap", "NWell", "(0.480, 2.765)")])
+def test_tap_without_a_guard_tap_of_one_well(capsys, tap_cases, kind, well, place):
+    report = harden(capsys, tap_cases[f"no_{kind}_guard"])
+    only_failure(report, "HR_TAP")
+    assert report.figure("HR_TAP", f"no {kind} guard tap in its {well} at {place}"), report.out
+
+
+@pytest.mark.parametrize("kind", ["ptap", "ntap"])
+def test_tap_guard_off_its_rail_strip(capsys, tap_cases, kind):
+    report = harden(capsys, tap_cases[f"{kind}_lifted"])
+    only_failure(report, "HR_TAP")
+    assert report.figure("HR_TAP", f"{kind} at"), report.out
+    assert report.figure("HR_TAP", "not joined to its rail strip (0.050 um apart)"), report.out
+
+
+@pytest.mark.parametrize("case, figure", [("width290_pitch485", "ptap guard tap at (0.480, 0.785): width 0.290 um"),
+                                          ("width295_pitch490", "contact pitch 0.490 um")])
+def test_tap_reports_the_largest_excess(capsys, tap_cases, case, figure):
+    report = harden(capsys, tap_cases[case])
+    only_failure(report, "HR_TAP")
+    assert report.figure("HR_TAP", figure) and report.figure("HR_TAP", "(and 1 more)"), report.out
+
+
+# the class comes from the cell list
+
+def library_with(tmp_path, name, line):
+    text = (ROOT / "cells" / "library.toml").read_text()
+    old = f'[{name}]\ndrawn = "tap"\nsites = 2\nclass = "CORE WELLTAP"\n'
+    assert text.count(old) == 1
+    path = tmp_path / "library.toml"
+    path.write_text(text.replace(old, f'[{name}]\ndrawn = "tap"\nsites = 2\n{line}'))
+    return path
+
+
+def test_filltap_class_judges_every_guard_tap_but_needs_none(tmp_path, capsys, tap_cases):
+    spacer = library_with(tmp_path, "ub_tap_gr", 'class = "CORE SPACER"\n')
+    report = harden(capsys, tap_cases["no_ptap_guard"], "--library", str(spacer))
+    assert report.passes(), report.out
+    assert report.figure("HR_TAP", "the 1 guard taps of ub_tap_gr (CORE SPACER)"), report.out
+    report = harden(capsys, tap_cases["no_nsc"], "--library", str(spacer))
+    only_failure(report, "HR_TAP")
+
+
+def test_tap_without_a_class_is_refused(tmp_path, capsys, tap_cases):
+    without = library_with(tmp_path, "ub_tap_gr", "")
+    assert "no class" in refused(capsys, tap_cases["ub_tap_gr"], "--library", str(without))
+
+
+def test_tap_not_in_the_cell_list_is_refused(built, capsys, tap_cases):
+    other = cells.renamed(tap_cases["ub_tap_gr"], built[0], "ub_tap_other")
+    assert "no cell ub_tap_other" in refused(capsys, other)
+
+
+@pytest.mark.parametrize("text", [None, "[ub_tap_gr\ndrawn = tap\n", "\xff\xfe"])
+def test_unreadable_cell_list_is_refused(tmp_path, capsys, nand2, tap_cases, text):
+    path = tmp_path / "library.toml"
+    if text is not None:
+        path.write_bytes(text.encode("latin-1"))
+    for gds in (tap_cases["ub_tap_gr"], nand2):
+        message = refused(capsys, gds, "--library", str(path))
+        assert str(path) in message and "internal error" not in message, message

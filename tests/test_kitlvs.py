@@ -21,8 +21,21 @@ MISSING_VSS = "does not match: pin VSS missing from the layout"
 
 
 def kit_lvs(gds, schematic, run_dir, capsys):
-    code = main(["kitlvs", str(gds), str(schematic), "--cell", "ub_tap_gr", "--run-dir", str(run_dir)])
+    return kit_lvs_cell(gds, schematic, "ub_tap_gr", run_dir, capsys)
+
+
+def kit_lvs_cell(gds, schematic, cell, run_dir, capsys):
+    code = main(["kitlvs", str(gds), str(schematic), "--cell", cell, "--run-dir", str(run_dir)])
     return code, capsys.readouterr()
+
+
+def small_gds(path, *names):
+    """A GDS of empty cells, enough for the checks that come before the deck."""
+    layout = db.Layout()
+    for name in names:
+        layout.create_cell(name)
+    layout.write(str(path))
+    return path
 
 
 def ptap_contacts(gds):
@@ -136,13 +149,153 @@ def test_missing_klayout(tmp_path, monkeypatch):
         kitlvs.run_deck(TIES, TIES, "ub_tap_gr", tmp_path / "run")
 
 
-def test_deck_exit_is_an_error(tmp_path, monkeypatch):
+def fake_deck(tmp_path, monkeypatch, case):
     deck = tmp_path / "pdk" / kitlvs.DECK
     deck.parent.mkdir(parents=True)
-    shutil.copy(CASES / "failing_run_lvs.py", deck)
+    shutil.copy(CASES / case, deck)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+
+
+def test_deck_exit_is_an_error(tmp_path, monkeypatch):
+    fake_deck(tmp_path, monkeypatch, "failing_run_lvs.py")
+    gds = small_gds(tmp_path / "ub_tap_gr.gds", "ub_tap_gr")
+    with pytest.raises(UbrikError, match=r"deck exited with 3 \(output in "):
+        kitlvs.run_deck(gds, TIES, "ub_tap_gr", tmp_path / "run")
+
+
+def test_deck_exit_quotes_klayout(tmp_path, monkeypatch):
+    fake_deck(tmp_path, monkeypatch, "erroring_run_lvs.py")
+    gds = small_gds(tmp_path / "ub_tap_gr.gds", "ub_tap_gr")
+    with pytest.raises(UbrikError, match=r"deck exited with 1: 'source': Cell name ub_tap_gr not found "
+                                         r"in input layout \(output in "):
+        kitlvs.run_deck(gds, TIES, "ub_tap_gr", tmp_path / "run")
+
+
+# the cell in both inputs
+
+def test_cell_missing_from_both_is_named(tmp_path, capsys):
+    gds = small_gds(tmp_path / "ub_tap_gr.gds", "ub_tap_gr")
+    code, out = kit_lvs_cell(gds, TIES, "nosuch", tmp_path / "run", capsys)
+    assert code == 1
+    assert out.err == (f"ubrik: no cell nosuch in {gds} (its top cells: ub_tap_gr), "
+                       f"and no subcircuit nosuch in {TIES}\n")
+    assert not (tmp_path / "run").exists()
+
+
+def test_cell_missing_from_the_gds_is_named(tmp_path, capsys):
+    gds = small_gds(tmp_path / "ub_tap_gr.gds", "ub_decap_4", "ub_tielo")
+    code, out = kit_lvs_cell(gds, TIES, "ub_tap_gr", tmp_path / "run", capsys)
+    assert code == 1
+    assert out.err == f"ubrik: {gds}: no cell ub_tap_gr (its top cells: ub_decap_4, ub_tielo)\n"
+    assert not (tmp_path / "run").exists()
+
+
+def test_cell_missing_from_the_schematic_is_named(tmp_path, capsys):
+    gds = small_gds(tmp_path / "ub_tap_gr.gds", "ub_tap_gr")
+    schematic = tmp_path / "other.cdl"
+    schematic.write_text(TIES.read_text().replace("ub_tap_gr", "ub_other"))
+    code, out = kit_lvs_cell(gds, schematic, "ub_tap_gr", tmp_path / "run", capsys)
+    assert code == 1
+    assert out.err == f"ubrik: {schematic}: no subcircuit ub_tap_gr\n"
+    assert not (tmp_path / "run").exists()
+
+
+def test_cell_of_a_placed_cell_is_found(tmp_path):
+    layout = db.Layout()
+    top = layout.create_cell("ub_row")
+    child = layout.create_cell("ub_tap_gr")
+    top.insert(db.CellInstArray(child.cell_index(), db.Trans()))
+    layout.write(str(tmp_path / "row.gds"))
+    kitlvs.check_cell(tmp_path / "row.gds", TIES, "ub_tap_gr")
+
+
+def test_garbled_gds(tmp_path):
+    gds = tmp_path / "ub_tap_gr.gds"
+    gds.write_bytes(b"\0")
+    with pytest.raises(UbrikError, match=r"ub_tap_gr\.gds: can't read the GDS"):
+        kitlvs.check_cell(gds, TIES, "ub_tap_gr")
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt UB_TAP_GR VDD VSS\n.ends\n",                             # names are not case-sensitive
+    "* a comment\n.SUBCKT\n+ ub_tap_gr VDD VSS\n.ENDS\n",                # name on a continuation line
+    '.include "ties.cdl"\n',
+    ".INCLUDE ties.cdl\n",
+])
+def test_subcircuit_found(text, tmp_path):
+    (tmp_path / "ties.cdl").write_text(TIES.read_text())
+    schematic = tmp_path / "top.cdl"
+    schematic.write_text(text)
+    assert "UB_TAP_GR" in kitlvs.subcircuits(schematic)
+
+
+@pytest.mark.parametrize("text, cause", [
+    ("X1 a b ub_tap_gr\n", r"top\.cdl: no subcircuit ub_tap_gr"),
+    ("* .SUBCKT ub_tap_gr VDD VSS\n", r"top\.cdl: no subcircuit ub_tap_gr"),
+    (".include absent.cdl\n", r"top\.cdl:1: the included \S*absent\.cdl is missing"),
+    (".include top.cdl\n", r"top\.cdl:1: top\.cdl includes itself"),
+    (".SUBCKT\n", r"top\.cdl:1: \.SUBCKT names no subcircuit"),
+])
+def test_subcircuit_not_found(text, cause, tmp_path):
+    gds = small_gds(tmp_path / "ub_tap_gr.gds", "ub_tap_gr")
+    schematic = tmp_path / "top.cdl"
+    schematic.write_text(text)
+    with pytest.raises(UbrikError, match=cause):
+        kitlvs.check_cell(gds, schematic, "ub_tap_gr")
+
+
+# the run folder
+
+@pytest.mark.parametrize("under", ["file", "proc"])
+def test_run_folder_that_cannot_be_made(under, tmp_path, capsys):
+    gds = small_gds(tmp_path / "ub_tap_gr.gds", "ub_tap_gr")
+    if under == "file":
+        blocker = tmp_path / "some.cdl"
+        blocker.write_text(TIES.read_text())
+        run_dir = blocker / "sub"
+        cause = f"{blocker} is a file, not a folder"
+    else:
+        run_dir = Path("/proc") / "ubrik_kitlvs" / "sub"
+        cause = "can't make the run folder in /proc"
+    before = sorted(tmp_path.rglob("*"))
+    code, out = kit_lvs(gds, TIES, run_dir, capsys)
+    assert code == 1, out
+    assert out.out == ""
+    assert out.err.startswith(f"ubrik: {run_dir}: {cause}") and out.err.count("\n") == 1, out.err
+    assert sorted(tmp_path.rglob("*")) == before
+    assert not run_dir.parent.exists() or under == "file"
+
+
+def test_proc_is_not_emptied(tmp_path, capsys):
+    gds = small_gds(tmp_path / "ub_tap_gr.gds", "ub_tap_gr")
+    code, out = kit_lvs(gds, TIES, "/proc", capsys)
+    assert code == 1
+    assert out.err == ("ubrik: /proc: holds files of its own and no deck.out of an earlier run, "
+                       "so it is not emptied\n")
+
+
+def test_folder_of_an_earlier_run_is_emptied(tmp_path, monkeypatch):
+    fake_deck(tmp_path, monkeypatch, "failing_run_lvs.py")
+    gds = small_gds(tmp_path / "ub_tap_gr.gds", "ub_tap_gr")
+    run_dir = tmp_path / "run"
+    run_dir.mkdir()
+    (run_dir / "deck.out").write_text("")
+    (run_dir / "ub_tap_gr.lvsdb").write_text("stale\n")
     with pytest.raises(UbrikError, match="deck exited with 3"):
-        kitlvs.run_deck(TIES, TIES, "ub_tap_gr", tmp_path / "run")
+        kitlvs.run_deck(gds, TIES, "ub_tap_gr", run_dir)
+    assert sorted(path.name for path in run_dir.iterdir()) == ["deck.out"]
+
+
+def test_folder_of_other_files_is_not_emptied(tmp_path, capsys):
+    gds = small_gds(tmp_path / "ub_tap_gr.gds", "ub_tap_gr")
+    run_dir = tmp_path / "notes"
+    (run_dir / "keep").mkdir(parents=True)
+    (run_dir / "keep" / "plan.txt").write_text("kept\n")
+    code, out = kit_lvs(gds, TIES, run_dir, capsys)
+    assert code == 1
+    assert out.err == (f"ubrik: {run_dir}: holds files of its own and no deck.out of an earlier run, "
+                       f"so it is not emptied\n")
+    assert (run_dir / "keep" / "plan.txt").read_text() == "kept\n"
 
 
 def test_run_folder_holding_the_inputs_is_refused(tmp_path):

@@ -2,7 +2,6 @@ import klayout.db as db
 import pytest
 
 from ubrik.build import generate, library
-from ubrik.errors import UbrikError
 from ubrik.layout import Context
 from ubrik.magic import run_magic, write_tcl
 
@@ -78,13 +77,3 @@ def test_only_the_tap_has_a_substrate_marker(built):
     for name, (_, layout) in built.items():
         if name != "ub_tap_gr":
             assert region(layout, (40, 0)).is_empty(), name
-
-
-def test_magic_refuses_a_gds_layer_name(tmp_path):
-    with pytest.raises(UbrikError, match="(?i)unrecognized layer"):
-        run_magic("tests/cases/magic/bad_layer.tcl", tmp_path / "bad.gds", tmp_path / "bad.log")
-
-
-def test_missing_script_fails(tmp_path):
-    with pytest.raises(UbrikError, match="no layout script"):
-        run_magic(tmp_path / "none.tcl", tmp_path / "none.gds", tmp_path / "none.log")

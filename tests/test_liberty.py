@@ -244,3 +244,82 @@ def test_cells_measured_at_other_thresholds_are_refused(tmp_path):
     bad = corrupted(tmp_path, "ub_spare_aoi21", other)
     with pytest.raises(UbrikError, match=rf"{re.escape(str(bad))}: thresholds is"):
         write_liberty([RESULTS / "ub_spare_nand2.json", bad], tmp_path / "x.lib")
+
+
+# unreadable libraries
+
+@pytest.mark.parametrize("text", ["", "  \n\t\n", "/* nothing yet */\n// still nothing\n"])
+def test_empty_library_says_so(tmp_path, text):
+    path = tmp_path / "empty.lib"
+    path.write_text(text)
+    with pytest.raises(UbrikError, match=rf"^{re.escape(str(path))}: the file is empty"):
+        read_liberty(path)
+
+
+def test_unclosed_library_is_not_called_empty(tmp_path):
+    path = tmp_path / "open.lib"
+    path.write_text("library (x) {\n  time_unit : \"1ns\";\n")
+    with pytest.raises(UbrikError, match=rf"^{re.escape(str(path))}: the library is not closed"):
+        read_liberty(path)
+
+
+def test_library_ending_in_an_attribute(tmp_path):
+    path = tmp_path / "cut.lib"
+    path.write_text("library (x) {\n  time_unit :")
+    with pytest.raises(UbrikError, match=rf"^{re.escape(str(path))}: attribute time_unit has no value"):
+        read_liberty(path)
+
+
+def test_library_not_utf8(tmp_path):
+    path = tmp_path / "latin.lib"
+    path.write_bytes(b'library (x) {\n  comment : "ok";\n  comment : "5 \xb5m";\n}\n')
+    with pytest.raises(UbrikError, match=rf"^{re.escape(str(path))}:3: byte 0xb5 is not UTF-8$"):
+        read_liberty(path)
+
+
+# output folders
+
+def command_line(capsys, *arguments):
+    from ubrik.cli import main
+    code = main(list(arguments))
+    return code, capsys.readouterr().err.strip().splitlines()
+
+
+def test_out_under_a_file(tmp_path, capsys):
+    copied_results(tmp_path)
+    (tmp_path / "some.cdl").write_text("* not a folder\n")
+    code, errors = command_line(capsys, "liberty", "--corner", "tt", "--char", str(tmp_path / "char"),
+                                "--out", str(tmp_path / "some.cdl" / "sub"))
+    assert code == 1 and len(errors) == 1, errors
+    assert str(tmp_path / "some.cdl") in errors[0] and "not a folder" in errors[0]
+
+
+def test_out_under_proc(tmp_path, capsys):
+    copied_results(tmp_path)
+    code, errors = command_line(capsys, "liberty", "--corner", "tt", "--char", str(tmp_path / "char"),
+                                "--out", "/proc/ubrik/lib")
+    assert code == 1 and len(errors) == 1, errors
+    assert errors[0].startswith("ubrik: /proc/ubrik") and "internal error" not in errors[0]
+
+
+def test_bad_result_leaves_the_old_library(tmp_path):
+    folder = copied_results(tmp_path)
+    assert liberty_command(command(tmp_path, tmp_path / "char")) == 0
+    written = tmp_path / "lib" / "ubrik_tt_1p20V_25C.lib"
+    before = written.read_bytes()
+    (folder / "ub_spare_aoi21.json").write_text("{}")
+    with pytest.raises(UbrikError, match="ub_spare_aoi21.json: no cell"):
+        liberty_command(command(tmp_path, tmp_path / "char"))
+    assert written.read_bytes() == before
+    assert [path.name for path in written.parent.iterdir()] == [written.name]
+
+
+def test_failed_write_leaves_no_library(tmp_path, monkeypatch):
+    def full(path, text, *args, **kwargs):
+        Path.write_bytes(path, text[:100].encode())
+        raise OSError(28, "No space left on device")
+    monkeypatch.setattr(Path, "write_text", full)
+    copied_results(tmp_path)
+    with pytest.raises(UbrikError, match=r"ubrik_tt_1p20V_25C.lib: can't be written \(No space left on device\)"):
+        liberty_command(command(tmp_path, tmp_path / "char"))
+    assert not (tmp_path / "lib").exists()

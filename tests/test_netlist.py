@@ -218,3 +218,25 @@ def test_names_compare_without_case():
     assert subckt.pininfo == {"A": "I", "B": "I", "Y": "O", "vdd": "B", "vss": "B"}
     nets = {net for device in subckt.devices for net in device.terminals}
     assert nets == {"Y", "A", "B", "vdd", "vss", "net1"}
+
+
+def test_subcircuit_call_is_named_as_hierarchy():
+    path = Path(__file__).parent / "cases" / "graph" / "hier.cdl"
+    with pytest.raises(NetlistError) as caught:
+        read_subckt(path, "buf")
+    message = str(caught.value)
+    assert message.startswith(f"{path}:8: X0: ")
+    assert "calls subcircuit inv" in message and "hierarchical netlists are not read" in message
+
+
+def test_subcircuit_call_after_a_slash_in_another_case(tmp_path):
+    path = tmp_path / "hier.cdl"
+    text = (Path(__file__).parent / "cases" / "graph" / "hier.cdl").read_text()
+    path.write_text(text.replace("X0 n1 A VDD VSS inv\n", ""))
+    with pytest.raises(NetlistError, match=rf"^{path}:8: X1: calls subcircuit INV of the same file, and hierarchical"):
+        read_subckt(path, "buf")
+
+
+def test_called_subcircuit_reads_alone():
+    subckt = read_subckt(Path(__file__).parent / "cases" / "graph" / "hier.cdl", "inv")
+    assert [device.name for device in subckt.devices] == ["MP0", "MN0"]

@@ -1,5 +1,6 @@
 import argparse
 import itertools
+import json
 import re
 import shutil
 import subprocess
@@ -191,3 +192,157 @@ def test_iverilog_simulates_the_functions(views, tmp_path):
     assert run.returncode == 0, run.stderr
     printed = [line for line in run.stdout.splitlines() if line.startswith("ub_")]
     assert expected and printed == expected
+
+
+# the Liberty's function against the schematic's
+
+COMMITTED = Path(__file__).parents[1] / "verilog"
+TT_LIBERTY = Path(__file__).parents[1] / "lib" / "ubrik_tt_1p20V_25C.lib"
+
+
+def edited_liberty(tmp_path, old, new):
+    lib = write_liberty([RESULTS / f"{cell}.json" for cell in library()], tmp_path / "edited.lib")
+    text = lib.read_text()
+    assert text.count(old) == 1, old
+    lib.write_text(text.replace(old, new))
+    return lib
+
+
+def run_verilog(lib, out):
+    return verilog_command(argparse.Namespace(lib=str(lib), out=str(out)))
+
+
+@pytest.mark.parametrize("cell, old, new, state", [
+    ("ub_spare_nand2", 'function : "!(A&B)"', 'function : "(A&B)"', "!A&!B"),
+    ("ub_spare_nand2", 'function : "!(A&B)"', 'function : "!(A|B)"', "!A&B"),
+    ("ub_spare_aoi21", 'function : "!((A1&A2)|B1)"', 'function : "!((A1&A2)|(A1&B1))"', "!A1&!A2&B1"),
+    ("ub_tielo", 'function : "0"', 'function : "1"', "its only state"),
+])
+def test_wrong_function_is_refused(tmp_path, cell, old, new, state):
+    lib = edited_liberty(tmp_path, old, new)
+    pin = "L_LO" if cell == "ub_tielo" else "Y"
+    with pytest.raises(UbrikError, match=rf"^{re.escape(str(lib))}: {cell} pin {pin}: .* at {re.escape(state)}[ ,]"):
+        run_verilog(lib, tmp_path / "verilog")
+    assert not (tmp_path / "verilog").exists()
+
+
+@pytest.mark.parametrize("new, assigned", [
+    ("(!A)|(!B)", "~A | ~B"),
+    ("A'+B'", "~A | ~B"),
+    ("!(B A)", "~(B & A)"),
+])
+def test_equal_function_written_differently(tmp_path, new, assigned):
+    lib = edited_liberty(tmp_path, 'function : "!(A&B)"', f'function : "{new}"')
+    assert run_verilog(lib, tmp_path / "verilog") == 0
+    assert f"  assign Y = {assigned};\n" in (tmp_path / "verilog" / "ub_spare_nand2.v").read_text()
+
+
+def test_output_without_function_is_refused(tmp_path):
+    lib = edited_liberty(tmp_path, 'function : "!(A&B)";', "")
+    with pytest.raises(UbrikError, match=rf"^{re.escape(str(lib))}: ub_spare_nand2 pin Y: no function"):
+        run_verilog(lib, tmp_path / "verilog")
+
+
+def test_output_missing_from_the_liberty(tmp_path):
+    data = json.loads((RESULTS / "ub_spare_nand2.json").read_text())
+    del data["pins"]["Y"]
+    data["arcs"] = []
+    cells = [data if cell == "ub_spare_nand2" else RESULTS / f"{cell}.json" for cell in library()]
+    lib = write_liberty(cells, tmp_path / "no_y.lib")
+    with pytest.raises(UbrikError, match=rf"^{re.escape(str(lib))}: ub_spare_nand2 has no output Y"):
+        run_verilog(lib, tmp_path / "verilog")
+    assert not (tmp_path / "verilog").exists()
+
+
+@pytest.mark.parametrize("new, says", [
+    ("!(A&B", "a parenthesis is not closed"),
+    ("!(A&C)", "reads C, which is no input"),
+    ("A&&B", "expected a pin"),
+    ("", "expected a pin"),
+])
+def test_unreadable_function_is_refused(tmp_path, new, says):
+    lib = edited_liberty(tmp_path, 'function : "!(A&B)"', f'function : "{new}"')
+    with pytest.raises(UbrikError, match=rf"^{re.escape(str(lib))}: ub_spare_nand2 pin Y: .*{says}"):
+        run_verilog(lib, tmp_path / "verilog")
+
+
+def test_output_that_the_schematic_calls_an_input(tmp_path):
+    lib = edited_liberty(tmp_path, "pin (A) {\n      direction : input;", "pin (A) {\n      direction : output;")
+    with pytest.raises(UbrikError, match=rf"^{re.escape(str(lib))}: ub_spare_nand2 pin A is an output "):
+        run_verilog(lib, tmp_path / "verilog")
+
+
+def test_committed_models_are_rebuilt_exactly(tmp_path):
+    run_verilog(TT_LIBERTY, tmp_path)
+    built = sorted(path.name for path in tmp_path.glob("*.v"))
+    assert built == sorted(path.name for path in COMMITTED.glob("*.v")) == sorted(f"{cell}.v" for cell in library())
+    for name in built:
+        assert (tmp_path / name).read_bytes() == (COMMITTED / name).read_bytes(), name
+
+
+def test_header_names_the_sources(views):
+    _, folder = views
+    text = (folder / "ub_spare_nand2.v").read_text()
+    header = " ".join(line[3:] for line in text.split("`timescale")[0].splitlines())
+    assert "function and delays from the tt Liberty" in header
+    assert "checked against the switch-level function of the CDL's transistors" in header
+
+
+# no partial output
+
+def test_missing_cell_writes_nothing(tmp_path):
+    *kept, last = library()
+    lib = write_liberty([RESULTS / f"{cell}.json" for cell in kept], tmp_path / "short.lib")
+    out = tmp_path / "verilog"
+    out.mkdir()
+    (out / f"{kept[0]}.v").write_text("old\n")
+    with pytest.raises(UbrikError, match=rf"{re.escape(str(lib))}: no cell {last}"):
+        run_verilog(lib, out)
+    assert [path.name for path in out.iterdir()] == [f"{kept[0]}.v"]
+    assert (out / f"{kept[0]}.v").read_text() == "old\n"
+
+
+def test_failed_write_leaves_no_file(tmp_path, monkeypatch):
+    written = []
+    write_text = Path.write_text
+
+    def fail_third(path, text, *args, **kwargs):
+        if len(written) == 2:
+            raise OSError(28, "No space left on device")
+        written.append(path)
+        return write_text(path, text, *args, **kwargs)
+    monkeypatch.setattr(Path, "write_text", fail_third)
+    out = tmp_path / "verilog"
+    with pytest.raises(UbrikError, match=r"No space left on device"):
+        run_verilog(TT_LIBERTY, out)
+    assert len(written) == 2 and not out.exists()
+
+
+def command_line(capsys, *arguments):
+    from ubrik.cli import main
+    code = main(list(arguments))
+    errors = capsys.readouterr().err.strip().splitlines()
+    return code, errors
+
+
+def test_out_under_a_file(tmp_path, capsys):
+    (tmp_path / "some.cdl").write_text("* not a folder\n")
+    out = tmp_path / "some.cdl" / "sub"
+    code, errors = command_line(capsys, "verilog", "--lib", str(TT_LIBERTY), "--out", str(out))
+    assert code == 1 and len(errors) == 1, errors
+    assert str(tmp_path / "some.cdl") in errors[0] and "not a folder" in errors[0]
+    assert (tmp_path / "some.cdl").read_text() == "* not a folder\n"
+
+
+def test_out_under_proc(capsys):
+    code, errors = command_line(capsys, "verilog", "--lib", str(TT_LIBERTY), "--out", "/proc/ubrik/verilog")
+    assert code == 1 and len(errors) == 1, errors
+    assert errors[0].startswith("ubrik: /proc/ubrik") and "internal error" not in errors[0]
+
+
+def test_liberty_not_utf8(tmp_path, capsys):
+    lib = tmp_path / "latin.lib"
+    lib.write_bytes(TT_LIBERTY.read_bytes().replace(b'"UBRIK cells, corner tt"', b'"UBRIK cells \xb5m"'))
+    code, errors = command_line(capsys, "verilog", "--lib", str(lib), "--out", str(tmp_path / "verilog"))
+    assert code == 1 and errors == [f"ubrik: {lib}:3: byte 0xb5 is not UTF-8"]
+    assert not (tmp_path / "verilog").exists()

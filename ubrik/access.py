@@ -18,6 +18,8 @@ LOWER, UPPER = "Metal1", "Metal2"
 SKIPPED_USES = ("POWER", "GROUND")
 ORIENTATIONS = {"N": (False, False), "FN": (True, False), "FS": (False, True), "S": (True, True)}
 ROW_ORIENTATIONS = (("N", "FN"), ("FS", "S"))
+LIBRARY_PREFIX = "ub_"
+MIN_POINTS = 2          # on the technology LEF's tracks, for every signal pin of a ub_ cell
 
 # top-level LEF blocks that end in END NAME, and those that end in END KEYWORD
 NAMED_BLOCKS = ("LAYER", "VIA", "VIARULE", "SITE", "MACRO", "NONDEFAULTRULE", "ARRAY")
@@ -33,11 +35,21 @@ class _Lef:
     def __init__(self, path, what="LEF"):
         self.path = Path(path)
         try:
-            text = self.path.read_text(encoding="utf-8", errors="replace")
+            data = self.path.read_bytes()
         except FileNotFoundError:
             raise UbrikError(f"{path}: no such {what} file") from None
         except OSError as error:
             raise UbrikError(f"{path}: can't read the {what} file ({error.strerror})") from None
+
+        # binary input
+        if b"\0" in data:
+            line = data.count(b"\n", 0, data.index(b"\0")) + 1
+            raise UbrikError(f"{path}:{line}: holds a NUL byte, which no {what} text has")
+        try:
+            text = data.decode("utf-8")
+        except UnicodeDecodeError as error:
+            line = data.count(b"\n", 0, error.start) + 1
+            raise UbrikError(f"{path}:{line}: byte 0x{data[error.start]:02x} is not UTF-8") from None
         self.tokens = list(_tokens(text))
         self.lines = len(text.splitlines())
         self.index = 0
@@ -574,8 +586,13 @@ def _macros(paths, cell):
     return macros
 
 
+def judged(macro, mode):
+    """Whether the macro's pins must reach the bar, which holds for our cells on the kit's tracks."""
+    return mode == "kit" and macro.name.startswith(LIBRARY_PREFIX)
+
+
 def report(macros, tracks, shapes, mode, row=None):
-    """The table and the miss list as lines, and the misses as (cell, pin, count)."""
+    """The table and the miss list as lines, and the misses as (cell, pin, count, judged)."""
     rows, misses, bare = [], [], []
     placements = platform_placements(tracks, row) if mode == "platform" else None
     for macro in macros:
@@ -589,8 +606,8 @@ def report(macros, tracks, shapes, mode, row=None):
             else:
                 least = count(macro, pin, tracks, shapes)
                 rows.append([macro.name, pin.name, least])
-            if least < 2:
-                misses.append((macro.name, pin.name, least))
+            if least < MIN_POINTS:
+                misses.append((macro.name, pin.name, least, judged(macro, mode)))
 
     long, short = shapes[0]
     lines = [f"Via1 access on {tracks.name} tracks ({tracks.source})",
@@ -608,12 +625,27 @@ def report(macros, tracks, shapes, mode, row=None):
     lines += _table(header, rows) if rows else ["(no signal pins)"]
     if bare:
         lines += ["", f"No signal pins: {' '.join(bare)}"]
-    lines += ["", "Pins with fewer than two access points:"]
+    lines += ["", f"Pins with fewer than {MIN_POINTS} access points:"]
     if misses:
-        lines += ["  " + line for line in _table(["cell", "pin", "points"], [list(miss) for miss in misses])]
+        table = [[cell, pin, points, "fail" if fails else "reported"] for cell, pin, points, fails in misses]
+        lines += ["  " + line for line in _table(["cell", "pin", "points", "verdict"], table)]
     else:
         lines.append("  none")
     return lines, misses
+
+
+def verdict(macros, misses, mode):
+    """The closing line and the exit code."""
+    if mode != "kit":
+        return f"access: report only, the bar of {MIN_POINTS} applies on the kit's tracks", 0
+    failed = [f"{cell} {pin} {points}" for cell, pin, points, fails in misses if fails]
+    if failed:
+        return (f"access: FAIL, {len(failed)} signal pins of {LIBRARY_PREFIX} cells have fewer than "
+                f"{MIN_POINTS} access points ({', '.join(failed)})"), 1
+    pins = sum(len(macro.signal_pins()) for macro in macros if judged(macro, mode))
+    if not pins:
+        return f"access: pass, no signal pin of a {LIBRARY_PREFIX} cell to judge", 0
+    return f"access: pass, all {pins} signal pins of {LIBRARY_PREFIX} cells have {MIN_POINTS} or more", 0
 
 
 def access_command(args):
@@ -624,6 +656,7 @@ def access_command(args):
         tracks = kit_tracks(tech_lef)
     shapes = enclosures()
     macros = _macros(args.lefs, args.cell)
-    lines, _ = report(macros, tracks, shapes, args.tracks)
-    print("\n".join(lines))
-    return 0
+    lines, misses = report(macros, tracks, shapes, args.tracks)
+    line, code = verdict(macros, misses, args.tracks)
+    print("\n".join(lines + ["", line]))
+    return code

@@ -4,6 +4,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from ubrik.errors import UbrikError
+from ubrik.output import check_folder, output_folder, write_files
 from ubrik.rules import ROOT, load_toml
 
 LIBRARY = ROOT / "cells" / "library.toml"
@@ -75,7 +76,7 @@ def generate(name, entry, ctx=None, path=None):
     subckt = read_subckt(path, name)
     spelled = rails(subckt)
     subckt = _with_rails(subckt, spelled)
-    check_bands(subckt, ctx.bands)
+    check_bands(subckt, ctx.bands, ctx.rules)
     drawn = entry["drawn"]
     if drawn == "tap":
         if subckt.devices:
@@ -92,15 +93,22 @@ def generate(name, entry, ctx=None, path=None):
     return cell
 
 
+# output folders and files
+
 def build_command(args):
     from ubrik.layout import Context
     from ubrik.magic import write_tcl
 
     table = library(args.library)
+    names = selected(args.cells, table, args.library)
+    folder = check_folder(Path(args.out) / "layout")
     ctx = Context()
-    for name in selected(args.cells, table, args.library):
-        cell = generate(name, table[name], ctx, schematic(name, args.library))
-        path = write_tcl(cell, Path(args.out) / "layout" / f"{name}.tcl")
+    cells = [generate(name, table[name], ctx, schematic(name, args.library)) for name in names]
+
+    paths = [folder / f"{name}.tcl" for name in names]
+    output_folder(folder)
+    write_files({path: lambda scratch, cell=cell: write_tcl(cell, scratch) for path, cell in zip(paths, cells)})
+    for name, cell, path in zip(names, cells, paths):
         print(f"{name}: {cell.width / 1000:.2f} um, {cell.width // ctx.row.site} sites -> {path}")
     return 0
 
@@ -109,8 +117,13 @@ def magic_command(args):
     from ubrik.magic import run_magic
 
     table = library()
+    names = selected(args.cells, table)
     out = Path(args.out)
-    for name in selected(args.cells, table):
+    for folder in (out / "gds", out / "magic"):
+        check_folder(folder)
+    for folder in (out / "gds", out / "magic"):
+        output_folder(folder)
+    for name in names:
         gds = run_magic(ROOT / "layout" / f"{name}.tcl", out / "gds" / f"{name}.gds",
                         out / "magic" / f"{name}.log")
         print(f"{name}: {gds}")
@@ -123,13 +136,19 @@ def lef_command(args):
 
     table = library()
     out = Path(args.out)
+    folder = check_folder(out / "lef")
+    texts = {}
     for name in selected(args.cells, table):
         subckt = read_subckt(schematic(name), name)
         directions = {port: DIRECTIONS[subckt.pininfo.get(port, "B")]
                       for port in subckt.ports if port.upper() not in RAILS}
-        path = out / "lef" / f"{name}.lef"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        write_lef(out / "gds" / f"{name}.gds", name, path, cell_class=table[name].get("class", "CORE"),
-                  directions=directions, order=subckt.ports)
-        print(f"{name}: {path}")
+        texts[folder / f"{name}.lef"] = write_lef(out / "gds" / f"{name}.gds", name, None,
+                                                 cell_class=table[name].get("class", "CORE"),
+                                                 directions=directions, order=subckt.ports)
+
+    output_folder(folder)
+    write_files({path: lambda scratch, text=text: scratch.write_text(text, encoding="ascii", newline="\n")
+                 for path, text in texts.items()})
+    for path in texts:
+        print(f"{path.stem}: {path}")
     return 0

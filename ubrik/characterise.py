@@ -12,6 +12,7 @@ from itertools import combinations, product
 from pathlib import Path
 
 from ubrik.build import library, rails, schematic, selected
+from ubrik.output import output_folder, write_files
 from ubrik.errors import UbrikError
 from ubrik.netlist import read_subckt
 from ubrik.rules import ROOT, load_toml, pdk_root
@@ -65,7 +66,10 @@ class Grid:
 def corner(name, path=None):
     path = Path(path) if path else LIMITS
     table = load_toml(path, "sign-off limits")
-    for entry in table.get("corner", []):
+    entries = table.get("corner", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise UbrikError(f"{path}: corner must be an array of tables, [[corner]]")
+    for entry in entries:
         if entry.get("name") == name:
             try:
                 return Corner(name, str(entry["process"]), float(entry["vdd"]), float(entry["temp"]))
@@ -731,11 +735,11 @@ def assemble(cell, setup_, runs, results):
 
 
 def characterise(cells, corner_name, jobs, out):
+    folder = output_folder(Path(out) / corner_name)
     table = library()
     names = selected(list(cells or []), table)
     setup_ = setup(corner_name)
     loaded = [load_cell(name, table[name]) for name in names]
-    folder = Path(out) / corner_name
 
     # every cell's runs share the workers
     plans = [plan(cell, setup_, folder / "runs" / cell.name) for cell in loaded]
@@ -744,9 +748,9 @@ def characterise(cells, corner_name, jobs, out):
     records = {}
     for cell, runs in zip(loaded, plans):
         values, results = results[:len(runs)], results[len(runs):]
-        record = assemble(cell, setup_, runs, values)
-        (folder / f"{cell.name}.json").write_text(json.dumps(record, indent=1) + "\n")
-        records[cell.name] = record
+        records[cell.name] = assemble(cell, setup_, runs, values)
+    texts = {folder / f"{name}.json": json.dumps(record, indent=1) + "\n" for name, record in records.items()}
+    write_files(texts)
     return records
 
 

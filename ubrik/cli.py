@@ -80,6 +80,8 @@ def main(argv=None):
     harden.add_argument("--taps-from", action="append", metavar="CELL",
                         help="for HR_TAP, count only the guard taps in these cells (may be repeated)")
     harden.add_argument("--rules", help="hardening rules (default rules/hardening.toml)")
+    harden.add_argument("--library", help="cell list that gives each cell's LEF class, for the guard taps of "
+                                          "tap and filler cells in cell scope (default cells/library.toml)")
 
     args = parser.parse_args(argv)
     try:
@@ -119,6 +121,10 @@ def main(argv=None):
         from ubrik.errors import UbrikError
         if isinstance(error, UbrikError):
             print(f"ubrik: {error}", file=sys.stderr)
+            return 1
+        # An OSError that names its file is the user's to fix. One that names no file stays internal.
+        if isinstance(error, OSError) and error.filename is not None and error.strerror:
+            print(f"ubrik: {error.filename}: {error.strerror}", file=sys.stderr)
             return 1
         # A fault of ubrik itself still ends in one line, with the place it was raised.
         frame = traceback.extract_tb(error.__traceback__)[-1]

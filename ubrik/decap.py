@@ -5,6 +5,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from ubrik.output import check_folder, output_folder, write_files
 from ubrik.characterise import EXTRACTED, GDS, check_fresh, deck_text, execute_all, extracted_ports, setup
 from ubrik.errors import UbrikError
 from ubrik.netlist import parse_value
@@ -324,11 +325,13 @@ def datasheet_value(corner, path=None, cell=CELL):
 
 
 def decap_command(args):
-    estimates, measured = study(args.corner or ["tt", "ss"], args.jobs, args.runs)
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
+    out, runs = check_folder(args.out), check_folder(args.runs)
+    output_folder(out)
+    output_folder(runs)
+    estimates, measured = study(args.corner or ["tt", "ss"], args.jobs, runs)
     path = out / f"{CELL}_capacitance.rst"
-    path.write_text(render(estimates, measured))
+    text = render(estimates, measured)
+    write_files({path: text})
     for estimate in estimates:
         print(f"{CELL} {estimate.corner}: datasheet {estimate.datasheet:.2f} fF, W L Cox {estimate.wlcox:.2f} fF "
               f"(ratio {estimate.datasheet / estimate.wlcox:.2f})")

@@ -12,6 +12,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from ubrik.build import LIBRARY, library
 from ubrik.errors import UbrikError
 from ubrik.gds import read_gds
 from ubrik.rules import Hardening, Row, um
@@ -232,8 +233,11 @@ def strips(rails, tie_half, extent):
     return region.merged()
 
 
-def ties(layers, rails, row, hardening):
-    """Every tie piece that leaves a rail strip into the row, judged against the guard-tap definition."""
+def ties(layers, rails, row, hardening, loose=None):
+    """Every tie piece that leaves a rail strip into the row, judged against the guard-tap definition.
+
+    Pieces of tie that don't touch a rail strip go to loose as (kind, box), where it is given.
+    """
     extent = layers.activ.bbox()
     if extent.empty():
         return []
@@ -244,6 +248,8 @@ def ties(layers, rails, row, hardening):
         for polygon in (region - band).merged().each():
             piece = db.Region(polygon)
             if piece.interacting(strip.sized(1)).is_empty():
+                if loose is not None:
+                    loose.append((kind, polygon.bbox()))
                 continue
             box = polygon.bbox()
             rail = min(rails, key=lambda y: min(abs(box.bottom - y), abs(box.top - y)))
@@ -274,6 +280,70 @@ def ties(layers, rails, row, hardening):
                                      f"(max {_limit(hardening.guard_contact_pitch)}) at {_place(*pitch_at)}"))
             found.append(tie)
     return found
+
+
+# guard taps of cells without devices
+
+WELLTAP = "CORE WELLTAP"
+WELLS = {"ptap": "substrate", "ntap": "NWell"}
+
+
+def holds_devices(layers):
+    return not ((layers.nplus - layers.nwell).is_empty() and (layers.pplus & layers.nwell).is_empty())
+
+
+def cell_class(name, table, path):
+    """The LEF class that the cell list gives the cell, with its spaces made single."""
+    entry = table.get(name)
+    if entry is None:
+        raise UbrikError(f"{path}: no cell {name}, so its LEF class, which the guard-tap check of a cell "
+                         "without devices needs, is unknown")
+    value = entry.get("class")
+    if not isinstance(value, str) or not value.split():
+        raise UbrikError(f"{path}: {name} has no class, which the guard-tap check of a cell without devices needs")
+    return " ".join(value.split())
+
+
+def own_guard_taps(name, kind_of_cell, layers, edges, row, hardening):
+    """Failures as (excess, text) of the ties that a cell without devices draws, and its guard taps.
+
+    Every tie piece past a rail strip must be a guard tap, and a welltap cell needs one of each well.
+    """
+    loose = []
+    pieces = ties(layers, [edges.bottom, edges.top], row, hardening, loose)
+    failures = []
+    for tie in pieces:
+        if tie.failures:
+            _, excess, text = max(tie.failures, key=lambda item: item[1])
+            where = _place(tie.box.center().x, tie.box.center().y)
+            failures.append((excess, f"{name}: {tie.kind} guard tap at {where}: {text}"))
+    for kind, box in loose:
+        gap = min(max(box.bottom - (rail + row.tie_half), (rail - row.tie_half) - box.top, 0)
+                  for rail in (edges.bottom, edges.top))
+        failures.append((max(gap, GRID), f"{name}: {kind} at {_place(box.center().x, box.center().y)} "
+                         f"is not joined to its rail strip ({_length(gap)} um apart)"))
+    if kind_of_cell == WELLTAP:
+        cell_area = db.Region(edges)
+        for kind, area in (("ptap", cell_area - layers.nwell), ("ntap", cell_area & layers.nwell)):
+            if any(tie.kind == kind for tie in pieces) or any(each == kind for each, _ in loose):
+                continue
+            centre = (area if not area.is_empty() else cell_area).bbox().center()
+            failures.append((math.inf, f"{name}: no {kind} guard tap in its {WELLS[kind]} at "
+                             f"{_place(centre.x, centre.y)}, and a {WELLTAP} cell needs one"))
+    return failures, [tie for tie in pieces if tie.is_guard]
+
+
+def worst_of(failures):
+    """The failure with the largest excess, and how many more there are."""
+    excess, text = max(failures, key=lambda item: item[0])
+    return text + (f" (and {len(failures) - 1} more)" if len(failures) > 1 else "")
+
+
+def np_absent(name, layers):
+    missing = [what for what, region in (("N+ Activ outside NWell", layers.nplus - layers.nwell),
+                                         ("P+ Activ inside NWell", layers.pplus & layers.nwell))
+               if region.is_empty()]
+    return f"{name} has no {' and no '.join(missing)}"
 
 
 # the three rules
@@ -385,7 +455,9 @@ def hr_gr(name, layers, cell_ties, edges, hardening):
 
 # the check
 
-def check(gds, cell=None, scope="cell", taps_from=(), rules=None, row=None):
+def check(gds, cell=None, scope="cell", taps_from=(), rules=None, row=None, cells=None):
+    if scope not in ("cell", "block"):
+        raise UbrikError(f"scope {scope}: either cell or block")
     hardening = Hardening.load(rules)
     row = Row.load(row)
     layout = read_layout(gds)
@@ -399,8 +471,12 @@ def check(gds, cell=None, scope="cell", taps_from=(), rules=None, row=None):
         if len(tops) != 1:
             raise UbrikError(f"{gds}: {len(tops)} top cells, so name one with --cell")
         top = tops[0]
-    if scope not in ("cell", "block"):
-        raise UbrikError(f"scope {scope}: either cell or block")
+
+    # A row checked as one cell would have HR_NP and HR_GR judge nothing, so it is refused.
+    if scope == "cell" and top.child_instances():
+        placed = sorted({layout.cell(instance.cell_index).name for instance in top.each_inst()})
+        raise UbrikError(f"{gds}: {top.name} places other cells ({', '.join(placed)}), "
+                         "so check it as a row or block with --scope block")
     layers = layers_of(layout, top)
     if layers.activ.is_empty():
         raise UbrikError(f"{gds}: {top.name} has no Activ")
@@ -439,21 +515,37 @@ def check(gds, cell=None, scope="cell", taps_from=(), rules=None, row=None):
 
     # cells that HR_NP and HR_GR judge, each in its own coordinates
     if scope == "cell":
-        library = [top] if top.name.startswith("ub_") else []
+        ub_cells = [top] if top.name.startswith("ub_") else []
     else:
-        library = sorted({placed.cell_index(): placed for placed, _ in placements(layout, top)
-                          if placed.name.startswith("ub_")}.values(), key=lambda each: each.name)
+        ub_cells = sorted({placed.cell_index(): placed for placed, _ in placements(layout, top)
+                           if placed.name.startswith("ub_")}.values(), key=lambda each: each.name)
+    not_ub = f"applies to ub_ cells only, and {top.name} " + ("is not one" if scope == "cell" else "places none")
     findings = []
+
+    # a cell without devices is a tap or filler cell, and its class says which guard taps it needs
+    own_faults, own_guards, kind_of_cell = [], [], None
+    if scope == "cell" and ub_cells:
+        table_path = Path(cells) if cells else LIBRARY
+        table = library(table_path)
+        if not holds_devices(layers):
+            kind_of_cell = cell_class(top.name, table, table_path)
+            own_faults, own_guards = own_guard_taps(top.name, kind_of_cell, layers, outlines[0][1], row, hardening)
 
     # HR_NP
     least = None
-    for each in library:
+    for each in ub_cells:
         own = layers_of(layout, each) if scope == "block" else layers
         result = hr_np(each.name, own)
         if result is not None and (least is None or result[0] < least[0]):
             least = result
     if least is None:
-        findings.append(Finding("HR_NP", "n/a", "no ub_ cell with both N+ Activ outside NWell and P+ inside it"))
+        if not ub_cells:
+            text = not_ub
+        elif scope == "cell":
+            text = np_absent(top.name, layers)
+        else:
+            text = "no placed ub_ cell has both N+ Activ outside NWell and P+ Activ inside it"
+        findings.append(Finding("HR_NP", "n/a", text))
     else:
         value, place, name = least
         failed = value < hardening.np_min ** 2
@@ -464,7 +556,14 @@ def check(gds, cell=None, scope="cell", taps_from=(), rules=None, row=None):
 
     # HR_TAP
     worst = hr_tap(layers, guards, owner)
-    if worst is None:
+    if own_faults:
+        findings.append(Finding("HR_TAP", "FAIL", worst_of(own_faults)))
+    elif worst is None and own_guards:
+        ordered = sorted(own_guards, key=lambda tie: (tie.kind != "ptap", tie.box.bottom, tie.box.left))
+        listed = ", ".join(f"{tie.kind} at {_place(tie.box.center().x, tie.box.center().y)}" for tie in ordered)
+        findings.append(Finding("HR_TAP", "pass", f"no transistor, and the {len(own_guards)} guard taps of "
+                                f"{top.name} ({kind_of_cell}) meet the guard-tap definition: {listed}"))
+    elif worst is None:
         findings.append(Finding("HR_TAP", "n/a", f"no transistor ({len(guards)} guard taps)"))
     elif worst[0] is None:
         findings.append(Finding("HR_TAP", "FAIL", f"no guard tap in the own well of the transistor at "
@@ -478,7 +577,7 @@ def check(gds, cell=None, scope="cell", taps_from=(), rules=None, row=None):
 
     # HR_GR
     failures, largest, judged = [], None, []
-    for each in library:
+    for each in ub_cells:
         if scope == "block":
             own = layers_of(layout, each)
             edges = outline(layout, each)
@@ -487,7 +586,7 @@ def check(gds, cell=None, scope="cell", taps_from=(), rules=None, row=None):
             own_ties = ties(own, [edges.bottom, edges.top], row, hardening)
         else:
             own, edges, own_ties = layers, outline(layout, each), found_ties
-        if (own.nplus - own.nwell).is_empty() and (own.pplus & own.nwell).is_empty():
+        if not holds_devices(own):
             continue
         judged.append(each.name)
         cell_failures, cell_largest = hr_gr(each.name, own, own_ties, edges, hardening)
@@ -495,11 +594,9 @@ def check(gds, cell=None, scope="cell", taps_from=(), rules=None, row=None):
         if cell_largest is not None and (largest is None or cell_largest[0] > largest[0]):
             largest = (*cell_largest, each.name)
     if not judged:
-        findings.append(Finding("HR_GR", "n/a", "no ub_ cell holds a transistor or diode"))
+        findings.append(Finding("HR_GR", "n/a", not_ub if not ub_cells else "no ub_ cell holds a transistor or diode"))
     elif failures:
-        excess, text = max(failures, key=lambda item: item[0])
-        more = f" (and {len(failures) - 1} more)" if len(failures) > 1 else ""
-        findings.append(Finding("HR_GR", "FAIL", text + more))
+        findings.append(Finding("HR_GR", "FAIL", worst_of(failures)))
     else:
         gap, place, name = largest
         findings.append(Finding("HR_GR", "pass", f"largest edge gap {_length(gap)} um "
@@ -508,7 +605,7 @@ def check(gds, cell=None, scope="cell", taps_from=(), rules=None, row=None):
 
 
 def harden_command(args):
-    findings = check(args.gds, args.cell, args.scope, args.taps_from or (), args.rules)
+    findings = check(args.gds, args.cell, args.scope, args.taps_from or (), args.rules, cells=args.library)
     for finding in findings:
         print(f"{finding.rule:7} {finding.status:5} {finding.text}")
     failed = [finding.rule for finding in findings if finding.status == "FAIL"]

@@ -1,16 +1,140 @@
 """The kit's KLayout LVS deck on one cell, for the tap ties that signoff's LVS leaves out."""
 
+import errno
+import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 from ubrik.errors import UbrikError
+from ubrik.gds import read_gds
 from ubrik.rules import pdk_root
 
 DECK = "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
 MATCH = "INFO : Congratulations! Netlists match."
 MISMATCH = "ERROR : Netlists don't match"
+CONSOLE = "deck.out"
+KLAYOUT_ERROR = re.compile(r"^ERROR: (?:In \S+: )?(.*)")
+
+
+# the cell in both inputs
+
+def subcircuits(schematic, seen=()):
+    """Upper-case names of the subcircuits of a SPICE or CDL file and the files it includes."""
+    schematic = Path(schematic)
+    try:
+        text = schematic.read_text(errors="replace")
+    except OSError as error:
+        raise UbrikError(f"{schematic}: can't read the schematic ({error.strerror})") from None
+
+    # join continuation lines, keeping the number of the first
+    cards = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if line.startswith("+") and cards:
+            cards[-1][1] += " " + line[1:]
+        else:
+            cards.append([number, line])
+
+    names = set()
+    for number, card in cards:
+        words = card.split()
+        if not words:
+            continue
+        keyword = words[0].upper()
+        if keyword == ".SUBCKT":
+            if len(words) < 2:
+                raise UbrikError(f"{schematic}:{number}: .SUBCKT names no subcircuit")
+            names.add(words[1].upper())
+        elif keyword in (".INCLUDE", ".INC") and len(words) > 1:
+            included = schematic.parent / words[1].strip("\"'")
+            if included.resolve() in seen or included.resolve() == schematic.resolve():
+                raise UbrikError(f"{schematic}:{number}: {included.name} includes itself")
+            if not included.is_file():
+                raise UbrikError(f"{schematic}:{number}: the included {included} is missing")
+            names |= subcircuits(included, (*seen, schematic.resolve()))
+    return names
+
+
+def check_cell(gds, schematic, cell):
+    """Stop unless the GDS holds the cell and the schematic a subcircuit of that name, which the
+    deck would otherwise report only as a failed run. The deck matches subcircuit names in any case."""
+    layout = read_gds(gds)
+    in_layout = layout.cell(cell) is not None
+    in_schematic = cell.upper() in subcircuits(schematic)
+    tops = ", ".join(sorted(top.name for top in layout.top_cells())) or "none"
+    if not in_layout and not in_schematic:
+        raise UbrikError(f"no cell {cell} in {gds} (its top cells: {tops}), "
+                         f"and no subcircuit {cell} in {schematic}")
+    if not in_layout:
+        raise UbrikError(f"{gds}: no cell {cell} (its top cells: {tops})")
+    if not in_schematic:
+        raise UbrikError(f"{schematic}: no subcircuit {cell}")
+
+
+# the run folder
+
+def _existing_parent(path):
+    parent = path.parent
+    while not parent.exists() and parent != parent.parent:
+        parent = parent.parent
+    return parent
+
+
+def check_run_dir(run_dir, inputs):
+    """Stop before anything is written where the run folder can't be emptied or made."""
+    for path in inputs:
+        if run_dir.resolve() in path.resolve().parents:
+            raise UbrikError(f"{path}: lies in the run folder {run_dir}, which is emptied first")
+    if run_dir.exists() or run_dir.is_symlink():
+        if not run_dir.is_dir():
+            raise UbrikError(f"{run_dir}: the run folder is a file")
+        # Only an earlier run's folder is emptied, so that a mistyped --run-dir can't wipe a
+        # folder of other files.
+        try:
+            held = any(run_dir.iterdir())
+        except OSError as error:
+            raise UbrikError(f"{run_dir}: can't list the run folder ({error.strerror})") from None
+        if held and not (run_dir / CONSOLE).is_file():
+            raise UbrikError(f"{run_dir}: holds files of its own and no {CONSOLE} of an earlier run, "
+                             f"so it is not emptied")
+        return
+    parent = _existing_parent(run_dir)
+    if not parent.is_dir():
+        raise UbrikError(f"{run_dir}: {parent} is a file, not a folder")
+
+
+def make_run_dir(run_dir):
+    """Empty or make the run folder, removing what was made when a step fails."""
+    if run_dir.exists():
+        try:
+            shutil.rmtree(run_dir)
+        except OSError as error:
+            raise UbrikError(f"{run_dir}: can't empty the run folder ({error.strerror})") from None
+    parent = _existing_parent(run_dir)
+    missing = [run_dir, *[folder for folder in run_dir.parents if folder != parent and not folder.exists()]]
+    made = []
+    try:
+        for folder in reversed(missing):
+            folder.mkdir()
+            made.append(folder)
+    except OSError as error:
+        for folder in reversed(made):
+            folder.rmdir()
+        # /proc refuses a new folder with ENOENT, which would read as a missing parent
+        cause = "it takes no new folders" if error.errno == errno.ENOENT else error.strerror
+        raise UbrikError(f"{run_dir}: can't make the run folder in {parent} ({cause})") from None
+
+
+def _klayout_error(output):
+    for line in output.splitlines():
+        match = KLAYOUT_ERROR.match(line)
+        if match:
+            return match.group(1).strip()
+    return None
+
+
+# the deck
 
 
 def run_deck(gds, schematic, cell, run_dir):
@@ -26,25 +150,25 @@ def run_deck(gds, schematic, cell, run_dir):
     if shutil.which("klayout") is None:
         raise UbrikError("klayout is not on PATH, and the kit's LVS deck runs it")
 
-    # The run folder is emptied, so it must not hold the inputs.
-    for path in (gds, schematic):
-        if run_dir.resolve() in path.resolve().parents:
-            raise UbrikError(f"{path}: lies in the run folder {run_dir}, which is emptied first")
-    if run_dir.exists():
-        if not run_dir.is_dir():
-            raise UbrikError(f"{run_dir}: the run folder is a file")
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
+    check_run_dir(run_dir, (gds, schematic))
+    check_cell(gds, schematic, cell)
+    make_run_dir(run_dir)
+
+    # The console file marks the folder as a run's from the start, so that an interrupted run's
+    # folder is emptied by the next.
+    console = run_dir / CONSOLE
+    console.write_text("")
 
     # The deck exits 0 on a mismatch too, so its exit code only tells whether it ran.
-    console = run_dir / "deck.out"
     result = subprocess.run(
         [sys.executable, str(deck), f"--layout={gds.resolve()}", f"--netlist={schematic.resolve()}",
          f"--run_dir={run_dir.resolve()}", f"--topcell={cell}"],
         stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     console.write_text(result.stdout)
     if result.returncode != 0:
-        raise UbrikError(f"the kit's LVS deck exited with {result.returncode} (output in {console})")
+        error = _klayout_error(result.stdout)
+        said = f": {error}" if error else ""
+        raise UbrikError(f"the kit's LVS deck exited with {result.returncode}{said} (output in {console})")
 
     # the deck names its reports after the GDS up to the first dot
     stem = gds.name.split(".")[0]

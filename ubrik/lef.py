@@ -319,6 +319,7 @@ def write_lef(gds_path, cell, out_path, cell_class="CORE", directions=None, sour
 
     lines += [f"END {cell}", "", "END LIBRARY", ""]
     text = "\n".join(lines)
-    with open(out_path, "w", encoding="ascii", newline="\n") as out:
-        out.write(text)
+    if out_path is not None:
+        with open(out_path, "w", encoding="ascii", newline="\n") as out:
+            out.write(text)
     return text

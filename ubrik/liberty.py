@@ -6,6 +6,7 @@ import re
 from pathlib import Path
 
 from ubrik.errors import UbrikError
+from ubrik.output import write_files
 
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 POWER_TEMPLATE = "POWER_7x7ds1"
@@ -330,10 +331,11 @@ def write_liberty(cells, path, name=None):
     out.close()
 
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(out.lines) + "\n")
+    write_files({path: "\n".join(out.lines) + "\n"})
     return path
 
+
+# output files, all or none
 
 def liberty_command(args):
     from ubrik.build import library
@@ -394,9 +396,17 @@ def read_liberty(path):
     """The top group of a Liberty file: groups, simple and complex attributes, with strings unquoted."""
     path = Path(path)
     try:
-        tokens = _tokens(path.read_text(), path)
+        raw = path.read_bytes()
     except OSError as error:
-        raise UbrikError(f"{path}: can't be read ({error})") from None
+        raise UbrikError(f"{path}: can't be read ({error.strerror or error})") from None
+    try:
+        text = raw.decode()
+    except UnicodeDecodeError as error:
+        line = raw.count(b"\n", 0, error.start) + 1
+        raise UbrikError(f"{path}:{line}: byte 0x{raw[error.start]:02x} is not UTF-8") from None
+    tokens = _tokens(text, path)
+    if not tokens:
+        raise UbrikError(f"{path}: the file is empty" + (" but for whitespace and comments" if text else ""))
     stack = []
     top = None
     position = 0
@@ -419,6 +429,8 @@ def read_liberty(path):
         position += 1
         if position < len(tokens) and tokens[position] == ":":
             position += 1
+            if position >= len(tokens):
+                raise UbrikError(f"{path}: attribute {token} has no value")
             value = tokens[position]
             position += 1
             if position < len(tokens) and tokens[position] == ";":

@@ -3,7 +3,7 @@
 from dataclasses import dataclass, replace
 from itertools import permutations, product
 
-from ubrik.access import enclosures, kit_tracks
+from ubrik.access import MIN_POINTS, enclosures, kit_tracks
 from ubrik.errors import UbrikError
 from ubrik.euler import make_row
 from ubrik.layout import Label, contact_column, frame, guard_tap
@@ -19,7 +19,6 @@ SEARCH_LIMIT = 5000        # shape options tried per layout attempt
 CELL_LIMIT = 100000        # shape options tried per cell over every attempt
 PAD_REACH = 720            # nm, how far a gate's pad may sit from the gate centre
 INNER_STEP = 120           # nm between the places tried for a pad that is no pin
-MIN_POINTS = 2             # on-grid Via1 access points per signal pin
 VARIANT_LIMIT = 48         # column orders and orientations tried per cell width
 ORDER_LIMIT = 4            # columns up to which every column order is tried
 

@@ -9,7 +9,6 @@ from ubrik.errors import UbrikError
 from ubrik.rules import pdk_root, um
 
 MAGICRC = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
-BAD_LOG_LINE = re.compile(r"unrecognized layer|error|unknown|can't|cannot|not found|invalid", re.I)
 
 
 def box(x1, y1, x2, y2):
@@ -45,15 +44,99 @@ def write_tcl(cell, path):
     return path
 
 
+# Magic reports most faults (a layer it does not know, a port with no label) on its console and
+# carries on, so the runner feeds the script one command at a time behind a marker line, and any
+# line that a clean run does not print fails the step with the script line that caused it. The
+# markers and Magic's own messages share one pipe to keep them in order.
+RUNNER = """\
+set gds_out {%(gds)s}
+proc ubrik_run {path} {
+    set channel [open $path]
+    set rows [split [read $channel] "\\n"]
+    close $channel
+    set command ""
+    set number 0
+    foreach row $rows {
+        incr number
+        if {$command eq ""} {set first $number}
+        append command $row "\\n"
+        if {![info complete $command]} continue
+        if {[string trim $command] ne ""} {
+            puts "ubrik: line $first"
+            if {[catch {uplevel #0 $command} message]} {
+                puts "ubrik: stopped [lindex [split $message "\\n"] 0]"
+                return
+            }
+        }
+        set command ""
+    }
+    if {[string trim $command] ne ""} {
+        puts "ubrik: line $first"
+        puts "ubrik: stopped the command does not end"
+    }
+}
+ubrik_run {%(script)s}
+quit -noprompt
+"""
+MARKER = re.compile(r"ubrik: (line|stopped) (.*)")
+
+# startup with the kit's setup file
+STARTUP = [re.compile(pattern) for pattern in (
+    r"",
+    r"Magic \d+\.\d+ revision \d+ - Compiled on .*",
+    r"Starting magic under Tcl interpreter",
+    r"Using the terminal as the console\.",
+    r"WARNING: RLIMIT_NOFILE is above \d+ and Tcl_Version<9 this may cause runtime issues \[rlim_cur=\d+\]",
+    r"Using NULL graphics device\.",
+    r"Processing system \.magicrc file",
+    r"Switching to \w+ tool\.",
+    r"Sourcing design \.magicrc for technology \S+ \.\.\.",
+    r"\d+ Magic internal units = \d+ Lambda",
+    r"Input style \S+: scaleFactor=\d+, multiplier=\d+",
+    r"The following types are not handled by extraction and will be treated as non-electrical types:",
+    r"    [\w ]+",
+    r"Scaled tech values by \d+ / \d+ to match internal grid scaling",
+    r"Loading \S+ Device Generator Menu \.\.\.",
+    r'Loading ".*" from command line\.',
+)]
+
+# box reports and the GDS writer
+COMMAND = [re.compile(pattern) for pattern in (
+    r"",
+    r"Root cell box:",
+    r"\s+width x height\s+\(\s*llx,\s*lly\s*\), \(\s*urx,\s*ury\s*\)\s+area \(units\^2\)",
+    r"(microns|lambda|internal):[\s\d.x(),-]+",
+    r"   Generating output for cell \S+",
+)]
+
+
+def first_fault(text):
+    """The first line of Magic's output that a clean run does not print, as (script line, message).
+
+    A clean run gives None. The script line is None for a line printed before the script started.
+    """
+    number = None
+    for row in text.splitlines():
+        row = row.rstrip()
+        marker = MARKER.fullmatch(row)
+        if marker and marker[1] == "line":
+            number = int(marker[2])
+        elif marker:
+            return number, f"Magic stopped: {marker[2]}"
+        elif not any(pattern.fullmatch(row) for pattern in (STARTUP if number is None else COMMAND)):
+            return number, f"Magic said: {row.strip()}"
+    return None
+
+
 def run_magic(script, gds, log):
-    """Run a committed layout script in Magic; any refused layer or error line fails the step.
+    """Run a committed layout script in Magic; any line a clean run does not print fails the step.
 
     Magic writes to a scratch name, which becomes the GDS only after a clean run, so a failed
     run leaves the earlier GDS as it was and no partial file.
     """
     script, gds, log = Path(script), Path(gds), Path(log)
     if not script.is_file():
-        raise UbrikError(f"{script}: no layout script")
+        raise UbrikError(f"{script}: no layout script (run make views, or copy {script.name} from build/layout)")
     rcfile = pdk_root() / MAGICRC
     if not rcfile.is_file():
         raise UbrikError(f"{rcfile}: the kit's Magic setup file is missing, so Magic can't know the layers")
@@ -61,21 +144,25 @@ def run_magic(script, gds, log):
     log.parent.mkdir(parents=True, exist_ok=True)
     scratch = gds.with_suffix(".partial.gds")
     scratch.unlink(missing_ok=True)
-    wrapper = log.with_suffix(".run.tcl")
-    wrapper.write_text(f"set gds_out {{{scratch.resolve()}}}\nsource {{{script.resolve()}}}\n")
+    runner = log.with_suffix(".run.tcl")
+    runner.write_text(RUNNER % {"gds": scratch.resolve(), "script": script.resolve()}, encoding="utf-8")
     env = dict(os.environ, HOME=os.environ.get("HOME") or str(log.parent))
     try:
         try:
             result = subprocess.run(
-                ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(wrapper)],
-                stdin=subprocess.DEVNULL, capture_output=True, text=True, env=env)
+                ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(runner)],
+                stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                encoding="utf-8", errors="replace", env=env)
         except FileNotFoundError:
             raise UbrikError("magic is not on PATH")
-        text = result.stdout + result.stderr
-        log.write_text(text)
-        bad = [line for line in text.splitlines() if BAD_LOG_LINE.search(line)]
-        if bad:
-            raise UbrikError(f"{script}: Magic said: {bad[0].strip()} (log {log})")
+        except OSError as error:
+            raise UbrikError(f"magic can't be started: {error.strerror}")
+        log.write_text(result.stdout, encoding="utf-8")
+        fault = first_fault(result.stdout)
+        if fault:
+            number, message = fault
+            where = f"{script}:{number}" if number else f"{script}: before the script ran"
+            raise UbrikError(f"{where}: {message} (log {log})")
         if result.returncode != 0:
             raise UbrikError(f"{script}: Magic exited with {result.returncode} (log {log})")
         if not scratch.is_file() or scratch.stat().st_size == 0:

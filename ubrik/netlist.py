@@ -263,7 +263,7 @@ def _numbers(path, name, parameters):
     return values
 
 
-def _device(path, card):
+def _device(path, card, subckts=frozenset()):
     name = card.words[0]
     letter = name[0].upper()
     positional, parameters = _parameters(path, card)
@@ -287,6 +287,9 @@ def _device(path, card):
         nodes, model = positional[1:-1], positional[-1]
 
     lowered = model.lower()
+    if letter == "X" and lowered in subckts:
+        _fail(path, card.line, f"{name}: calls subcircuit {model} of the same file, and hierarchical netlists "
+                               f"are not read; flatten the cell to its devices")
     if lowered not in KNOWN_MODELS:
         _fail(path, card.line, f"{name}: unknown model {model}")
     kind = "mos" if lowered in MOS_MODELS else "diode" if lowered in DIODE_MODELS else "tap"
@@ -359,7 +362,7 @@ def _one_spelling(subckt):
     subckt.devices = devices
 
 
-def _build(path, cards, block):
+def _build(path, cards, block, subckts):
     header = cards[block.start]
     ports = []
     for word, line in zip(header.words[2:], header.lines[2:]):
@@ -376,7 +379,7 @@ def _build(path, cards, block):
         elif card.words[0].startswith("."):
             _fail(path, card.line, f"unsupported card {card.words[0]} inside .SUBCKT {block.name}")
         elif card.words[0][0].upper() in ELEMENT_KINDS:
-            subckt.devices.append(_device(path, card))
+            subckt.devices.append(_device(path, card, subckts))
         else:
             _fail(path, card.line, f"unsupported element {card.words[0]}, only M, D, R and X cards are read")
 
@@ -395,12 +398,13 @@ def read_subckt(path, name=None):
     blocks = _outline(path, cards)
     if not blocks:
         _fail(path, 0, "no .SUBCKT in the file")
+    subckts = {block.name.lower() for block in blocks}
     if name is None:
         if len(blocks) > 1:
             _fail(path, blocks[1].line, f"the file holds {len(blocks)} subcircuits, so one must be named")
-        return _build(path, cards, blocks[0])
+        return _build(path, cards, blocks[0], subckts)
 
     for block in blocks:
         if block.name.lower() == name.lower():
-            return _build(path, cards, block)
+            return _build(path, cards, block, subckts)
     _fail(path, 0, f"subcircuit {name} not found")

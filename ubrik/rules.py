@@ -1,6 +1,7 @@
 """Kit rule table, row template, hardening rules and the device bands derived from them."""
 
 import json
+import math
 import os
 import tomllib
 from dataclasses import dataclass
@@ -36,9 +37,11 @@ class RuleTable:
     def load(cls, path=None):
         path = Path(path) if path else pdk_root() / RULE_TABLE
         try:
-            data = json.loads(path.read_text())
+            data = json.loads(path.read_text(encoding="utf-8"))
         except OSError as error:
             raise UbrikError(f"{path}: can't read the kit's rule table ({error.strerror})")
+        except UnicodeDecodeError as error:
+            raise UbrikError(f"{path}: {not_utf8(error)} in the kit's rule table")
         except json.JSONDecodeError as error:
             raise UbrikError(f"{path}:{error.lineno}: the kit's rule table is not JSON")
         if not isinstance(data, dict) or not isinstance(data.get("drc_rules"), dict):
@@ -50,12 +53,17 @@ class RuleTable:
         value = self.values.get(key)
         if value is None:
             raise UbrikError(f"{self.path}: the kit's rule table has no key {key} (rule {name})")
-        if not isinstance(value, (int, float)) or isinstance(value, bool):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value < 0:
             raise UbrikError(f"{self.path}: rule {name} is {value!r}, not a length")
         return float(value)
 
     def nm(self, name):
         return to_grid(self(name))
+
+
+def not_utf8(error):
+    line = error.object[:error.start].count(b"\n") + 1
+    return f"byte 0x{error.object[error.start]:02x} on line {line} is not UTF-8"
 
 
 def load_toml(path, what):
@@ -64,17 +72,32 @@ def load_toml(path, what):
             return tomllib.load(handle)
     except OSError as error:
         raise UbrikError(f"{path}: can't read the {what} ({error.strerror})")
+    except UnicodeDecodeError as error:
+        raise UbrikError(f"{path}: {not_utf8(error)}, so the {what} can't be read")
     except tomllib.TOMLDecodeError as error:
-        raise UbrikError(f"{path}: the {what} is not valid TOML ({error})")
+        raise UbrikError(f"{path}: the {what} file is not valid TOML ({error})")
 
 
 def lookup(table, path, keys):
     value = table
-    for key in keys.split("."):
-        if not isinstance(value, dict) or key not in value:
+    parts = keys.split(".")
+    for depth, key in enumerate(parts):
+        if not isinstance(value, dict):
+            raise UbrikError(f"{path}: {'.'.join(parts[:depth])} is {value!r}, not a table, so there is no key {keys}")
+        if key not in value:
             raise UbrikError(f"{path}: no key {keys}")
         value = value[key]
     return value
+
+
+def length(table, path, keys):
+    """A positive length in um from a TOML table, as integer nanometres on the layout grid."""
+    value = lookup(table, path, keys)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise UbrikError(f"{path}: {keys} is {value!r}, not a positive length in um")
+    if to_grid(value) == 0:
+        raise UbrikError(f"{path}: {keys} is {value!r} um, which rounds to 0 on the 5 nm grid")
+    return to_grid(value)
 
 
 @dataclass(frozen=True)
@@ -96,19 +119,22 @@ class Row:
     def load(cls, path=None):
         path = Path(path) if path else ROOT / "rules" / "row.toml"
         table = load_toml(path, "row template")
-        get = lambda keys: lookup(table, path, keys)
+        site_name = lookup(table, path, "site.name")
+        if not isinstance(site_name, str) or not site_name.strip():
+            raise UbrikError(f"{path}: site.name is {site_name!r}, not a site name")
+        get = lambda keys: length(table, path, keys)
         return cls(
-            site_name=get("site.name"),
-            site=to_grid(get("site.width")),
-            height=to_grid(get("site.height")),
-            rail=to_grid(get("rails.width")),
-            nwell_bottom=to_grid(get("nwell.bottom")),
-            nwell_overhang=to_grid(get("nwell.overhang")),
-            tie_half=to_grid(get("ties.half_height")),
-            tie_contact_offset=to_grid(get("ties.contact_offset")),
-            keep_out=to_grid(get("edge.keep_out")),
-            metal2_pitch=to_grid(get("pins.metal2_pitch")),
-            metal1_pitch=to_grid(get("pins.metal1_pitch")),
+            site_name=site_name,
+            site=get("site.width"),
+            height=get("site.height"),
+            rail=get("rails.width"),
+            nwell_bottom=get("nwell.bottom"),
+            nwell_overhang=get("nwell.overhang"),
+            tie_half=get("ties.half_height"),
+            tie_contact_offset=get("ties.contact_offset"),
+            keep_out=get("edge.keep_out"),
+            metal2_pitch=get("pins.metal2_pitch"),
+            metal1_pitch=get("pins.metal1_pitch"),
         )
 
 
@@ -125,14 +151,14 @@ class Hardening:
     def load(cls, path=None):
         path = Path(path) if path else ROOT / "rules" / "hardening.toml"
         table = load_toml(path, "hardening rules")
-        get = lambda keys: lookup(table, path, keys)
+        get = lambda keys: length(table, path, keys)
         return cls(
-            np_min=to_grid(get("HR_NP.min")),
-            tap_max=to_grid(get("HR_TAP.max")),
-            guard_width=to_grid(get("guard_tap.min_width")),
-            guard_reach=to_grid(get("guard_tap.min_reach")),
-            guard_contact_pitch=to_grid(get("guard_tap.max_contact_pitch")),
-            guard_edge=to_grid(get("HR_GR.max_edge_distance")),
+            np_min=get("HR_NP.min"),
+            tap_max=get("HR_TAP.max"),
+            guard_width=get("guard_tap.min_width"),
+            guard_reach=get("guard_tap.min_reach"),
+            guard_contact_pitch=get("guard_tap.max_contact_pitch"),
+            guard_edge=get("HR_GR.max_edge_distance"),
         )
 
 
@@ -218,9 +244,46 @@ def check_grid(subckt):
                                  f"{value * 1e9:.4g} nm, off the 5 nm layout grid")
 
 
-def check_bands(subckt, bands):
-    """Stop before placement on a size off the grid, a device that can't fit its band or a pair that breaks HR_NP."""
+# The builder draws thin-oxide MOS only; each model's minimum gate length is a rule of the table.
+GATE_LENGTH_RULES = {"sg13_lv_nmos": "Gat.a1", "sg13_lv_pmos": "Gat.a2"}
+
+
+def least_contacted_width(rules):
+    """Narrowest Activ that holds a diffusion contact: Cnt.a with Cnt.c of Activ on both sides."""
+    return rules.nm("Cnt.a") + 2 * rules.nm("Cnt.c")
+
+
+def check_devices(subckt, rules):
+    """Stop on a device the builder can't draw: a model other than the thin-oxide MOS, a gate
+    under the model's minimum length, or a finger too narrow for a diffusion contact."""
+    drawn = " and ".join(GATE_LENGTH_RULES)
+    contacted = least_contacted_width(rules)
+    for device in subckt.devices:
+        where = f"{subckt.path}:{device.line}: {device.name}"
+        rule = GATE_LENGTH_RULES.get(device.model)
+        if rule is None:
+            raise UbrikError(f"{where}: model {device.model} is not drawn by the builder, "
+                             f"which draws only {drawn}")
+
+        gate, least = to_grid(device.l * 1e6), rules.nm(rule)
+        if gate < least:
+            raise UbrikError(f"{where}: l={um(gate)} um is under the {um(least)} um minimum gate length "
+                             f"of {device.model} ({rule})")
+
+        # Act.a is narrower than a contacted finger, so the contact rules set the least width.
+        width = finger_width(device)
+        if width < contacted:
+            fingers = f" (w/ng={device.ng})" if device.ng > 1 else ""
+            raise UbrikError(f"{where}: {um(width)} um wide per finger{fingers}, under the {um(contacted)} um "
+                             f"that a diffusion contact needs (Cnt.a {um(rules.nm('Cnt.a'))} um with "
+                             f"Cnt.c {um(rules.nm('Cnt.c'))} um of Activ on both sides)")
+
+
+def check_bands(subckt, bands, rules=None):
+    """Stop before placement on a size off the grid, a device the builder can't draw, a device
+    that can't fit its band or a pair that breaks HR_NP."""
     check_grid(subckt)
+    check_devices(subckt, rules or RuleTable.load())
     widest = {"nmos": None, "pmos": None}
     for device in subckt.devices:
         if device.kind != "mos":

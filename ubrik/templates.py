@@ -52,7 +52,7 @@ def decap(ctx, subckt, sites):
     The nMOS gate reaches VDD through the pMOS diffusion strap on the right, and the pMOS gate
     reaches VSS through the nMOS diffusion strap on the left, so the two straps never cross.
     """
-    from ubrik.rules import to_grid
+    from ubrik.rules import to_grid, um
 
     caps = mos_caps(subckt)
     nmos, pmos = caps["nmos"], caps["pmos"]
@@ -118,6 +118,15 @@ def decap(ctx, subckt, sites):
         (left_cont, "pdc", max(plow, vss_top + space + ctx.metal_end), phigh, "VDD"),
         (right_cont, "pdc", plow, phigh, "VDD"),
     ]
+
+    # room for one contact in each column
+    for device, width, layer in ((nmos, nwidth, "ndc"), (pmos, pwidth, "pdc")):
+        least = max(width + cont - (high - low) for _, kind, low, high, _ in columns if kind == layer)
+        if width < least:
+            raise UbrikError(f"{subckt.path}:{device.line}: {device.name}: {um(width)} um wide, and the decap "
+                             f"needs {um(least)} um for a diffusion contact (Cnt.a, Cnt.c) whose Metal1 keeps "
+                             f"M1.b off the other net's gate contact, which sits Cnt.e off the Activ")
+
     for x, layer, low, high, net in columns:
         bottoms = contact_column(ctx, low, high)
         for bottom in bottoms:

@@ -1,0 +1,2 @@
+[HR_NP
+min = 1.00

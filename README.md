@@ -1,9 +1,11 @@
 # UBRIK
 
 ```
-make          # installs the ubrik package, builds every listed cell into build/ and characterises it
-make check    # runs the tests, the sign-off (signoff run signoff/ubrik.toml), the pin access count,
-              # the kit's LVS of the tap cell and the hardening check
+make          # installs the ubrik package into build/venv, builds every listed cell into build/
+              # and characterises it
+make check    # rebuilds and re-characterises everything as make does, then runs the tests, the
+              # sign-off (signoff run signoff/ubrik.toml), the pin access count, the kit's LVS of
+              # the tap cell and the hardening check
 ```
 
 UBRIK is a library of radiation-hardened infrastructure cells for IHP SG13G2 rows. The cells
@@ -17,11 +19,20 @@ and writes the GDS, from which the LEF abstract is written.
 
 ## Tools
 
-The build needs Python 3.11, Magic, ngspice, KLayout (its Python module and the `klayout`
+The build needs Python 3.11 or newer, Magic, ngspice, KLayout (its Python module and the `klayout`
 program, which the kit's LVS deck runs) and the IHP SG13G2 kit under `$PDK_ROOT`; the tests also run OpenROAD, and `ubrik access --tracks platform` reads the flow
 scripts under `$FLOW_HOME`. The sign-off needs `signoff` (see `signoff help`), which judges DRC, LVS,
 extraction, the LEF, originality, abutment with the kit's cells, logic, Liberty, the DC benches,
 the rebuilt views and the planted faults.
+`make` installs the package, editable, into a virtual environment of its own build folder
+(`build/venv`, made with `--system-site-packages` so that the kit's `klayout` module stays
+visible), and every recipe, sign-off fault build and bench script runs that environment's Python.
+Two clones on one machine therefore never run each other's code, and an interpreter that refuses
+installs of its own (PEP 668, as Debian's `/usr/bin/python3`) can still build: give it with
+`make HOST_PYTHON=/usr/bin/python3`. Python 3.10 and older can't import the package, because its
+rule loaders use `tomllib` (`tests/test_install.py` shows it on 3.10.13). The tests of the netlist
+reader, rules, graphs, tracks, Euler path and pairing also pass on Debian's Python 3.13.5.
+
 A cell, view or figure is signed off only where the last line of `signoff run` is
 `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`,
 the list of what is not built or not met yet, which CI prints at the end of every run.
@@ -42,6 +53,10 @@ the list of what is not built or not met yet, which CI prints at the end of ever
 | `tests/` | pytest; `cases/` holds inputs written here, `fixtures/` inputs taken from elsewhere, `faults/` the planted faults' patches |
 
 ## Working on a cell
+
+A new cell needs its hand CDL in `cells/<cell>/<cell>.cdl`, an entry in `cells/library.toml`
+(how it is drawn and its LEF class) and its name in the `cells` list of `signoff/ubrik.toml`,
+which is what the sign-off judges; a cell missing from that list is built but never signed off.
 
 `make` regenerates `build/layout/<cell>.tcl` from the CDL, runs Magic on the committed
 `layout/<cell>.tcl` and writes `build/gds/` and `build/lef/`. It then extracts each cell with

@@ -3,9 +3,9 @@
 ```
 make          # installs the ubrik package into build/venv, builds every listed cell into build/
               # and characterises it
-make check    # rebuilds and re-characterises everything as make does, then runs the tests, the
-              # sign-off (signoff run signoff/ubrik.toml), the pin access count, the kit's LVS of
-              # the tap cell and the hardening check
+make check    # runs the tests, rebuilds and re-characterises everything as make does, and runs
+              # the sign-off (signoff run signoff/ubrik.toml), the pin access count, the kit's LVS
+              # of the tap cell and the hardening check on the fresh views
 ```
 
 UBRIK is a library of radiation-hardened infrastructure cells for IHP SG13G2 rows. The cells
@@ -24,6 +24,7 @@ program, which the kit's LVS deck runs) and the IHP SG13G2 kit under `$PDK_ROOT`
 scripts under `$FLOW_HOME`. The sign-off needs `signoff` (see `signoff help`), which judges DRC, LVS,
 extraction, the LEF, originality, abutment with the kit's cells, logic, Liberty, the DC benches,
 the rebuilt views and the planted faults.
+
 `make` installs the package, editable, into a virtual environment of its own build folder
 (`build/venv`, made with `--system-site-packages` so that the kit's `klayout` module stays
 visible), and every recipe, sign-off fault build and bench script runs that environment's Python.
@@ -31,7 +32,8 @@ Two clones on one machine therefore never run each other's code, and an interpre
 installs of its own (PEP 668, as Debian's `/usr/bin/python3`) can still build: give it with
 `make HOST_PYTHON=/usr/bin/python3`. Python 3.10 and older can't import the package, because its
 rule loaders use `tomllib` (`tests/test_install.py` shows it on 3.10.13). The tests of the netlist
-reader, rules, graphs, tracks, Euler path and pairing also pass on Debian's Python 3.13.5.
+reader, rules, graphs, tracks, Euler path and pairing also pass on Debian's Python 3.13.5 (259
+tests, in a copy of the tree built with `make build/.installed HOST_PYTHON=/usr/bin/python3`).
 
 A cell, view or figure is signed off only where the last line of `signoff run` is
 `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`,

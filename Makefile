@@ -70,14 +70,20 @@ access: build/.installed
 	$(UBRIK) access lef/*.lef
 	$(UBRIK) access lef/*.lef --tracks platform
 
-# The kit's KLayout LVS of the tap cell, whose ties signoff does not judge. It runs Magic itself,
-# because signoff's faults run it in a copy of the project.
+# The kit's KLayout LVS of the tap cell and the filltaps, whose ties signoff does not judge. It runs
+# Magic itself, because signoff's faults run it in a copy of the project. Every cell is run, and a
+# cell whose Magic run fails is not judged on an older GDS.
 kitlvs: build/.installed
-	$(UBRIK) magic ub_tap_gr
-	$(UBRIK) kitlvs build/gds/ub_tap_gr.gds cells/ub_tap_gr/ub_tap_gr_ties.cdl --cell ub_tap_gr
+	status=0; \
+	for cell in ub_tap_gr ub_filltap_1 ub_filltap_2 ub_filltap_4; do echo "== $$cell"; \
+	    $(UBRIK) magic $$cell && \
+	    $(UBRIK) kitlvs build/gds/$$cell.gds cells/$$cell/$${cell}_ties.cdl --cell $$cell || status=1; done; \
+	exit $$status
 
-# The hardening rules on every cell, and on the tap row of kit cells between ub_tap_gr. Like
-# kitlvs it runs Magic itself, for signoff's faults.
+# The hardening rules on every cell, on the tap row of kit cells between ub_tap_gr, and on the
+# far row with and without ub_filltap_4 in its middle. Like kitlvs it runs Magic itself, for
+# signoff's faults. The far row without the filltap must fail HR_TAP, and only on a distance,
+# so the target fails if it passes or stops on an error instead.
 harden: build/.installed
 	$(UBRIK) magic
 	status=0; \
@@ -86,6 +92,17 @@ harden: build/.installed
 	echo "== build/harden/tap_row.gds"; \
 	$(PYTHON) tests/cases/harden/rows.py tests/cases/harden/tap_row.toml build/harden/tap_row.gds \
 	    --gds-dir build/gds && $(UBRIK) harden build/harden/tap_row.gds --scope block || status=1; \
+	mkdir -p build/harden; rm -f build/harden/far_row.gds build/harden/far_row_filltap.gds build/harden/far_row.txt; \
+	$(PYTHON) tests/cases/harden/far_row.py build/harden --gds-dir build/gds || status=1; \
+	echo "== build/harden/far_row_filltap.gds"; \
+	$(UBRIK) harden build/harden/far_row_filltap.gds --scope block || status=1; \
+	echo "== build/harden/far_row.gds, which must fail HR_TAP"; \
+	$(UBRIK) harden build/harden/far_row.gds --scope block > build/harden/far_row.txt; code=$$?; \
+	cat build/harden/far_row.txt; \
+	if [ $$code -eq 1 ] && grep -q '^HR_TAP  FAIL  farthest ' build/harden/far_row.txt \
+	    && [ "$$(tail -n 1 build/harden/far_row.txt)" = "harden: FAIL (HR_TAP)" ]; then \
+	    echo "far_row fails HR_TAP, as it must"; \
+	else echo "far_row must fail HR_TAP on a distance, but exited with $$code"; status=1; fi; \
 	exit $$status
 
 check: test signoff access kitlvs harden

@@ -33,7 +33,7 @@ First reading
      - high
      - A one-site filler can't hold a guard tap beside the kit's pSD, which runs up to 0.16 um past a kit cell's side.
      - No ``ub_`` Activ within 0.19 um of a side edge, ub_tap_gr at least two sites, ub_filltap_1 ties only through its strips.
-     - ``signoff`` ``abutment`` with the ``library.abuts`` list passes for the five cells drawn (ub_tap_gr, ub_decap_4, ub_spare_nand2, ub_tielo, ub_spare_aoi21). ub_filltap_1 and the block are not built yet (``brief:cell:ub_filltap_1``, ``brief:block:taps_fill_spares``).
+     - ``signoff`` ``abutment`` with the ``library.abuts`` list passes for the eight cells drawn, ub_filltap_1 among them, in both flips. ub_filltap_1 covers the pMOS band with pSD, added to the GDS after Magic. The block is not built yet (``brief:block:taps_fill_spares``).
    * - 4
      - high
      - The block held no instance of some row cells, while ``routed`` needs every one.
@@ -110,7 +110,7 @@ column stays until the part is built and the case is shown.
      - high
      - A filler tap that lost every tie contact passes every stated check, because no check looks at a filltap's ties.
      - Each ub_filltap cell's ties to VDD and VSS are checked as ub_tap_gr's are, with the markers and texts that the kit's LVS deck needs, and the missing-contact fault is planted in a filltap too.
-     - ``brief:cell:ub_filltap_1``, ``brief:cell:ub_filltap_2``, ``brief:cell:ub_filltap_4``, ``brief:bench:no_logic_dc``
+     - Built, so no row is pending: ``make kitlvs`` runs the kit's LVS deck on the three filltaps against their tie schematics, the ``[[fault]]`` ``filltap_1_ptap_contacts`` removes ub_filltap_1's ptap contacts and must fail it, and the benches ``filltap_1``, ``filltap_2`` and ``filltap_4`` hold each filltap's rail current.
    * - R4
      - medium
      - Access points counted only where the block happens to place each spare gate say nothing of the same pin one site or one row away on the platform's default tracks.

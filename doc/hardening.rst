@@ -127,6 +127,21 @@ entries ``np_spacing_one_step`` and ``tap_distance_just_past`` plant the two fai
 copy of the project, where ``make harden`` must fail. These figures come from
 ``tests/test_harden.py`` and ``make harden`` on the commit that added this section.
 
+The far row (``far_row.py``) shows what the filltaps are for. It places kit inverters, NOR and
+buffers between two ``ub_tap_gr``, with no gap. The script reads HR_TAP's limit and the cells'
+widths and makes each half of the logic at least 1.25 times the limit wide, with the right half
+the left one in reverse order, so the transistors on both sides of the middle lie far from either
+end tap. The row fails at 14.455 um, on the nMOS of the second buf_8 at (15.495, 0.590). Its twin
+places ``ub_filltap_4`` in the middle, which moves the right half four sites (1.92 um) along, and
+passes at 7.390 um in the first inv_4. The kit cells' NWell and ours join into one stripe because
+neither row has a gap, so the filltap's ntap guard tap serves the pMOS on both sides. A gap of
+0.48 um or more would split the stripe and leave the pMOS beyond it to the end tap alone. The test
+measures both figures again from the row's GDS with ``klayout.db`` alone. It grows the guard taps
+of each well by a disc and finds by bisection the least radius that covers every transistor of
+that well, and the result must agree with the printed figure to 5 nm. ``make harden`` fails if the row without
+the filltap passes or ends on an error rather than on the distance. These figures come from
+``tests/test_harden.py`` and ``make harden`` on the commit that added the three filltaps.
+
 Scopes
 ------
 
@@ -144,5 +159,5 @@ named cells, so that a block can be checked a second time with ``ub_tap_gr``'s t
 fillers' taps left out.
 
 ``make harden`` runs the check on every cell of the library and, in block scope, on a tap row of
-kit cells between three ``ub_tap_gr`` (``tests/cases/harden/tap_row.toml``), and ``make check``
-runs it in CI.
+kit cells between three ``ub_tap_gr`` (``tests/cases/harden/tap_row.toml``) and on the far row
+with and without its filltap, and ``make check`` runs it in CI.

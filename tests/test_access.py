@@ -286,7 +286,7 @@ def test_command_one_cell_on_platform_tracks(capsys):
 def test_cli_access_on_committed_lefs(capsys):
     assert main(["access", *map(str, UB_LEFS)]) == 0
     out = capsys.readouterr().out
-    assert "No signal pins: ub_decap_4 ub_tap_gr" in out
+    assert "No signal pins: ub_decap_4 ub_filltap_1 ub_filltap_2 ub_filltap_4 ub_tap_gr" in out
     assert out.splitlines()[-1].startswith("access: pass, all ")
 
 

@@ -1,12 +1,14 @@
 import os
 import re
 import subprocess
+import tomllib
 
 import pytest
 
 from ubrik.rules import ROOT
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+TAPS = ["ub_tap_gr", "ub_filltap_1", "ub_filltap_2", "ub_filltap_4"]
 
 
 def _run(tmp_path, deck, netlist, vdd=1.2):
@@ -30,14 +32,61 @@ def test_decap_deck_against_hand_values(tmp_path):
     assert figures["leak_pw"] == pytest.approx(1200.0, rel=1e-4)
 
 
+def _deck(cell):
+    return cell.removeprefix("ub_") + ".sp"
+
+
+def _rail_row(cell):
+    config = tomllib.loads((ROOT / "signoff" / "ubrik.toml").read_text())
+    benches = [bench["name"] for bench in config.get("bench", []) if bench.get("deck") == f"benches/{_deck(cell)}"]
+    figures = {f"{bench}.rail_current_na" for bench in benches}
+    rows = [row for row in config.get("spec", []) if row.get("figure") in figures]
+    assert len(rows) == 1, f"{cell}: {len(rows)} [[spec]] rows on the current of benches/{_deck(cell)}"
+    return rows[0]
+
+
+@pytest.mark.parametrize("cell", TAPS)
 @pytest.mark.parametrize("vdd, ohms, nanoamps", [(1.2, "1.2meg", 1000.0), (1.08, "1.2meg", 900.0)])
-def test_tap_deck_shows_a_short_between_the_rails(tmp_path, vdd, ohms, nanoamps):
-    netlist = f".subckt ub_tap_gr VDD VSS\nR1 VSS VDD {ohms}\n.ends ub_tap_gr"
-    figures = _run(tmp_path, "tap_gr.sp", netlist, vdd)
+def test_tap_deck_shows_a_short_between_the_rails(tmp_path, cell, vdd, ohms, nanoamps):
+    netlist = f".subckt {cell} VDD VSS\nR1 VSS VDD {ohms}\n.ends {cell}"
+    figures = _run(tmp_path, _deck(cell), netlist, vdd)
     assert figures["rail_current_na"] == pytest.approx(nanoamps, rel=1e-6)
 
 
-def test_tap_deck_reads_no_current_without_a_path(tmp_path):
-    netlist = ".subckt ub_tap_gr VDD VSS\nC1 VDD VSS 0.16f\n.ends ub_tap_gr"
-    figures = _run(tmp_path, "tap_gr.sp", netlist)
+@pytest.mark.parametrize("cell", TAPS)
+def test_tap_deck_reads_no_current_without_a_path(tmp_path, cell):
+    netlist = f".subckt {cell} VDD VSS\nC1 VDD VSS 0.16f\n.ends {cell}"
+    figures = _run(tmp_path, _deck(cell), netlist)
     assert figures["rail_current_na"] < 1e-3
+
+
+@pytest.mark.parametrize("cell", TAPS)
+def test_tap_row_binds_its_own_cell_at_every_corner(cell):
+    row = _rail_row(cell)
+    assert row["cell"] == cell and row["unit"] == "nA"
+    assert "corners" not in row and not row.get("stretch")
+
+
+# 1 % either side of the row's limit, through a resistor at 1.2 V
+@pytest.mark.parametrize("cell", TAPS)
+@pytest.mark.parametrize("factor", [0.99, 1.01])
+def test_tap_deck_around_the_row_limit(tmp_path, cell, factor):
+    limit = _rail_row(cell)["max"]
+    ohms = 1.2 / (factor * limit * 1e-9)
+    netlist = f".subckt {cell} VDD VSS\nR1 VDD VSS {ohms:.6g}\n.ends {cell}"
+    figures = _run(tmp_path, _deck(cell), netlist)
+    assert (figures["rail_current_na"] > limit) == (factor > 1)
+    assert figures["rail_current_na"] == pytest.approx(factor * limit, rel=1e-4)
+
+
+# A deck that instantiated a neighbour's cell would measure the wrong one, so each deck is run
+# with every other tap defined and must stop at its unknown cell.
+@pytest.mark.parametrize("cell", TAPS)
+def test_tap_deck_needs_its_own_cell(tmp_path, cell):
+    others = "\n".join(f".subckt {other} VDD VSS\nR1 VDD VSS 1meg\n.ends {other}" for other in TAPS if other != cell)
+    lines = (ROOT / "benches" / _deck(cell)).read_text().splitlines()
+    (tmp_path / "run.sp").write_text("\n".join([lines[0], ".param vdd=1.2", others] + lines[1:]) + "\n")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          env=dict(os.environ, HOME=str(tmp_path)))
+    assert done.returncode != 0 and f"unknown subckt: xdut vdd 0 {cell}" in done.stdout + done.stderr
+    assert not FIGURE.findall(done.stdout)

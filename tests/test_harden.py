@@ -1,4 +1,6 @@
 import importlib.util
+import math
+import re
 import shutil
 import subprocess
 import sys
@@ -17,7 +19,8 @@ TAP_ROW = CASES / "tap_row.toml"
 RULES = ROOT / "rules" / "hardening.toml"
 RULE_NAMES = ["HR_NP", "HR_TAP", "HR_GR"]
 WORDS = {"pass", "FAIL", "n/a"}
-LIBRARY = ["ub_tap_gr", "ub_decap_4", "ub_spare_nand2", "ub_tielo", "ub_spare_aoi21"]
+LIBRARY = ["ub_tap_gr", "ub_decap_4", "ub_spare_nand2", "ub_tielo", "ub_spare_aoi21",
+           "ub_filltap_1", "ub_filltap_2", "ub_filltap_4"]
 
 
 def load(name):
@@ -578,3 +581,214 @@ def test_unreadable_cell_list_is_refused(tmp_path, capsys, nand2, tap_cases, tex
     for gds in (tap_cases["ub_tap_gr"], nand2):
         message = refused(capsys, gds, "--library", str(path))
         assert str(path) in message and "internal error" not in message, message
+
+
+# the filltaps in cell scope
+
+@pytest.mark.parametrize("name, places", [("ub_filltap_2", "ptap at (0.480, 0.785), ntap at (0.480, 2.810)"),
+                                          ("ub_filltap_4", "ptap at (0.960, 0.785), ntap at (0.960, 2.810)")])
+def test_filltap_judges_its_guard_taps(built, capsys, name, places):
+    report = harden(capsys, built[1][name])
+    assert report.passes() and report.status["HR_TAP"] == "pass", report.out
+    assert report.figure("HR_TAP", f"the 2 guard taps of {name} (CORE SPACER)"), report.out
+    assert report.figure("HR_TAP", places), report.out
+
+
+def test_one_site_filltap_has_no_guard_tap(built, capsys):
+    report = harden(capsys, built[1]["ub_filltap_1"])
+    assert report.passes() and report.status["HR_TAP"] == "n/a", report.out
+    assert report.figure("HR_TAP", "ub_filltap_1 (CORE SPACER) draws no guard tap"), report.out
+
+
+# HR_TAP on the far row, measured from its GDS apart from harden
+
+far_row = load("far_row")
+ROW_SPEC = ROOT / "rules" / "row.toml"
+SIGNOFF = ROOT / "signoff" / "ubrik.toml"
+DISC_POINTS = 720
+
+
+def hardening_rules():
+    return tomllib.loads(RULES.read_text())
+
+
+def row_layers(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    assert abs(layout.dbu - 0.001) < 1e-12, layout.dbu
+    top = layout.top_cell()
+
+    def layer(number, datatype=0):
+        index = layout.find_layer(number, datatype)
+        return db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
+
+    # regions made from a layout keep reading it, so the layout is returned with them
+    numbers = {"activ": (1,), "gatpoly": (5,), "cont": (6,), "psd": (14,), "nwell": (31,), "boundary": (189, 4)}
+    layers = {name: layer(*pair) for name, pair in numbers.items()}
+    return {**layers, "layout": layout}
+
+
+def guard_taps(layers):
+    """(kind, box) of every tie piece that meets the guard-tap definition, in nm."""
+    rule = hardening_rules()["guard_tap"]
+    tie_half = round(tomllib.loads(ROW_SPEC.read_text())["ties"]["half_height"] * 1000)
+    rails = sorted({y for polygon in layers["boundary"].each() for y in (polygon.bbox().bottom, polygon.bbox().top)})
+    extent = layers["activ"].bbox()
+    band = db.Region()
+    for rail in rails:
+        band.insert(db.Box(extent.left, rail - tie_half, extent.right, rail + tie_half))
+    activ, psd, nwell = layers["activ"], layers["psd"], layers["nwell"]
+    found = []
+    for kind, tie in (("ptap", (activ & psd) - nwell), ("ntap", (activ - psd) & nwell)):
+        for polygon in (tie - band).each():
+            box = polygon.bbox()
+            starts = [rail + tie_half for rail in rails if box.bottom == rail + tie_half] + \
+                     [rail - tie_half for rail in rails if box.top == rail - tie_half]
+            if not starts:
+                continue
+            assert polygon.is_box(), polygon
+            centres = sorted(abs(contact.bbox().center().y - starts[0])
+                             for contact in layers["cont"].interacting(db.Region(polygon)).each())
+            stops = [0, *centres, box.height()]
+            pitch = max(later - earlier for earlier, later in zip(stops, stops[1:]))
+            if (box.width() >= round(rule["min_width"] * 1000) and box.height() >= round(rule["min_reach"] * 1000)
+                    and pitch <= round(rule["max_contact_pitch"] * 1000)):
+                found.append((kind, box))
+    return found
+
+
+def disc(radius):
+    """A polygon of DISC_POINTS corners on the circle, within 1 nm of it up to a 20 um radius."""
+    step = 2 * math.pi / DISC_POINTS
+    return db.Polygon([db.Point(round(radius * math.cos(k * step)), round(radius * math.sin(k * step)))
+                       for k in range(DISC_POINTS)])
+
+
+def farthest_nm(devices, guards):
+    """Largest distance from a point of devices to the nearest guard, in nm, by bisection on the radius of
+    a disc that grows the guards until they cover the devices."""
+    if (devices - guards).is_empty():
+        return 0
+    low, high = 0, round(math.hypot(devices.bbox().width(), devices.bbox().height())) + guards.bbox().width() + \
+        guards.bbox().height()
+    while high - low > 1:
+        middle = (low + high) // 2
+        if (devices - guards.minkowski_sum(disc(middle))).is_empty():
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def measured_farthest(gds):
+    """HR_TAP's farthest distance in um, from the row's own shapes with klayout.db alone.
+
+    Each well is one connected region, an NWell polygon or a piece of the substrate around them,
+    and its transistors are measured against the guard taps inside it only.
+    """
+    layers = row_layers(gds)
+    activ, psd, nwell, gatpoly = layers["activ"], layers["psd"], layers["nwell"].merged(), layers["gatpoly"]
+    guards = guard_taps(layers)
+    substrate = db.Region(layers["boundary"].bbox().enlarged(db.Vector(1000, 1000))) - nwell
+    wells = [("ntap", polygon, ((activ & psd) & nwell).interacting(gatpoly)) for polygon in nwell.each()] + \
+            [("ptap", polygon, ((activ - psd) - nwell).interacting(gatpoly)) for polygon in substrate.each()]
+    farthest, counted = 0, 0
+    for kind, well, transistors in wells:
+        held = transistors.inside(db.Region(well))
+        if held.is_empty():
+            continue
+        counted += held.count()
+        own = db.Region([box for each, box in guards if each == kind and well.inside(box.center())])
+        assert not own.is_empty(), f"no {kind} guard tap in the well of {held.bbox()}"
+        farthest = max(farthest, farthest_nm(held, own))
+    devices = ((activ - psd) - nwell).interacting(gatpoly) + ((activ & psd) & nwell).interacting(gatpoly)
+    assert counted == devices.count()
+    return farthest / 1000
+
+
+def printed_farthest(report):
+    match = re.search(r"farthest (\d+\.\d+) um", report.lines["HR_TAP"])
+    assert match, report.out
+    return float(match.group(1))
+
+
+@pytest.fixture(scope="module")
+def far_rows(built):
+    folder = built[0]
+    made, middle = far_row.entries(folder)
+    written = far_row.write(folder / "far_rows", folder)
+    return made, middle, written
+
+
+def test_far_row_without_filltap_fails(capsys, far_rows):
+    gds = far_rows[2]["open"][0]
+    report = harden(capsys, gds, "--scope", "block")
+    only_failure(report, "HR_TAP")
+    limit = hardening_rules()["HR_TAP"]["max"]
+    measured = measured_farthest(gds)
+    assert measured >= far_row.REACH * limit, measured
+    assert abs(printed_farthest(report) - measured) <= 0.005, (report.out, measured)
+
+
+def test_far_row_with_filltap_passes(capsys, far_rows):
+    gds = far_rows[2]["filled"][0]
+    report = harden(capsys, gds, "--scope", "block")
+    assert report.passes() and report.status["HR_TAP"] == "pass", report.out
+    measured = measured_farthest(gds)
+    assert measured <= hardening_rules()["HR_TAP"]["max"], measured
+    assert abs(printed_farthest(report) - measured) <= 0.005, (report.out, measured)
+
+
+def test_far_rows_differ_by_the_filltap_alone(far_rows):
+    made, middle, written = far_rows
+    assert made["filled"] == made["open"][:middle] + [far_row.FILLTAP] + made["open"][middle:]
+    assert far_row.FILLTAP not in made["open"] and all(name.startswith("sg13g2_") for name in made["open"][1:-1])
+    site = tomllib.loads(ROW_SPEC.read_text())["site"]["width"]
+    open_places, filled_places = written["open"][1], written["filled"][1]
+    shifted = open_places[:middle] + [(name, x + 4 * site) for name, x in open_places[middle:]]
+    assert [name for name, _ in shifted] == [name for name, _ in filled_places if name != far_row.FILLTAP]
+    assert [x for _, x in shifted] == pytest.approx([x for name, x in filled_places if name != far_row.FILLTAP])
+
+
+@pytest.mark.parametrize("case", ["open", "filled"])
+def test_far_rows_keep_one_nwell_stripe(far_rows, case):
+    layers = row_layers(far_rows[2][case][0])
+    assert layers["nwell"].merged().count() == 1
+
+
+def test_measure_agrees_on_the_tap_row_just_past(built, tap_rows):
+    just_past = row_gds(built, tap_rows["without"], "tap_row_measured")
+    assert measured_farthest(just_past) == pytest.approx(10.005, abs=0.002)
+    assert measured_farthest(row_gds(built, tap_rows["full"], "tap_row_full_measured")) < 10.0
+
+
+@pytest.mark.parametrize("gaps", [(0.43, 0.44), (0.44, 0.43)])
+def test_measure_takes_the_farther_of_two(built, tap_rows, gaps):
+    span = tap_rows["without"][:-2]
+    entries = span + [{"gap": gaps[0]}] + span + [{"gap": gaps[1]}, "ub_tap_gr"]
+    gds = row_gds(built, entries, "tap_two_spans_measured_" + "_".join(str(gap) for gap in gaps))
+    assert measured_farthest(gds) == pytest.approx(10.010, abs=0.002)
+
+
+@pytest.mark.parametrize("case", ["open", "filled"])
+def test_far_rows_print_no_fault_string(capsys, far_rows, case):
+    faults = tomllib.loads(SIGNOFF.read_text())["fault"]
+    says = [fault["says"] for fault in faults if fault.get("command") == "make harden"]
+    assert len(says) == 2, says
+    report = harden(capsys, far_rows[2][case][0], "--scope", "block")
+    assert all(text not in report.out for text in says), report.out
+
+
+def test_far_row_needs_the_filltap(built, tmp_path):
+    shutil.copy(built[1]["ub_tap_gr"], tmp_path / "ub_tap_gr.gds")
+    with pytest.raises(far_row.rows.RowError, match="ub_filltap_4"):
+        far_row.write(tmp_path / "rows", tmp_path)
+
+
+@pytest.mark.parametrize("text", ["[HR_TAP]\nname = \"x\"\n", "[HR_TAP\n", None])
+def test_far_row_needs_the_tap_limit(built, tmp_path, text):
+    rules = tmp_path / "hardening.toml"
+    if text is not None:
+        rules.write_text(text)
+    with pytest.raises(far_row.rows.RowError, match="HR_TAP max"):
+        far_row.entries(built[0], rules=rules)

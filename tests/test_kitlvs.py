@@ -16,7 +16,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "kitlvs"
 TIES = ROOT / "cells" / "ub_tap_gr" / "ub_tap_gr_ties.cdl"
 FAULT = ROOT / "tests" / "faults" / "tap_gr_ptap_contacts.patch"
+FILLTAP_FAULT = ROOT / "tests" / "faults" / "filltap_1_ptap_contacts.patch"
+FILLTAPS = ("ub_filltap_1", "ub_filltap_2", "ub_filltap_4")
 CONTACT, SUBSTRATE = (6, 0), (40, 0)
+ACTIVE, NWELL, PSD = (1, 0), (31, 0), (14, 0)
 MISSING_VSS = "does not match: pin VSS missing from the layout"
 
 
@@ -65,6 +68,51 @@ def tap_gds(tmp_path_factory):
     return run_magic(ROOT / "layout" / "ub_tap_gr.tcl", folder / "ub_tap_gr.gds", folder / "magic.log")
 
 
+@pytest.fixture(scope="module")
+def filltap_gds(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("filltap")
+    return {cell: run_magic(ROOT / "layout" / f"{cell}.tcl", folder / f"{cell}.gds", folder / f"{cell}.log")
+            for cell in FILLTAPS}
+
+
+def ties_of(cell):
+    return ROOT / "cells" / cell / f"{cell}_ties.cdl"
+
+
+def tie_sizes(gds):
+    """A and P of the drawn tie diffusion, measured apart from the deck: pSD Activ under the
+    Substrate marker for the ptap1, Activ in NWell outside pSD for the ntap1."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+
+    def region(layer):
+        return db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
+
+    active, psd = region(ACTIVE), region(PSD)
+    ties = {"ptap1": active & psd & region(SUBSTRATE), "ntap1": (active & region(NWELL)) - psd}
+    return {kind: (tie.area() / 1e6, tie.perimeter() / 1e3) for kind, tie in ties.items()}
+
+
+def copy_project(copy, *files):
+    for folder in ("ubrik", "cells", "rules", "layout"):
+        shutil.copytree(ROOT / folder, copy / folder)
+    for name in files:
+        shutil.copy2(ROOT / name, copy / name)
+
+
+def plant(copy, patch):
+    applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=copy,
+                             capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+
+def ubrik_in(copy, *command):
+    env = dict(os.environ, PYTHONPATH=str(copy))
+    return subprocess.run([sys.executable, "-m", "ubrik.cli", *command], cwd=copy, env=env,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+
+
 # deck runs
 
 def test_clean_tap_matches(tap_gds, tmp_path, capsys):
@@ -101,27 +149,105 @@ def test_ptap_area_off_fails(tap_gds, tmp_path, capsys):
 
 def test_planted_fault_fails(tmp_path):
     copy = tmp_path / "copy"
-    for folder in ("ubrik", "cells", "rules", "layout"):
-        shutil.copytree(ROOT / folder, copy / folder)
-    applied = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=copy, capture_output=True, text=True,
-                             stdin=subprocess.DEVNULL)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
+    copy_project(copy)
+    plant(copy, FAULT)
 
     # the fault's own build line, from the copy's root
-    env = dict(os.environ, PYTHONPATH=str(copy))
     for command in (["build", "ub_tap_gr", "--out", "."], ["magic", "ub_tap_gr"]):
-        result = subprocess.run([sys.executable, "-m", "ubrik.cli", *command], cwd=copy, env=env,
-                                capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        result = ubrik_in(copy, *command)
         assert result.returncode == 0, result.stdout + result.stderr
     assert "ptapc" not in (copy / "layout" / "ub_tap_gr.tcl").read_text()
     gds = copy / "build" / "gds" / "ub_tap_gr.gds"
     assert ptap_contacts(gds)[2] == []
 
-    result = subprocess.run([sys.executable, "-m", "ubrik.cli", "kitlvs", "build/gds/ub_tap_gr.gds",
-                             "cells/ub_tap_gr/ub_tap_gr_ties.cdl", "--cell", "ub_tap_gr"],
-                            cwd=copy, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    result = ubrik_in(copy, "kitlvs", "build/gds/ub_tap_gr.gds", "cells/ub_tap_gr/ub_tap_gr_ties.cdl",
+                      "--cell", "ub_tap_gr")
     assert result.returncode == 1, result.stdout + result.stderr
     assert MISSING_VSS in result.stdout
+
+
+# the filltaps
+
+@pytest.mark.parametrize("cell", FILLTAPS)
+def test_filltap_matches(cell, filltap_gds, tmp_path, capsys):
+    code, out = kit_lvs_cell(filltap_gds[cell], ties_of(cell), cell, tmp_path / "run", capsys)
+    assert code == 0, out.out + out.err
+    lines = out.out.splitlines()
+    for kind, (area, perimeter) in tie_sizes(filltap_gds[cell]).items():
+        assert area > 0
+        assert f"{kind}: 1 in the layout, A {kitlvs.number(area)} um2, P {kitlvs.number(perimeter)} um" in lines
+    assert lines[-1] == f"kitlvs: {cell} matches"
+
+
+def test_filltap_1_ties_are_the_rail_strips(filltap_gds):
+    # one site, so each tie is the 0.48 x 0.30 um strip under its rail
+    sizes = tie_sizes(filltap_gds["ub_filltap_1"])
+    assert sizes["ptap1"] == sizes["ntap1"] == pytest.approx((0.144, 1.56))
+
+
+def test_filltap_ptap_area_off_fails(filltap_gds, tmp_path, capsys):
+    code, out = kit_lvs_cell(filltap_gds["ub_filltap_1"], CASES / "filltap_1_ptap_area.cdl", "ub_filltap_1",
+                             tmp_path / "run", capsys)
+    assert code == 1
+    assert "mismatch: device PTAP1 (A 0.144001, P 1.56) of the schematic unmatched" in out.out
+    assert out.out.splitlines()[-1].startswith(
+        "kitlvs: ub_filltap_1 does not match: device PTAP1 (A 0.144001, P 1.56) of the schematic unmatched")
+
+
+def test_filltap_planted_fault_fails(filltap_gds, tmp_path):
+    assert len(ptap_contacts(filltap_gds["ub_filltap_1"])[2]) == 1
+    copy = tmp_path / "copy"
+    copy_project(copy, "Makefile", "pyproject.toml")
+    plant(copy, FILLTAP_FAULT)
+
+    # the fault's own build line, from the copy's root
+    for command in (["build", "ub_filltap_1", "--out", "."], ["magic", "ub_filltap_1"]):
+        result = ubrik_in(copy, *command)
+        assert result.returncode == 0, result.stdout + result.stderr
+    assert "ptapc" not in (copy / "layout" / "ub_filltap_1.tcl").read_text()
+    assert ptap_contacts(copy / "build" / "gds" / "ub_filltap_1.gds")[2] == []
+
+    # make kitlvs with this interpreter; the copy's ubrik comes first on the path
+    (copy / "build" / ".installed").touch()
+    env = dict(os.environ, PYTHONPATH=str(copy))
+    result = subprocess.run(["make", "kitlvs", f"PYTHON={sys.executable}"], cwd=copy, env=env,
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert result.returncode != 0, result.stdout + result.stderr
+    lines = result.stdout.splitlines()
+    assert f"kitlvs: ub_filltap_1 {MISSING_VSS}" in lines
+    for cell in ("ub_tap_gr", "ub_filltap_2", "ub_filltap_4"):
+        assert f"kitlvs: {cell} matches" in lines
+
+
+@pytest.mark.parametrize("failing, judged", [
+    (None, ["ub_tap_gr", *FILLTAPS]),
+    ("magic ub_tap_gr", list(FILLTAPS)),
+    ("kitlvs build/gds/ub_filltap_4.gds", ["ub_tap_gr", *FILLTAPS]),
+])
+def test_make_kitlvs_runs_every_cell(failing, judged, tmp_path):
+    folder = tmp_path / "project"
+    folder.mkdir()
+    for name in ("Makefile", "pyproject.toml"):
+        shutil.copy2(ROOT / name, folder / name)
+    (folder / "build").mkdir()
+    (folder / "build" / ".installed").touch()
+
+    # a stand-in for ubrik that logs its calls and fails the one named
+    calls = tmp_path / "calls.log"
+    fake = tmp_path / "fake_ubrik"
+    script = f'#!/bin/sh\necho "$*" >> {calls}\n'
+    if failing:
+        script += f'case "$*" in "{failing}"*) exit 1;; esac\n'
+    fake.write_text(script)
+    fake.chmod(0o755)
+
+    result = subprocess.run(["make", "kitlvs", f"UBRIK={fake}"], cwd=folder, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    assert (result.returncode == 0) == (failing is None), result.stdout + result.stderr
+    logged = calls.read_text().splitlines()
+    assert [line.split()[1] for line in logged if line.startswith("magic")] == ["ub_tap_gr", *FILLTAPS]
+    assert [line for line in logged if line.startswith("kitlvs")] == [
+        f"kitlvs build/gds/{cell}.gds cells/{cell}/{cell}_ties.cdl --cell {cell}" for cell in judged]
 
 
 # errors before the deck runs

@@ -10,6 +10,11 @@ ACTIV = {"ndiff", "pdiff", "nmos", "pmos", "ndc", "pdc", "psd", "psc", "nsd", "n
 GATPOLY = {"poly", "nmos", "pmos", "pc"}
 METAL1 = {"metal1", "ndc", "pdc", "psc", "nsc", "ptapc", "pc"}
 LAYERS = {"Activ": ((1, 0), ACTIV), "GatPoly": ((5, 0), GATPOLY), "Metal1": ((8, 0), METAL1)}
+PSD, SUBSTRATE, TEXT = (14, 0), (40, 0), (63, 0)
+
+# cells with ties only, each drawn with the Substrate marker and the deck's texts
+TIE_DRAWINGS = ("tap", "fill")
+TIE_CELLS = [name for name, entry in library().items() if entry["drawn"] in TIE_DRAWINGS]
 
 
 @pytest.fixture(scope="module")
@@ -45,7 +50,7 @@ def test_gds_matches_builder(built, name, layer):
         if box.layer in types:
             meant.insert(db.Box(box.x1, box.y1, box.x2, box.y2))
     drawn = region(layout, gds_layer)
-    if not (name == "ub_tap_gr" and layer == "GatPoly"):
+    if not (library()[name]["drawn"] in TIE_DRAWINGS and layer == "GatPoly"):
         assert not meant.is_empty()
     assert (drawn ^ meant.merged()).is_empty(), f"{name} {layer} differs at {(drawn ^ meant).bbox()}"
 
@@ -56,8 +61,9 @@ def test_no_buried_layer(built, name):
     assert region(built[name][1], (32, 0)).is_empty()
 
 
-def test_tap_carries_substrate_marker_and_text(built):
-    layout = built["ub_tap_gr"][1]
+@pytest.mark.parametrize("name", TIE_CELLS)
+def test_tap_carries_substrate_marker_and_text(built, name):
+    layout = built[name][1]
     marker = region(layout, (40, 0))
     ptap = region(layout, (1, 0)) & db.Region(db.Box(-1000, -1000, 2000, 1750))
     assert (ptap - marker).is_empty()
@@ -73,7 +79,38 @@ def test_tap_carries_substrate_marker_and_text(built):
     assert inside((31, 0), texts["well"])
 
 
-def test_only_the_tap_has_a_substrate_marker(built):
+def test_only_the_tie_cells_have_a_substrate_marker(built):
+    assert TIE_CELLS == ["ub_tap_gr", "ub_filltap_1", "ub_filltap_2", "ub_filltap_4"]
     for name, (_, layout) in built.items():
-        if name != "ub_tap_gr":
-            assert region(layout, (40, 0)).is_empty(), name
+        if name not in TIE_CELLS:
+            assert region(layout, SUBSTRATE).is_empty(), name
+
+
+# shapes that the GDS step adds after Magic
+
+def test_filler_psd_is_in_the_gds(built):
+    ctx = Context()
+    cell, layout = built["ub_filltap_1"]
+    assert [layer for layer, _ in cell.gds_only] == ["pSD"]
+    box = cell.gds_only[0][1]
+    band = db.Region(db.Box(box.x1, box.y1, box.x2, box.y2))
+    psd = region(layout, PSD)
+
+    # the band's pSD exactly as meant; the rest is what Magic grows around the substrate strip
+    span = db.Region(db.Box(-cell.width, box.y1, 2 * cell.width, box.y2))
+    assert ((psd & span) ^ band).is_empty()
+    assert (psd - band).bbox().top == ctx.row.tie_half + ctx.rules.nm("pSD.c1")
+
+
+def test_filler_psd_band_reaches_the_pmos_band_and_stops_below_the_well_tie(built):
+    ctx = Context()
+    cell, _ = built["ub_filltap_1"]
+    box = cell.gds_only[0][1]
+    assert box.y1 == ctx.bands.pmos_bottom - ctx.rules.nm("pSD.i")
+    assert box.y2 == ctx.row.height - ctx.row.tie_half - ctx.rules.nm("pSD.d1")
+    assert (box.x1, box.x2) == (-ctx.rules.nm("pSD.c1"), cell.width + ctx.rules.nm("pSD.c1"))
+
+
+@pytest.mark.parametrize("name", [name for name in library() if name != "ub_filltap_1"])
+def test_other_cells_have_no_gds_only_shapes(built, name):
+    assert built[name][0].gds_only == []

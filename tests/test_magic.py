@@ -157,3 +157,23 @@ def test_magic_on_path_that_cannot_run(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "bin"))
     with pytest.raises(UbrikError, match="magic can't be started: Permission denied"):
         run(CASES / "clean.tcl", tmp_path)
+
+
+# shapes that Magic has no type for, added to its GDS afterwards
+
+def test_gds_only_shape_is_added(tmp_path):
+    layout = db.Layout()
+    layout.read(str(run(CASES / "gds_only_psd.tcl", tmp_path)))
+    psd = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(14, 0)))
+    assert [polygon.bbox() for polygon in psd.each()] == [db.Box(-30, 1760, 510, 3600)]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("gds_only_unknown_layer", "no GDS layer Activ is known to the GDS step"),
+    ("gds_only_garbled", "can't read the GDS shape line"),
+    ("gds_only_empty", "the pSD shape is empty"),
+])
+def test_gds_only_faults_fail(tmp_path, case, message):
+    with pytest.raises(UbrikError, match=f"{case}.tcl:7: {re.escape(message)}"):
+        run(CASES / f"{case}.tcl", tmp_path)
+    assert list((tmp_path / "gds").iterdir()) == []

@@ -10,7 +10,7 @@ from ubrik.rules import ROOT, load_toml
 LIBRARY = ROOT / "cells" / "library.toml"
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 RAILS = ("VDD", "VSS")
-DRAWINGS = ("tap", "decap", "logic")
+DRAWINGS = ("tap", "fill", "decap", "logic")
 
 
 def library(path=None):
@@ -20,7 +20,7 @@ def library(path=None):
         raise UbrikError(f"{path}: the cell list names no cell")
     for name, entry in table.items():
         if not isinstance(entry, dict) or entry.get("drawn") not in DRAWINGS:
-            raise UbrikError(f"{path}: {name} has no known drawing (tap, decap or logic)")
+            raise UbrikError(f"{path}: {name} has no known drawing ({', '.join(DRAWINGS[:-1])} or {DRAWINGS[-1]})")
         sites = entry.get("sites")
         if sites is not None and (isinstance(sites, bool) or not isinstance(sites, int) or sites < 1):
             raise UbrikError(f"{path}: {name} has sites = {sites!r}, not a whole number of sites")
@@ -69,7 +69,7 @@ def generate(name, entry, ctx=None, path=None):
     from ubrik.logic import logic
     from ubrik.netlist import read_subckt
     from ubrik.rules import check_bands
-    from ubrik.templates import decap, tap_gr
+    from ubrik.templates import decap, fill, tap_gr
 
     ctx = ctx or Context()
     path = Path(path) if path else schematic(name)
@@ -78,10 +78,10 @@ def generate(name, entry, ctx=None, path=None):
     subckt = _with_rails(subckt, spelled)
     check_bands(subckt, ctx.bands, ctx.rules)
     drawn = entry["drawn"]
-    if drawn == "tap":
+    if drawn in ("tap", "fill"):
         if subckt.devices:
-            raise UbrikError(f"{subckt.path}: a tap cell's schematic holds no device")
-        cell = tap_gr(ctx, name, entry.get("sites", 2))
+            raise UbrikError(f"{subckt.path}: a tap or filler cell's schematic holds no device")
+        cell = tap_gr(ctx, name, entry.get("sites", 2)) if drawn == "tap" else fill(ctx, name, entry.get("sites", 1))
     elif drawn == "decap":
         cell = decap(ctx, subckt, entry["sites"])
     else:

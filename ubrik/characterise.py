@@ -364,7 +364,9 @@ def load_cell(name, entry):
         if not path.exists():
             raise UbrikError(f"{path}: missing, so {name} can't be characterised (run {how})")
     check_fresh(extracted, gds)
-    return read_cell(name, entry["drawn"], schematic(name), extracted, gds_area(gds))
+    # a filler is characterised as a tap: area and leakage, no pins
+    kind = "tap" if entry["drawn"] == "fill" else entry["drawn"]
+    return read_cell(name, kind, schematic(name), extracted, gds_area(gds))
 
 
 # decks

@@ -563,6 +563,8 @@ def check(gds, cell=None, scope="cell", taps_from=(), rules=None, row=None, cell
         listed = ", ".join(f"{tie.kind} at {_place(tie.box.center().x, tie.box.center().y)}" for tie in ordered)
         findings.append(Finding("HR_TAP", "pass", f"no transistor, and the {len(own_guards)} guard taps of "
                                 f"{top.name} ({kind_of_cell}) meet the guard-tap definition: {listed}"))
+    elif worst is None and kind_of_cell:
+        findings.append(Finding("HR_TAP", "n/a", f"no transistor, and {top.name} ({kind_of_cell}) draws no guard tap"))
     elif worst is None:
         findings.append(Finding("HR_TAP", "n/a", f"no transistor ({len(guards)} guard taps)"))
     elif worst[0] is None:

@@ -44,6 +44,7 @@ class Cell:
     cell_class: str = "CORE"
     source: str = ""
     note: str = ""
+    gds_only: list = field(default_factory=list)   # (GDS layer name, Box) that Magic has no type for
 
     def add(self, layer, x1, y1, x2, y2, net=None):
         self.boxes.append(Box(layer, x1, y1, x2, y2, net))
@@ -129,11 +130,12 @@ def contact_column(ctx, low, high):
     return [start + i * pitch for i in range(count)]
 
 
-def guard_tap(ctx, cell, x1, x2, polarity, top_or_bottom, substrate="p"):
+def guard_tap(ctx, cell, x1, x2, polarity, top_or_bottom, substrate="p", columns=1):
     """A guard tap from its rail strip into the row, contacted along its length and strapped in Metal1.
 
     polarity "p" is a substrate tap reaching up from the VSS strip to `top_or_bottom`,
-    "n" a well tap reaching down from the VDD strip to `top_or_bottom`.
+    "n" a well tap reaching down from the VDD strip to `top_or_bottom`. A wide tap takes
+    `columns` contact columns, each centred in an equal share of its width.
     """
     row, hard = ctx.row, ctx.hardening
     if x2 - x1 < hard.guard_width:
@@ -159,19 +161,27 @@ def guard_tap(ctx, cell, x1, x2, polarity, top_or_bottom, substrate="p"):
         raise UbrikError(f"{cell.name}: guard tap reaches {reach} nm, under the {hard.guard_reach} nm guard reach")
     cell.add(diff, x1, y1, x2, y2, net)
 
-    centre = (x1 + x2) // 2
-    centre -= centre % 5
-    cx = centre - ctx.cont // 2
     bottoms = contact_column(ctx, low, high)
-    for bottom in bottoms:
-        cell.add(contact, cx, bottom, cx + ctx.cont, bottom + ctx.cont, net)
     if len(bottoms) > 1 and bottoms[1] - bottoms[0] > hard.guard_contact_pitch:
         raise UbrikError(f"{cell.name}: guard tap contact pitch over {hard.guard_contact_pitch} nm")
+    share = (x2 - x1) // columns
+    straps = []
+    for column in range(columns):
+        centre = x1 + share * column + share // 2
+        centre -= centre % 5
+        cx = centre - ctx.cont // 2
+        if straps and cx - straps[-1][1] < ctx.metal_space:
+            raise UbrikError(f"{cell.name}: {columns} contact columns leave their straps closer than M1.b")
+        if cx - x1 < ctx.cont_enclosure or x2 - (cx + ctx.cont) < ctx.cont_enclosure:
+            raise UbrikError(f"{cell.name}: a contact column of the guard tap breaks Cnt.c")
+        for bottom in bottoms:
+            cell.add(contact, cx, bottom, cx + ctx.cont, bottom + ctx.cont, net)
 
-    # Metal1 strap to the rail; Metal1 needs no side enclosure of a contact, only an endcap, so the strap is one contact wide
-    mx1, mx2 = cx, cx + ctx.cont
-    if polarity == "p":
-        cell.add("metal1", mx1, 0, mx2, bottoms[-1] + ctx.cont + ctx.metal_end, net)
-    else:
-        cell.add("metal1", mx1, bottoms[0] - ctx.metal_end, mx2, row.height, net)
-    return (mx1, mx2)
+        # Metal1 strap to the rail; Metal1 needs no side enclosure of a contact, only an endcap, so the strap is one contact wide
+        mx1, mx2 = cx, cx + ctx.cont
+        if polarity == "p":
+            cell.add("metal1", mx1, 0, mx2, bottoms[-1] + ctx.cont + ctx.metal_end, net)
+        else:
+            cell.add("metal1", mx1, bottoms[0] - ctx.metal_end, mx2, row.height, net)
+        straps.append((mx1, mx2))
+    return straps[0] if columns == 1 else straps

@@ -28,6 +28,9 @@ def write_tcl(cell, path):
     for shape in cell.boxes:
         lines.append(box(shape.x1, shape.y1, shape.x2, shape.y2))
         lines.append(f"paint {shape.layer}")
+    for layer, shape in cell.gds_only:
+        # Magic has no type for this layer alone, so the GDS step adds the shape afterwards
+        lines.append(f"# gds {layer} {um(shape.x1)} {um(shape.y1)} {um(shape.x2)} {um(shape.y2)}")
     for label in cell.labels:
         if label.layer == "text":
             # Magic has no type for the kit's TEXT layer, so the GDS step adds these afterwards
@@ -167,7 +170,7 @@ def run_magic(script, gds, log):
             raise UbrikError(f"{script}: Magic exited with {result.returncode} (log {log})")
         if not scratch.is_file() or scratch.stat().st_size == 0:
             raise UbrikError(f"{script}: Magic wrote no GDS (log {log})")
-        add_texts(script, scratch)
+        add_gds_only(script, scratch)
         scratch.replace(gds)
     finally:
         scratch.unlink(missing_ok=True)
@@ -175,19 +178,33 @@ def run_magic(script, gds, log):
 
 
 TEXT_LINE = re.compile(r"^# text (\S+) (-?[0-9.]+) (-?[0-9.]+)$")
+SHAPE_LINE = re.compile(r"^# gds (\S+) (-?[0-9.]+) (-?[0-9.]+) (-?[0-9.]+) (-?[0-9.]+)$")
 TEXT_LAYER = (63, 0)
+GDS_ONLY_LAYERS = {"pSD": (14, 0)}
 
 
-def add_texts(script, gds):
-    """Put the script's TEXT-layer labels (the tap's sub!) into the GDS that Magic wrote."""
-    texts = []
+def add_gds_only(script, gds):
+    """Put the script's TEXT-layer labels (the tap's sub!) and the shapes that Magic has no type
+    for (a filler's pSD) into the GDS that Magic wrote."""
+    texts, shapes = [], []
     for number, line in enumerate(Path(script).read_text().splitlines(), 1):
         if line.startswith("# text"):
             match = TEXT_LINE.match(line)
             if not match:
                 raise UbrikError(f"{script}:{number}: can't read the text line")
             texts.append((match.group(1), float(match.group(2)), float(match.group(3))))
-    if not texts:
+        elif line.startswith("# gds"):
+            match = SHAPE_LINE.match(line)
+            if not match:
+                raise UbrikError(f"{script}:{number}: can't read the GDS shape line")
+            if match.group(1) not in GDS_ONLY_LAYERS:
+                raise UbrikError(f"{script}:{number}: no GDS layer {match.group(1)} is known to the GDS step "
+                                 f"(known: {', '.join(GDS_ONLY_LAYERS)})")
+            x1, y1, x2, y2 = (float(match.group(index)) for index in range(2, 6))
+            if x2 <= x1 or y2 <= y1:
+                raise UbrikError(f"{script}:{number}: the {match.group(1)} shape is empty")
+            shapes.append((GDS_ONLY_LAYERS[match.group(1)], (x1, y1, x2, y2)))
+    if not texts and not shapes:
         return
     import klayout.db as db
     layout = db.Layout()
@@ -198,4 +215,6 @@ def add_texts(script, gds):
     layer = layout.layer(*TEXT_LAYER)
     for text, x, y in texts:
         tops[0].shapes(layer).insert(db.DText(text, db.DTrans(x, y)))
+    for number, corners in shapes:
+        tops[0].shapes(layout.layer(*number)).insert(db.DBox(*corners))
     layout.write(str(gds))

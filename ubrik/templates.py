@@ -1,29 +1,53 @@
-"""Cells without a transistor chain: the tap and the decap, drawn from the rule table."""
+"""Cells without a transistor chain: the taps, the filler and the decap, drawn from the rule table."""
 
 from ubrik.errors import UbrikError
-from ubrik.layout import Label, contact_column, frame, guard_tap
+from ubrik.layout import Box, Label, contact_column, frame, guard_tap
 
 
 def tap_gr(ctx, name, sites=2):
-    """Well and substrate tap whose guard taps span the whole device band of each well."""
+    """Well and substrate tap whose guard taps span the whole device band of each well.
+
+    Past two sites the guard taps take one contact column for every two sites.
+    """
     if sites < 2:
         raise UbrikError(f"{name}: a guard-ring tap needs at least two sites")
     cell = frame(ctx, name, sites, substrate="ptap")
     cell.cell_class = "CORE WELLTAP"
     edge = ctx.row.keep_out
     x1, x2 = edge, cell.width - edge
-    guard_tap(ctx, cell, x1, x2, "p", ctx.ptap_guard_top, substrate="ptap")
-    guard_tap(ctx, cell, x1, x2, "n", ctx.ntap_guard_bottom)
+    columns = sites // 2
+    guard_tap(ctx, cell, x1, x2, "p", ctx.ptap_guard_top, substrate="ptap", columns=columns)
+    guard_tap(ctx, cell, x1, x2, "n", ctx.ntap_guard_bottom, columns=columns)
+    tie_texts(ctx, cell, (ctx.row.tie_half, ctx.ptap_guard_top), (ctx.ntap_guard_bottom, cell.height - ctx.row.tie_half))
+    return cell
 
-    # The kit's LVS deck takes a ptap1 only under a sub! text and an ntap1 only in an NWell
-    # that holds a well text, so each guard tap carries its text.
+
+def fill(ctx, name, sites=1):
+    """Filler that ties the wells through its rail strips only and covers the pMOS band with pSD.
+
+    The kit's cells run pSD past their side edges, so a narrow gap between two of them needs pSD
+    across it. The band's pSD starts where a pMOS's grown pSD would (pSD.i below the band), ends
+    pSD.d1 below the well strip, and runs pSD.c1 past the sides, as the substrate strip's does.
+    """
+    cell = frame(ctx, name, sites, substrate="ptap")
+    cell.cell_class = "CORE SPACER"
+    row, rules = ctx.row, ctx.rules
+    side = rules.nm("pSD.c1")
+    bottom = ctx.bands.pmos_bottom - rules.nm("pSD.i")
+    top = row.height - row.tie_half - rules.nm("pSD.d1")
+    cell.gds_only.append(("pSD", Box("pSD", -side, bottom, cell.width + side, top)))
+    tie_texts(ctx, cell, (-row.tie_half, row.tie_half), (row.height - row.tie_half, row.height + row.tie_half))
+    return cell
+
+
+def tie_texts(ctx, cell, substrate, well):
+    """The kit's LVS deck takes a ptap1 only under a sub! text and an ntap1 only in an NWell that
+    holds a well text, so each tie carries its text, centred in x and in the given y span."""
     x = cell.width // 2
-    for text, low, high in (("sub!", ctx.row.tie_half, ctx.ptap_guard_top),
-                            ("well", ctx.ntap_guard_bottom, cell.height - ctx.row.tie_half)):
+    for text, (low, high) in (("sub!", substrate), ("well", well)):
         y = (low + high) // 2
         y -= y % 5
         cell.labels.append(Label(text, "text", (x, y, x, y)))
-    return cell
 
 
 def mos_caps(subckt):

@@ -5,7 +5,7 @@ make          # installs the ubrik package into build/venv, builds every listed 
               # and characterises it
 make check    # runs the tests, rebuilds and re-characterises everything as make does, and runs
               # the sign-off (signoff run signoff/ubrik.toml), the pin access count, the kit's LVS
-              # of the tap cell and the hardening check on the fresh views
+              # of the tap cells and the hardening check on the fresh views
 ```
 
 UBRIK is a library of radiation-hardened infrastructure cells for IHP SG13G2 rows. The cells
@@ -77,9 +77,12 @@ and `ubrik pairing CDL...` prints the thesis's pairing rule beside the exact mod
 Cells without logic get DC benches instead of a logic comparison. `ubrik decap` (`make decap`)
 computes the decap's datasheet capacitance from large devices and its drawn gate areas, and
 simulates it beside the kit's decap (`doc/datasheets/ub_decap_4.rst`). `ubrik kitlvs GDS CDL
---cell NAME` (`make kitlvs`) runs the kit's KLayout LVS deck on the tap cell against a schematic
-that holds its `ptap1` and `ntap1`, which `signoff` does not judge (`doc/datasheets/ub_tap_gr.rst`).
+--cell NAME` (`make kitlvs`) runs the kit's KLayout LVS deck on the tap cell and the three
+filltaps, each against a schematic that holds its `ptap1` and `ntap1`, which `signoff` does not
+judge (`doc/datasheets/ub_tap_gr.rst`).
 
 `ubrik harden GDS` checks the hardening rules HR_NP, HR_TAP and HR_GR of `rules/hardening.toml`
 on one cell or, with `--scope block`, on a placed row or block (`doc/hardening.rst`). `make harden`
-runs it on every cell and on a tap row of kit cells between `ub_tap_gr`, and fails on a violation.
+runs it on every cell, on a tap row of kit cells between `ub_tap_gr`, and on a longer row of kit
+cells with `ub_filltap_4` in its middle, and fails on a violation. The same longer row without
+the filltap must fail HR_TAP, and the target fails if it doesn't.

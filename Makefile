@@ -62,6 +62,7 @@ views: layout
 test: build/.installed
 	$(PYTHON) -m pytest -q
 
+# Its routed check reads the block, which `make block` builds; make check runs that first.
 signoff: all
 	signoff run signoff/ubrik.toml
 
@@ -105,7 +106,45 @@ harden: build/.installed
 	else echo "far_row must fail HR_TAP on a distance, but exited with $$code"; status=1; fi; \
 	exit $$status
 
-check: test signoff access kitlvs harden
+# Every step runs even after one fails, and each prints its time; the target fails if any failed.
+# The block comes before the sign-off, whose routed check reads it.
+CHECK_STEPS = test all block signoff access kitlvs harden block-access harden-block
+check: build/.installed
+	@status=0; \
+	for step in $(CHECK_STEPS); do start=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$step || { status=1; echo "check: $$step failed"; }; \
+	    echo "check: $$step took $$(( $$(date +%s) - start )) s"; done; \
+	exit $$status
 
 clean:
 	rm -rf build
+
+# The routed block of kit logic that holds every row cell, by the OpenROAD flow scripts into
+# build/block, from the committed LEF and Liberty and the GDS that `make` built. Every run starts
+# afresh. The flow times the tt corner, so its setup slack at ss is reported after it.
+NUM_CORES ?= $(shell nproc)
+BLOCK_RESULTS := build/block/results/ihp-sg13g2/ub_readout/base
+BLOCK_SS_LIBS = $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_slow_1p08V_125C.lib lib/ubrik_ss_1p08V_125C.lib
+
+# Yosys's abc hangs on a long TMPDIR where TERM is unset or dumb, so the flow gets TMPDIR=/tmp.
+.PHONY: block
+block: build/.installed
+	@test -n "$(FLOW_HOME)" || { echo "block: FLOW_HOME names no OpenROAD flow scripts"; exit 1; }
+	rm -rf build/block
+	$(PYTHON) flow/block/row_cells.py signoff/ubrik.toml --verilog build/block/ub_spares.v
+	TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk \
+	    WORK_HOME=$(CURDIR)/build/block NUM_CORES=$(NUM_CORES)
+	UB_RESULTS=$(BLOCK_RESULTS) UB_SS_LIBS="$(BLOCK_SS_LIBS)" \
+	    openroad -exit -no_init -no_splash flow/block/timing_ss.tcl
+
+# On-grid Via1 landings of every signal pin placed in the routed block, on the block's own tracks
+.PHONY: block-access
+block-access: build/.installed
+	$(UBRIK) block-access $(BLOCK_RESULTS)/6_final.def
+
+# The hardening rules on the routed block, counting every guard tap and, on a second HR_TAP line,
+# ub_tap_gr's alone; either line failing fails the target. It is kept out of make harden, which
+# the hardening faults run in a copy of the project.
+.PHONY: harden-block
+harden-block: build/.installed
+	$(UBRIK) harden $(BLOCK_RESULTS)/6_final.gds --scope block --taps-from ub_tap_gr

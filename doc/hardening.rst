@@ -122,9 +122,9 @@ more kit cells and an end ``ub_tap_gr`` with no fillers and no partner row. It p
 Without its middle tap, buf_8's Activ lies 10.005 um from the nearest guard tap and the row fails,
 while a twin with the last tap 10 nm closer passes at exactly 10.000 um. The test works both
 figures out from the cells' Activ on its own. With a cell that holds only guard taps in place of
-the middle tap, the row passes, and fails with ``--taps-from ub_tap_gr``. The ``[[fault]]``
-entries ``np_spacing_one_step`` and ``tap_distance_just_past`` plant the two failing cases in a
-copy of the project, where ``make harden`` must fail. These figures come from
+the middle tap, the row passes, and with ``--taps-from ub_tap_gr`` its second HR_TAP line fails.
+The ``[[fault]]`` entries ``np_spacing_one_step`` and ``tap_distance_just_past`` plant the two
+failing cases in a copy of the project, where ``make harden`` must fail. These figures come from
 ``tests/test_harden.py`` and ``make harden`` on the commit that added this section.
 
 The far row (``far_row.py``) shows what the filltaps are for. It places kit inverters, NOR and
@@ -154,10 +154,103 @@ only.
 
 ``--scope block`` checks a placed row or block: HR_NP and HR_GR on each ``ub_`` cell placed in
 it, in its own coordinates, and HR_TAP on every transistor of the flattened layout, kit cells
-included. ``--taps-from CELL`` counts for HR_TAP only the guard taps that lie in instances of the
-named cells, so that a block can be checked a second time with ``ub_tap_gr``'s taps alone and the
-fillers' taps left out.
+included. ``--taps-from CELL`` judges HR_TAP a second time in the same run, counting only the
+guard taps that lie in instances of the named cells (see Block scope below).
 
 ``make harden`` runs the check on every cell of the library and, in block scope, on a tap row of
 kit cells between three ``ub_tap_gr`` (``tests/cases/harden/tap_row.toml``) and on the far row
 with and without its filltap, and ``make check`` runs it in CI.
+
+Block scope
+-----------
+
+A routed block holds thousands of transistors, and with the filltaps as its only fillers nearly
+every gap holds guard taps as well. Measuring each transistor against every guard tap of its well
+makes the run time grow much faster than the block, so the check files the guard taps first.
+Every ptap guard tap goes to the substrate stripe that holds its centre, every ntap guard tap to
+the NWell polygon that holds its centre, and within its well each is filed under the 5 um squares
+that it covers. For a transistor's Activ rectangle the check takes the guard taps of the squares
+around it, widening the search until it finds one. The least distance from any of them to the
+rectangle's farthest corner bounds the distance of every point of the rectangle to its nearest
+guard tap, so a guard tap of the well that lies farther than that bound from the whole rectangle
+can never be the nearest one. The branch and bound then runs on the guard taps within the bound
+only, and finds the same farthest point and distance that a search over every guard tap of the
+well would find. ``tests/test_harden_geometry.py`` compares the two on 150 random cases, and
+checks that a guard tap in another stripe, outside an L-shaped NWell or far along the row is
+never counted. Contacts are filed the same way in 1 um squares, so every tie piece finds its own
+contacts among its neighbours. The layout is read once for both guard sets.
+
+Review row R1 asks for HR_TAP on the routed block counting only ``ub_tap_gr``'s guard taps, so
+that the block keeps the rule even where the fillers' guard taps would be left out. With
+``--taps-from ub_tap_gr`` the report prints that figure on a second HR_TAP line, below the one
+that counts every guard tap, and either line failing fails the run. The verdict names the second
+line ``HR_TAP from ub_tap_gr``. Here it is on the test's filled block, four flipped rows of
+24.96 um with ``ub_tap_gr`` at the row ends only and filltaps between the kit cells:
+
+.. code-block:: text
+
+   $ ubrik harden filled_block.gds --scope block --taps-from ub_tap_gr
+   HR_NP   pass  least 1.000 um (min 1.00) at (1.725, 1.680) in ub_spare_aoi21
+   HR_TAP  pass  farthest 4.858 um (max 10.00) at (19.330, 6.270) in sg13g2_o21ai_1
+   HR_TAP  FAIL  guard taps of ub_tap_gr only: farthest 11.710 um (max 10.00) at (12.480, 13.680) in sg13g2_and2_1
+   HR_GR   pass  largest edge gap 0.190 um (max 0.50) at (2.880, 2.810) in ub_decap_4
+   harden: FAIL (HR_TAP from ub_tap_gr)
+
+The second line counts a subset of the guard taps, so its figure is never below the first. The
+tests check that on every block and row case. Both figures of the filled block agree to 5 nm
+with the measure that grows the guard taps by a disc. Two stacks of four rows, with the end taps
+0.43 um past the last kit cell in two rows and 0.44 um in the other two, report 10.010 um in the
+rows with the wider gap, in either order.
+
+The routed block is not checked by ``make harden``. The sign-off's faults run ``make harden`` in
+a copy of the project, with and without each planted fault, and that copy has no routed block.
+The block's check therefore belongs to a target of its own that runs after ``make block``:
+
+.. code-block:: text
+
+   $ ubrik harden build/block/results/ihp-sg13g2/ub_readout/base/6_final.gds --scope block --taps-from ub_tap_gr
+
+Run time
+~~~~~~~~
+
+``tests/cases/harden/block.py`` writes a block of kit logic for the timing. Its rows are flipped
+in turn as a placer places them, so neighbouring rows share a rail, and every row holds
+``ub_tap_gr`` at its ends and every 20 um, half a step along in odd rows, with a filltap after
+every second kit cell and filltaps closing every stretch. The two synthetic blocks and the routed
+block that ``make block`` built for the block page (4.731 um with either guard set) were checked
+with both guard sets, on one core of an 8-core machine. The check before binning (commit
+1af43ab) needed one run for each guard set, and its times below are the sums of both runs:
+
+.. code-block:: text
+
+   $ build/venv/bin/python tests/cases/harden/block.py /tmp/block_3k.gds --rows 41 --width 155.04
+   $ build/venv/bin/python tests/cases/harden/block.py /tmp/block_9k.gds --rows 70 --width 269.76
+   $ time build/venv/bin/python -m ubrik.cli harden /tmp/block_3k.gds --scope block --taps-from ub_tap_gr
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 26 26
+
+   * - Layout
+     - Cells
+     - Before binning (two runs)
+     - Binned (one run)
+   * - ``block_3k`` (41 rows of 155.04 um)
+     - 3,256
+     - 69.2 s (47.7 + 21.5)
+     - 5.5 s
+   * - ``block_9k`` (70 rows of 269.76 um)
+     - 9,660
+     - 357.1 s (244.0 + 113.1)
+     - 15.2 s
+   * - routed block, ``6_final.gds``
+     - 2,927
+     - 146.7 s (118.1 + 28.6)
+     - 6.5 s
+
+Between the two synthetic blocks the run time grew as n^1.51 before binning and grows as n^0.93
+now, which is linear within the scatter of the runs. The machine's speed drifted by up to a third
+over the session, so the binned times of the synthetic blocks are medians of five runs that
+alternated between the two. The routed block's time is the slowest of three runs, and its cell
+count leaves out the 5,832 via instances of its GDS. Every figure and place that the check
+printed before binning is unchanged, on these blocks as on every case of ``tests/test_harden.py``.

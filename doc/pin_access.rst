@@ -89,3 +89,64 @@ seven, and its 0.71 um height holds at most one Metal1 track at a 0.48 um pitch.
 figure is therefore informational, and ``ubrik access --tracks platform`` exits with 0 whatever it
 counts. The bar of two applies on the technology LEF's tracks, which the block and users' flows
 take from ``flow/tracks.tcl``.
+
+The block's count
+-----------------
+
+A cell's count from its LEF holds in a block only if the block keeps the kit's tracks and places
+the cell on the site grid. ``ubrik block-access`` checks this on the routed block. It reads the
+flow's ``6_final.def``, takes the Metal2 and Metal1 tracks from the DEF's ``TRACKS`` patterns,
+and counts every signal pin of every placed instance with the definition above, after moving the
+master's pin shapes to the instance's placement and orientation. A landing is counted only between
+the first and the last track of a pattern. Masters named ``ub_`` come from ``lef/<cell>.lef`` and
+the rest from the kit's cell LEF. For every ``ub_`` pin the block's count is set beside the count
+of ``ubrik access`` on the cell's own LEF, on the technology LEF's tracks.
+
+.. code-block:: sh
+
+   ubrik block-access build/block/results/ihp-sg13g2/ub_readout/base/6_final.def
+
+The command reads the DEF rather than the ``.odb`` database because the package imports nothing
+outside the standard library but ``klayout.db``, and only OpenROAD reads an ``.odb``. The flow's
+final stage writes the DEF from the same database in the same step, and a DEF is text, so the
+tests are small hand-counted DEFs that need no OpenROAD. One test still has OpenROAD write a DEF
+of both rows to keep the reader honest about the writer's format.
+
+==============================================  ===========================
+Finding                                         Verdict
+==============================================  ===========================
+``ub_`` pin with 2 or more, equal to its LEF    pass
+``ub_`` pin with fewer than 2                   fail
+``ub_`` pin that differs from its LEF count     fail
+kit pin with fewer than 2                       listed, outside the library
+==============================================  ===========================
+
+The command also fails, with the file and line, on a DEF it can't read or that ends before
+``END DESIGN``, on a ``COMPONENTS`` count that doesn't match its entries, on a missing Metal2
+``X`` or Metal1 ``Y`` track pattern or a second one, on an unplaced instance, on one turned by 90
+degrees (``E``, ``W``, ``FE``, ``FW``), and on a master that no LEF holds. Power and ground pins
+are not counted.
+
+A disagreement on a pin that still has two landings fails as well. On the kit's tracks every
+on-grid placement gives the LEF count, so a different count means an instance off the site grid,
+a row off the Metal1 grid, or tracks that are not the kit's, and the next cell may not be as lucky.
+The miss list names every short pin with its instance, and the closing line names the first ten
+failures.
+
+On the routed read-out channel (the first ``make block`` run on 1af43ab with the block's files
+added) the command took 0.9 s for 2,927 placed instances, 761 of them with signal pins.
+
+======================================  =====
+Signal pins                             Count
+======================================  =====
+``ub_`` pins, all agreeing, least 2     8
+kit pins                                2,556
+kit pins with 1 landing                 1,532
+kit pins with none                      143
+======================================  =====
+
+The eight ``ub_`` pins are those of ``ub_spare_nand2`` (N row), ``ub_spare_aoi21`` (FS row) and
+``ub_tielo``. The kit's short pins belong to 101 of the 133 pins of the kit cells that synthesis
+used. Every instance of a kit master has the same count, as the tracks predict. Detailed routing
+in the same run ended at 0 violations and reported no pin without an access point, so the router
+reaches the 143 pins with no landing away from the track crossings.

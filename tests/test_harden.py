@@ -37,18 +37,29 @@ cells = load("cells")
 
 # running the check
 
+NAMED = re.compile(r"guard taps of (.+) only: ")
+
+
 class Report:
+    """The lines of one run, keyed by rule, and "HR_TAP from CELLS" for the line of --taps-from."""
+
     def __init__(self, code, out, err):
         self.code, self.out, self.err = code, out, err
         lines = [line for line in out.splitlines() if line.strip()]
-        assert len(lines) == 4, out + err
-        assert [line.split()[0] for line in lines[:3]] == RULE_NAMES, out
-        self.lines = {line.split()[0]: line for line in lines[:3]}
+        assert len(lines) in (4, 5), out + err
+        self.lines = {}
+        for line in lines[:-1]:
+            rule, _, text = line.split(maxsplit=2)
+            named = NAMED.match(text)
+            self.lines[f"{rule} from {named.group(1)}" if named else rule] = line
+        keys = list(self.lines)
+        assert [key for key in keys if " from " not in key] == RULE_NAMES, out
+        assert len(keys) == 3 or (keys[2].startswith("HR_TAP from ") and lines[2].startswith("HR_TAP ")), out
         self.status = {name: line.split()[1] for name, line in self.lines.items()}
         assert set(self.status.values()) <= WORDS, out
-        self.verdict = lines[3]
+        self.verdict = lines[-1]
 
-        failed = [name for name in RULE_NAMES if self.status[name] == "FAIL"]
+        failed = [name for name in keys if self.status[name] == "FAIL"]
         if failed:
             assert self.verdict == f"harden: FAIL ({', '.join(failed)})" and code == 1, out
         else:
@@ -78,7 +89,7 @@ def refused(capsys, gds, *options):
 
 def only_failure(report, rule):
     assert report.status[rule] == "FAIL", report.out
-    assert all(report.status[other] != "FAIL" for other in RULE_NAMES if other != rule), report.out
+    assert all(status != "FAIL" for other, status in report.status.items() if other != rule), report.out
 
 
 # cases
@@ -365,13 +376,17 @@ def test_taps_from_named_cells_only(built, capsys, guard_row):
     farthest = expected_farthest(entries, built[0], taps_from={"ub_tap_gr"})
     assert farthest > 10.0
     report = harden(capsys, gds, "--scope", "block", "--taps-from", "ub_tap_gr")
-    only_failure(report, "HR_TAP")
-    assert report.figure("HR_TAP", f"farthest {farthest:.3f} um"), report.out
+    only_failure(report, "HR_TAP from ub_tap_gr")
+    assert report.figure("HR_TAP from ub_tap_gr", f"farthest {farthest:.3f} um"), report.out
+    assert report.status["HR_TAP"] == "pass", report.out
+    assert report.verdict == "harden: FAIL (HR_TAP from ub_tap_gr)", report.out
 
 
 def test_taps_from_both_cells(capsys, guard_row):
     report = harden(capsys, guard_row[1], "--scope", "block", "--taps-from", "ub_tap_gr", "--taps-from", "guard_only")
     assert report.passes(), report.out
+    assert report.status["HR_TAP from ub_tap_gr, guard_only"] == "pass", report.out
+    assert report.lines["HR_TAP"].split(" at ")[1] == report.lines["HR_TAP from ub_tap_gr, guard_only"].split(" at ")[1]
 
 
 # inputs that must be refused
@@ -680,15 +695,23 @@ def farthest_nm(devices, guards):
     return high
 
 
-def measured_farthest(gds):
+def measured_farthest(gds, taps_from=None):
     """HR_TAP's farthest distance in um, from the row's own shapes with klayout.db alone.
 
     Each well is one connected region, an NWell polygon or a piece of the substrate around them,
-    and its transistors are measured against the guard taps inside it only.
+    and its transistors are measured against the guard taps inside it only. With taps_from, only
+    the guard taps within the outline of an instance of those cells count.
     """
     layers = row_layers(gds)
     activ, psd, nwell, gatpoly = layers["activ"], layers["psd"], layers["nwell"].merged(), layers["gatpoly"]
     guards = guard_taps(layers)
+    if taps_from is not None:
+        layout = layers["layout"]
+        index = layout.find_layer(189, 4)
+        areas = [instance.bbox_per_layer(index) for instance in layout.top_cell().each_inst()
+                 if instance.cell.name in taps_from]
+        guards = [(kind, box) for kind, box in guards if any(area.contains(box.p1) and area.contains(box.p2)
+                                                              for area in areas)]
     substrate = db.Region(layers["boundary"].bbox().enlarged(db.Vector(1000, 1000))) - nwell
     wells = [("ntap", polygon, ((activ & psd) & nwell).interacting(gatpoly)) for polygon in nwell.each()] + \
             [("ptap", polygon, ((activ - psd) - nwell).interacting(gatpoly)) for polygon in substrate.each()]
@@ -792,3 +815,114 @@ def test_far_row_needs_the_tap_limit(built, tmp_path, text):
         rules.write_text(text)
     with pytest.raises(far_row.rows.RowError, match="HR_TAP max"):
         far_row.entries(built[0], rules=rules)
+
+
+# HR_TAP on blocks of flipped rows
+
+block = load("block")
+ROW_HEIGHT_NM = round(tomllib.loads(ROW_SPEC.read_text())["site"]["height"] * 1000)
+SMALL_LOGIC = [name for name in block.LOGIC if name != "sg13g2_dfrbp_1"]
+
+
+def named_farthest(report, cells="ub_tap_gr"):
+    match = re.search(r"farthest (\d+\.\d+) um", report.lines[f"HR_TAP from {cells}"])
+    assert match, report.out
+    return float(match.group(1))
+
+
+def printed_y(report, key="HR_TAP"):
+    match = re.search(r"at \(\d+\.\d+, (\d+\.\d+)\)", report.lines[key])
+    assert match, report.out
+    return round(float(match.group(1)) * 1000)
+
+
+@pytest.fixture(scope="module")
+def filled_block(built):
+    """Four rows with ub_tap_gr at their ends only and filltaps between the kit cells."""
+    folder = built[0]
+    made = block.block_rows(4, 24.96, 0, folder, logic=SMALL_LOGIC)
+    gds = folder / "filled_block.gds"
+    rows.place_rows(made, gds, folder, top="filled_block")
+    return made, gds
+
+
+def test_filled_block_is_flipped_and_shares_rails(filled_block):
+    made, gds = filled_block
+    layers = row_layers(gds)
+    top = layers["layout"].top_cell()
+    for instance in top.each_inst():
+        bottom = instance.bbox_per_layer(layers["layout"].find_layer(189, 4)).bottom
+        number, rest = divmod(bottom, ROW_HEIGHT_NM)
+        assert rest == 0 and instance.trans.is_mirror() == (number % 2 == 1), (instance.cell.name, bottom)
+    assert layers["nwell"].merged().count() == len(made) // 2
+    assert {entries[0] for entries in made} == {entries[-1] for entries in made} == {"ub_tap_gr"}
+    assert all(entry.startswith(("sg13g2_", "ub_")) for entries in made for entry in entries)
+
+
+def test_block_passes_with_every_guard_tap_and_fails_on_the_taps_alone(built, capsys, filled_block):
+    gds = filled_block[1]
+    report = harden(capsys, gds, "--scope", "block", "--taps-from", "ub_tap_gr")
+    only_failure(report, "HR_TAP from ub_tap_gr")
+    assert report.status["HR_TAP"] == "pass" and report.verdict == "harden: FAIL (HR_TAP from ub_tap_gr)", report.out
+    assert abs(printed_farthest(report) - measured_farthest(gds)) <= 0.005, report.out
+    assert abs(named_farthest(report) - measured_farthest(gds, {"ub_tap_gr"})) <= 0.005, report.out
+    assert named_farthest(report) > hardening_rules()["HR_TAP"]["max"] >= printed_farthest(report)
+
+
+def test_block_without_taps_from_prints_one_tap_line(capsys, filled_block):
+    report = harden(capsys, filled_block[1], "--scope", "block")
+    assert report.passes() and list(report.lines) == RULE_NAMES, report.out
+
+
+def stack(tap_rows, gaps):
+    """Four rows of the tap row without its middle tap, the end tap of rows 0-1 after gaps[0] and of rows 2-3
+    after gaps[1]. Rows 0 and 1 share an NWell, rows 2 and 3 another, and rows 1 and 2 a substrate stripe."""
+    span = tap_rows["without"][:-2]
+    return [span + [{"gap": gap}, "ub_tap_gr"] for gap in (gaps[0], gaps[0], gaps[1], gaps[1])]
+
+
+@pytest.mark.parametrize("gaps", [(0.43, 0.44), (0.44, 0.43)])
+def test_block_reports_the_farthest_across_rows_in_both_orders(built, capsys, tap_rows, gaps):
+    folder = built[0]
+    gds = folder / f"stack_{gaps[0]}_{gaps[1]}.gds"
+    rows.place_rows(stack(tap_rows, gaps), gds, folder, top="stack")
+    report = harden(capsys, gds, "--scope", "block")
+    only_failure(report, "HR_TAP")
+    assert report.figure("HR_TAP", "farthest 10.010 um"), report.out
+    assert measured_farthest(gds) == pytest.approx(10.010, abs=0.002)
+    far_rows_from = 0 if gaps[0] > gaps[1] else 2
+    assert far_rows_from * ROW_HEIGHT_NM <= printed_y(report) <= (far_rows_from + 2) * ROW_HEIGHT_NM, report.out
+
+
+@pytest.mark.parametrize("case", ["filled_block", "stack", "guard_row", "tap_row", "far_row", "far_row_filltap"])
+def test_taps_alone_are_never_nearer_than_every_guard_tap(built, capsys, tap_rows, filled_block, guard_row,
+                                                          far_rows, case):
+    folder = built[0]
+    if case == "stack":
+        gds = folder / "stack_never_nearer.gds"
+        rows.place_rows(stack(tap_rows, (0.43, 0.44)), gds, folder, top="stack")
+    else:
+        gds = {"filled_block": filled_block[1], "guard_row": guard_row[1],
+               "tap_row": row_gds(built, tap_rows["full"], "tap_row_never_nearer"),
+               "far_row": far_rows[2]["open"][0], "far_row_filltap": far_rows[2]["filled"][0]}[case]
+    report = harden(capsys, gds, "--scope", "block", "--taps-from", "ub_tap_gr")
+    assert named_farthest(report) >= printed_farthest(report), report.out
+
+
+@pytest.mark.parametrize("count, width, distance", [(2, 0.96, 20), (2, 30.5, 20), (0, 24.96, 20), (2, 24.96, 0.48)])
+def test_block_script_refuses_a_row_it_cant_fill(built, tmp_path, capsys, count, width, distance):
+    assert block.main([str(tmp_path / "block.gds"), "--rows", str(count), "--width", str(width),
+                       "--tap-distance", str(distance), "--gds-dir", str(built[0])]) == 1
+    assert capsys.readouterr().err.startswith("block: ")
+    assert not (tmp_path / "block.gds").exists()
+
+
+def test_stacked_rows_take_one_height(built, tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.create_cell("tall").shapes(layout.layer(189, 4)).insert(db.Box(0, 0, 960, 2 * ROW_HEIGHT_NM))
+    layout.write(str(tmp_path / "tall.gds"))
+    shutil.copy(built[1]["ub_tap_gr"], tmp_path / "ub_tap_gr.gds")
+    with pytest.raises(rows.RowError, match="high"):
+        rows.place_rows([["ub_tap_gr"], ["tall"]], tmp_path / "rows.gds", tmp_path)
+    rows.place_row(["ub_tap_gr", "tall"], tmp_path / "row.gds", tmp_path)

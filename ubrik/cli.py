@@ -36,6 +36,14 @@ def main(argv=None):
     access.add_argument("--tracks", choices=["kit", "platform"], default="kit",
                         help="the technology LEF's tracks, or the flow platform's make_tracks.tcl")
 
+    block_access = commands.add_parser("block-access",
+                                       help="on-grid Via1 access points of every placed signal pin of a routed DEF")
+    block_access.add_argument("def_file", metavar="DEF")
+    block_access.add_argument("--lef-dir", help="where each ub_ master's LEF is, as <cell>.lef (default lef)")
+    block_access.add_argument("--kit-lef", action="append", metavar="LEF",
+                              help="LEF of the other masters (may be repeated, default the kit's cell LEF)")
+    block_access.add_argument("--tech-lef", help="technology LEF (default the kit's)")
+
     pairing = commands.add_parser("pairing", help="the thesis's pairing rule beside the exact mode, row by row")
     pairing.add_argument("cdls", nargs="+", metavar="CDL")
     pairing.add_argument("--subckt", action="append", help="only these subcircuits (may be repeated)")
@@ -78,7 +86,8 @@ def main(argv=None):
     harden.add_argument("--scope", choices=["cell", "block"], default="cell",
                         help="one library cell, or a placed row or block")
     harden.add_argument("--taps-from", action="append", metavar="CELL",
-                        help="for HR_TAP, count only the guard taps in these cells (may be repeated)")
+                        help="judge HR_TAP a second time, on a line of its own, counting only the guard taps "
+                             "in these cells (may be repeated)")
     harden.add_argument("--rules", help="hardening rules (default rules/hardening.toml)")
     harden.add_argument("--library", help="cell list that gives each cell's LEF class, for the guard taps of "
                                           "tap and filler cells in cell scope (default cells/library.toml)")
@@ -115,6 +124,9 @@ def main(argv=None):
         if args.command == "access":
             from ubrik.access import access_command
             return access_command(args)
+        if args.command == "block-access":
+            from ubrik.blockaccess import block_access_command
+            return block_access_command(args)
         from ubrik.build import build_command, magic_command, lef_command
         return {"build": build_command, "magic": magic_command, "lef": lef_command}[args.command](args)
     except Exception as error:

@@ -3,10 +3,14 @@
 Every length is an integer number of nanometres, and every distance is compared squared, so a
 case on a limit and one 5 nm step past it can't trade places by rounding. HR_TAP takes the
 farthest 5 nm grid point of each transistor's Activ from the guard taps of its own well, found by
-branch and bound with an exact bound (the distance to a rectangle is largest at a corner).
+branch and bound with an exact bound (the distance to a rectangle is largest at a corner). Guard
+taps are filed by well and position, so a block's run time grows with its size, not its square.
 """
 
+import bisect
+import itertools
 import math
+from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -20,6 +24,8 @@ from ubrik.rules import Hardening, Row, um
 ACTIV, GATPOLY, PSD, NWELL, CONT, BOUNDARY = (1, 0), (5, 0), (14, 0), (31, 0), (6, 0), (189, 4)
 NEEDED = {"Activ": ACTIV, "pSD": PSD, "NWell": NWELL, "Cont": CONT, "prBoundary": BOUNDARY}
 GRID = 5
+BIN = 5000                  # nm, side of the squares that guard taps are filed under
+CONTACT_BIN = 1000          # nm, the same for contacts, which lie far denser
 RULES = ("HR_NP", "HR_TAP", "HR_GR")
 
 
@@ -28,6 +34,7 @@ class Finding:
     rule: str
     status: str             # "pass", "FAIL" or "n/a"
     text: str
+    label: str = None       # the rule and its guard set, where a rule is judged twice
 
 
 def _place(x, y):
@@ -63,15 +70,16 @@ def _boxes(region):
     return boxes
 
 
+def _region(boxes):
+    region = db.Region()
+    for box in boxes:
+        region.insert(box)
+    return region
+
+
 def box_distance2(a, b):
     dx = max(0, b.left - a.right, a.left - b.right)
     dy = max(0, b.bottom - a.top, a.bottom - b.top)
-    return dx * dx + dy * dy
-
-
-def point_distance2(x, y, box):
-    dx = max(0, box.left - x, x - box.right)
-    dy = max(0, box.bottom - y, y - box.top)
     return dx * dx + dy * dy
 
 
@@ -94,11 +102,13 @@ def farthest(box, guards):
     """
     if not guards:
         return None
+    spans = [(guard.left, guard.bottom, guard.right, guard.top) for guard in guards]
     cache = {}
 
     def nearest(x, y):
         if (x, y) not in cache:
-            cache[(x, y)] = min(point_distance2(x, y, guard) for guard in guards)
+            cache[(x, y)] = min(max(0, low_x - x, x - high_x) ** 2 + max(0, low_y - y, y - high_y) ** 2
+                                for low_x, low_y, high_x, high_y in spans)
         return cache[(x, y)]
 
     def snap_low(value):
@@ -119,7 +129,9 @@ def farthest(box, guards):
             value = nearest(x, y)
             if value > best[0]:
                 best = (value, x, y)
-        bound = min(max(point_distance2(x, y, guard) for x, y in corners) for guard in guards)
+        # the farthest corner from a guard is the farthest one along each axis
+        bound = min(max(0, low_x - x1, x2 - high_x) ** 2 + max(0, low_y - y1, y2 - high_y) ** 2
+                    for low_x, low_y, high_x, high_y in spans)
         if bound <= best[0]:
             continue
         if x2 - x1 >= y2 - y1 and x2 > x1:
@@ -131,6 +143,73 @@ def farthest(box, guards):
             stack += [(x1, y1, x2, middle), (x1, middle + GRID, x2, y2)] if middle + GRID <= y2 else \
                 [(x1, y1, x2, middle)]
     return best
+
+
+def corner_distance2(box, guard):
+    """Squared distance from the corner of box farthest from guard, the most any point of box lies from it."""
+    return max(0, guard.left - box.left, box.right - guard.right) ** 2 + \
+        max(0, guard.bottom - box.bottom, box.top - guard.top) ** 2
+
+
+def grown(box, margin):
+    return db.Box(box.left - margin, box.bottom - margin, box.right + margin, box.top + margin)
+
+
+class Bins:
+    """Items filed under the squares that their boxes meet, to find the items near a box without a scan."""
+
+    def __init__(self, items, box_of=lambda item: item, size=BIN):
+        self.size = size
+        self.items = list(items)
+        self.boxes = [box_of(item) for item in self.items]
+        self.squares = defaultdict(list)
+        for index, box in enumerate(self.boxes):
+            for square in self._squares(box.left, box.bottom, box.right, box.top):
+                self.squares[square].append(index)
+        self.extent = db.Box()
+        for box in self.boxes:
+            self.extent += box
+
+    def _squares(self, left, bottom, right, top):
+        size = self.size
+        return itertools.product(range(left // size, right // size + 1), range(bottom // size, top // size + 1))
+
+    def meeting(self, box):
+        """The items whose boxes meet box, edges and corners included, in the order given."""
+        # A query clipped to the items' extent meets the same items, and a wide one stays cheap
+        left, bottom = max(box.left, self.extent.left), max(box.bottom, self.extent.bottom)
+        right, top = min(box.right, self.extent.right), min(box.top, self.extent.top)
+        if self.extent.empty() or left > right or bottom > top:
+            return []
+        found = {index for square in self._squares(left, bottom, right, top) for index in self.squares.get(square, ())}
+        return [self.items[index] for index in sorted(found) if box_distance2(self.boxes[index], box) == 0]
+
+
+class Guards:
+    """The guard taps of one well, binned by position.
+
+    A transistor is measured against the guard taps near it only. Any guard tap bounds the distance
+    from every point of the transistor's box to its nearest guard tap (by the box corner farthest
+    from it), so a guard tap farther than the least such bound from the whole box is never the
+    nearest one of any point. Leaving those out changes neither a point's distance nor a bound in
+    farthest(), and the result is the one that every guard tap of the well gives.
+    """
+
+    def __init__(self, boxes):
+        self.bins = Bins(boxes)
+
+    def around(self, box):
+        if not self.bins.items:
+            return []
+        reach = BIN
+        while not (near := self.bins.meeting(grown(box, reach))):
+            reach *= 2
+        bound = min(corner_distance2(box, guard) for guard in near)
+        return [guard for guard in self.bins.meeting(grown(box, math.isqrt(bound) + 1))
+                if box_distance2(box, guard) <= bound]
+
+    def farthest(self, box):
+        return farthest(box, self.around(box))
 
 
 # reading the layout
@@ -178,8 +257,8 @@ def layers_of(layout, cell):
     return Layers(region(ACTIV), region(GATPOLY), region(PSD), region(NWELL), region(CONT), region(BOUNDARY))
 
 
-def placements(layout, top, names=None):
-    """(cell, transformation) of every instance below top, to any depth, optionally of named cells only."""
+def placements(layout, top):
+    """(cell, transformation) of every instance below top, to any depth."""
     magnify = db.ICplxTrans(round(layout.dbu * 1000))
     found = []
 
@@ -188,8 +267,7 @@ def placements(layout, top, names=None):
             child = layout.cell(instance.cell_index)
             for each in instance.cell_inst.each_cplx_trans():
                 placed = trans * each
-                if names is None or child.name in names:
-                    found.append((child, magnify * placed))
+                found.append((child, magnify * placed))
                 walk(child, placed)
 
     walk(top, db.ICplxTrans())
@@ -233,6 +311,15 @@ def strips(rails, tie_half, extent):
     return region.merged()
 
 
+def nearest_rail(rails, box):
+    """The rail nearest to an edge of box, the lower of two that lie equally near."""
+    near = set()
+    for edge in (box.bottom, box.top):
+        index = bisect.bisect_left(rails, edge)
+        near.update(rails[max(index - 1, 0):index + 1])
+    return min(sorted(near), key=lambda y: min(abs(box.bottom - y), abs(box.top - y)))
+
+
 def ties(layers, rails, row, hardening, loose=None):
     """Every tie piece that leaves a rail strip into the row, judged against the guard-tap definition.
 
@@ -244,23 +331,25 @@ def ties(layers, rails, row, hardening, loose=None):
     band = strips(rails, row.tie_half, extent)
     found = []
     for kind, region in (("ptap", layers.pplus - layers.nwell), ("ntap", layers.nplus & layers.nwell)):
-        strip = region & band
-        for polygon in (region - band).merged().each():
+        pieces = (region - band).merged()
+        joined = set(pieces.interacting((region & band).sized(1)).each())
+        contacts = Bins(layers.cont.interacting(pieces).each(), lambda contact: contact.bbox(), CONTACT_BIN)
+        for polygon in pieces.each():
             piece = db.Region(polygon)
-            if piece.interacting(strip.sized(1)).is_empty():
+            if polygon not in joined:
                 if loose is not None:
                     loose.append((kind, polygon.bbox()))
                 continue
             box = polygon.bbox()
-            rail = min(rails, key=lambda y: min(abs(box.bottom - y), abs(box.top - y)))
+            rail = nearest_rail(rails, box)
             upward = box.bottom >= rail
             start = rail + row.tie_half if upward else rail - row.tie_half
             end = box.top if upward else box.bottom
             reach = abs(end - start)
 
             # contact centres along the length, from the strip edge to the far end
-            centres = sorted(abs(contact.bbox().center().y - start)
-                             for contact in layers.cont.interacting(piece).each())
+            near = db.Region(contacts.meeting(box))
+            centres = sorted(abs(contact.bbox().center().y - start) for contact in near.interacting(piece).each())
             stops = [0] + centres + [reach]
             gaps = [(later - earlier, earlier) for earlier, later in zip(stops, stops[1:])]
             pitch, at = max(gaps)
@@ -380,36 +469,72 @@ def substrate_stripes(nwell):
     return [(edges[i], edges[i + 1]) for i in range(0, len(edges), 2)]
 
 
-def hr_tap(layers, guards, owner):
-    """(largest squared distance or None for no guard tap, place, cell) over every transistor."""
-    nmos, pmos = devices(layers)
-    stripes = substrate_stripes(layers.nwell)
-    worst = None
+class Wells:
+    """Every transistor's Activ as rectangles, each with its own well, and the guard taps of each well.
 
-    def consider(value, x, y):
-        nonlocal worst
+    A well is ("ptap", stripe) for the substrate stripe that holds an nMOS, or ("ntap", index) for
+    the NWell polygon that holds a pMOS, named by the guard taps that serve it.
+    """
+
+    def __init__(self, layers):
+        nmos, pmos = devices(layers)
+        self.stripes = substrate_stripes(layers.nwell)
+        self.parts = []
+        for polygon in nmos.each():
+            centre = polygon.bbox().center()
+            stripe = self.stripe_at(centre.y)
+            if stripe is None:
+                raise UbrikError(f"the nMOS at {_place(centre.x, centre.y)} lies within the y span of an NWell "
+                                 "stripe, so its substrate stripe is unknown")
+            self.parts += [(("ptap", stripe), part) for part in _boxes(db.Region(polygon))]
+
+        # NWell polygons never touch, so a pMOS lies in the one that holds any of its points
+        wells = list(layers.nwell.each())
+        self.well_boxes = Bins([(box, index) for index, well in enumerate(wells) for box in _boxes(db.Region(well))],
+                               lambda item: item[0])
+        held = defaultdict(list)
+        for polygon in pmos.each():
+            index = self.nwell_at(next(polygon.each_point_hull()))
+            if index is None:
+                centre = polygon.bbox().center()
+                raise UbrikError(f"the pMOS at {_place(centre.x, centre.y)} lies in no NWell polygon")
+            held[index].append(polygon)
+        for index in range(len(wells)):
+            for polygon in held[index]:
+                self.parts += [(("ntap", index), part) for part in _boxes(db.Region(polygon))]
+
+    def stripe_at(self, y):
+        """The substrate stripe that holds y, edges included, or None."""
+        index = bisect.bisect_right(self.stripes, (y, math.inf)) - 1
+        return self.stripes[index] if index >= 0 and y <= self.stripes[index][1] else None
+
+    def nwell_at(self, point):
+        """Index of the NWell polygon that holds point, edges included, or None."""
+        return next((index for box, index in self.well_boxes.meeting(db.Box(point, point))), None)
+
+    def guards(self, ties):
+        """The guard taps among ties, binned by the well they serve, a ptap by its stripe and an ntap by its NWell."""
+        found = defaultdict(list)
+        for tie in ties:
+            centre = tie.box.center()
+            if tie.kind == "ptap":
+                if (stripe := self.stripe_at(centre.y)) is not None:
+                    found[("ptap", stripe)].append(tie.box)
+            elif (index := self.nwell_at(centre)) is not None:
+                found[("ntap", index)].append(tie.box)
+        return {well: Guards(boxes) for well, boxes in found.items()}
+
+
+def hr_tap(wells, guards):
+    """(largest squared distance or None for no guard tap, place) over every transistor, or None for none."""
+    binned = wells.guards(guards)
+    worst = None
+    for well, part in wells.parts:
+        result = binned[well].farthest(part) if well in binned else None
+        value, x, y = (None, part.center().x, part.center().y) if result is None else result
         key = math.inf if value is None else value
         if worst is None or key > (math.inf if worst[0] is None else worst[0]):
-            worst = (value, (x, y), owner(x, y))
-
-    ptaps = [tie for tie in guards if tie.kind == "ptap"]
-    ntaps = [tie for tie in guards if tie.kind == "ntap"]
-    for polygon in nmos.each():
-        box = polygon.bbox()
-        stripe = next(span for span in stripes if span[0] <= box.center().y <= span[1])
-        own = [tie.box for tie in ptaps if stripe[0] <= tie.box.center().y <= stripe[1]]
-        for part in _boxes(db.Region(polygon)):
-            result = farthest(part, own)
-            consider(None, part.center().x, part.center().y) if result is None else consider(*result)
-    for well in layers.nwell.each():
-        held = pmos.inside(db.Region(well))
-        if held.is_empty():
-            continue
-        own = [tie.box for tie in ntaps if well.inside(tie.box.center())]
-        for polygon in held.each():
-            for part in _boxes(db.Region(polygon)):
-                result = farthest(part, own)
-                consider(None, part.center().x, part.center().y) if result is None else consider(*result)
+            worst = (value, (x, y))
     return worst
 
 
@@ -482,10 +607,11 @@ def check(gds, cell=None, scope="cell", taps_from=(), rules=None, row=None, cell
         raise UbrikError(f"{gds}: {top.name} has no Activ")
 
     # rows, from the outlines of the checked cell or of every placed cell
+    placed_cells = placements(layout, top) if scope == "block" else []
     if scope == "cell":
         outlines = [(top, outline(layout, top))]
     else:
-        outlines = [(child, outline(layout, child, trans)) for child, trans in placements(layout, top)]
+        outlines = [(child, outline(layout, child, trans)) for child, trans in placed_cells]
     outlines = [(placed, box) for placed, box in outlines if box is not None]
     if not outlines:
         raise UbrikError(f"{gds}: no prBoundary in {top.name}"
@@ -500,24 +626,25 @@ def check(gds, cell=None, scope="cell", taps_from=(), rules=None, row=None, cell
 
     found_ties = ties(layers, rails, row, hardening)
     guards = [tie for tie in found_ties if tie.is_guard]
+
+    # the guard taps inside instances of the cells named for the second HR_TAP line
+    named_guards = None
     if taps_from:
         unknown = [name for name in taps_from if layout.cell(name) is None]
         if unknown:
             raise UbrikError(f"{gds}: --taps-from names no cell of this layout: {', '.join(unknown)}")
-        named = placements(layout, top, set(taps_from)) if scope == "block" else \
-            ([(top, None)] if top.name in taps_from else [])
-        areas = db.Region()
-        for placed, trans in named:
-            box = outline(layout, placed, trans)
-            if box is not None:
-                areas.insert(box)
-        guards = [tie for tie in guards if not tie.region.inside(areas).is_empty()]
+        if scope == "block":
+            named = [box for placed, box in outlines if placed.name in taps_from]
+        else:
+            named = [outlines[0][1]] if top.name in taps_from else []
+        areas = Bins(named)
+        named_guards = [tie for tie in guards if not tie.region.inside(_region(areas.meeting(tie.box))).is_empty()]
 
     # cells that HR_NP and HR_GR judge, each in its own coordinates
     if scope == "cell":
         ub_cells = [top] if top.name.startswith("ub_") else []
     else:
-        ub_cells = sorted({placed.cell_index(): placed for placed, _ in placements(layout, top)
+        ub_cells = sorted({placed.cell_index(): placed for placed, _ in placed_cells
                            if placed.name.startswith("ub_")}.values(), key=lambda each: each.name)
     not_ub = f"applies to ub_ cells only, and {top.name} " + ("is not one" if scope == "cell" else "places none")
     findings = []
@@ -554,28 +681,36 @@ def check(gds, cell=None, scope="cell", taps_from=(), rules=None, row=None, cell
                                 f"least {_length(distance, hardening.np_min, failed)} um (min {_limit(hardening.np_min)}) "
                                 f"at {_place(*place)} in {name}"))
 
-    # HR_TAP
-    worst = hr_tap(layers, guards, owner)
-    if own_faults:
-        findings.append(Finding("HR_TAP", "FAIL", worst_of(own_faults)))
-    elif worst is None and own_guards:
-        ordered = sorted(own_guards, key=lambda tie: (tie.kind != "ptap", tie.box.bottom, tie.box.left))
-        listed = ", ".join(f"{tie.kind} at {_place(tie.box.center().x, tie.box.center().y)}" for tie in ordered)
-        findings.append(Finding("HR_TAP", "pass", f"no transistor, and the {len(own_guards)} guard taps of "
-                                f"{top.name} ({kind_of_cell}) meet the guard-tap definition: {listed}"))
-    elif worst is None and kind_of_cell:
-        findings.append(Finding("HR_TAP", "n/a", f"no transistor, and {top.name} ({kind_of_cell}) draws no guard tap"))
-    elif worst is None:
-        findings.append(Finding("HR_TAP", "n/a", f"no transistor ({len(guards)} guard taps)"))
-    elif worst[0] is None:
-        findings.append(Finding("HR_TAP", "FAIL", f"no guard tap in the own well of the transistor at "
-                                f"{_place(*worst[1])} in {worst[2]}"))
-    else:
-        value, place, name = worst
+    # HR_TAP, once with every guard tap and once with those of the named cells only
+    wells = Wells(layers)
+
+    def tap_finding(counted, label=None):
+        prefix = f"guard taps of {', '.join(taps_from)} only: " if label else ""
+        worst = hr_tap(wells, counted)
+        if own_faults:
+            return Finding("HR_TAP", "FAIL", prefix + worst_of(own_faults), label)
+        if worst is None and own_guards:
+            ordered = sorted(own_guards, key=lambda tie: (tie.kind != "ptap", tie.box.bottom, tie.box.left))
+            listed = ", ".join(f"{tie.kind} at {_place(tie.box.center().x, tie.box.center().y)}" for tie in ordered)
+            return Finding("HR_TAP", "pass", f"{prefix}no transistor, and the {len(own_guards)} guard taps of "
+                           f"{top.name} ({kind_of_cell}) meet the guard-tap definition: {listed}", label)
+        if worst is None and kind_of_cell:
+            return Finding("HR_TAP", "n/a",
+                           f"{prefix}no transistor, and {top.name} ({kind_of_cell}) draws no guard tap", label)
+        if worst is None:
+            return Finding("HR_TAP", "n/a", f"{prefix}no transistor ({len(counted)} guard taps)", label)
+        value, place = worst
+        if value is None:
+            return Finding("HR_TAP", "FAIL", f"{prefix}no guard tap in the own well of the transistor at "
+                           f"{_place(*place)} in {owner(*place)}", label)
         failed = value > hardening.tap_max ** 2
-        findings.append(Finding("HR_TAP", "FAIL" if failed else "pass",
-                                f"farthest {_length(math.sqrt(value), hardening.tap_max, failed)} um "
-                                f"(max {_limit(hardening.tap_max)}) at {_place(*place)} in {name}"))
+        return Finding("HR_TAP", "FAIL" if failed else "pass",
+                       f"{prefix}farthest {_length(math.sqrt(value), hardening.tap_max, failed)} um "
+                       f"(max {_limit(hardening.tap_max)}) at {_place(*place)} in {owner(*place)}", label)
+
+    findings.append(tap_finding(guards))
+    if named_guards is not None:
+        findings.append(tap_finding(named_guards, f"HR_TAP from {', '.join(taps_from)}"))
 
     # HR_GR
     failures, largest, judged = [], None, []
@@ -610,6 +745,6 @@ def harden_command(args):
     findings = check(args.gds, args.cell, args.scope, args.taps_from or (), args.rules, cells=args.library)
     for finding in findings:
         print(f"{finding.rule:7} {finding.status:5} {finding.text}")
-    failed = [finding.rule for finding in findings if finding.status == "FAIL"]
+    failed = [finding.label or finding.rule for finding in findings if finding.status == "FAIL"]
     print(f"harden: FAIL ({', '.join(failed)})" if failed else "harden: pass")
     return 1 if failed else 0

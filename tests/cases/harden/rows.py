@@ -84,34 +84,57 @@ def boundary(cell):
 
 def place_row(entries, out, gds_dir="build/gds", top="row", kit=None):
     """Write the row to out and return the x of each placed cell's left edge, in um."""
+    return place_rows([entries], out, gds_dir, top, kit)[0]
+
+
+def place_rows(rows, out, gds_dir="build/gds", top="block", kit=None):
+    """Write rows stacked from y 0 up, as a placer puts them, and return each row's places.
+
+    Every other row is flipped about x, so that neighbouring rows share a rail and, with it, an
+    NWell or a substrate stripe. Stacked rows take cells of the first cell's height only.
+    """
     sources = Sources(gds_dir, kit)
     layout = db.Layout()
     layout.dbu = DBU
-    row = layout.create_cell(top)
+    block = layout.create_cell(top)
     copies = {}
-    x = 0
-    places = []
-    for entry in entries:
-        if isinstance(entry, dict):
-            x += gap_dbu(entry)
-            continue
-        if not isinstance(entry, str):
-            raise RowError(f"entry {entry!r}: expected a cell name or {{ gap = UM }}")
-        source = sources.cell(entry)
-        if entry not in copies:
-            if layout.has_cell(entry):
-                raise RowError(f"{entry}: clashes with a cell already copied into the row")
-            copies[entry] = layout.create_cell(entry)
-            copies[entry].copy_tree(source)
-        edge = boundary(copies[entry])
-        left, bottom = round(edge.left / DBU), round(edge.bottom / DBU)
-        row.insert(db.CellInstArray(copies[entry].cell_index(), db.Trans(db.Vector(x - left, -bottom))))
-        places.append((entry, x * DBU))
-        x += round(edge.width() / DBU)
+    height = None
+    placed = []
+    for number, entries in enumerate(rows):
+        x = 0
+        places = []
+        for entry in entries:
+            if isinstance(entry, dict):
+                x += gap_dbu(entry)
+                continue
+            if not isinstance(entry, str):
+                raise RowError(f"entry {entry!r}: expected a cell name or {{ gap = UM }}")
+            source = sources.cell(entry)
+            if entry not in copies:
+                if layout.has_cell(entry):
+                    raise RowError(f"{entry}: clashes with a cell already copied into the row")
+                copies[entry] = layout.create_cell(entry)
+                copies[entry].copy_tree(source)
+            edge = boundary(copies[entry])
+            left, bottom = round(edge.left / DBU), round(edge.bottom / DBU)
+            size = round(edge.height() / DBU)
+            height = height or size
+            if size != height and len(rows) > 1:
+                raise RowError(f"{entry}: {edge.height():.3f} um high, and the rows are {height * DBU:.3f} um")
+
+            # flipped rows put the cell's top edge on the row's bottom rail
+            if number % 2:
+                trans = db.Trans(db.Trans.M0, db.Vector(x - left, (number + 1) * height + bottom))
+            else:
+                trans = db.Trans(db.Vector(x - left, number * height - bottom))
+            block.insert(db.CellInstArray(copies[entry].cell_index(), trans))
+            places.append((entry, x * DBU))
+            x += round(edge.width() / DBU)
+        placed.append(places)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
-    return places
+    return placed
 
 
 def main(argv=None):

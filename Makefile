@@ -59,7 +59,8 @@ views: layout
 	cp build/verilog/*.v verilog/
 	cp build/doc/datasheets/*.rst doc/datasheets/
 
-test: build/.installed
+# The block's tests read the cells' GDS, which Magic writes in seconds
+test: gds
 	$(PYTHON) -m pytest -q
 
 # Its routed check reads the block, which `make block` builds; make check runs that first.
@@ -148,3 +149,27 @@ block-access: build/.installed
 .PHONY: harden-block
 harden-block: build/.installed
 	$(UBRIK) harden $(BLOCK_RESULTS)/6_final.gds --scope block --taps-from ub_tap_gr
+
+# Three channels of the block in a core of three times the area, for the hardening check's run
+# time. It has the block's settings and hooks and runs into build/block_large, outside CI.
+BLOCK_LARGE_RESULTS := build/block_large/results/ihp-sg13g2/ub_readout_large/base
+
+.PHONY: block-large
+block-large: build/.installed
+	@test -n "$(FLOW_HOME)" || { echo "block-large: FLOW_HOME names no OpenROAD flow scripts"; exit 1; }
+	rm -rf build/block_large
+	$(PYTHON) flow/block/row_cells.py signoff/ubrik.toml --verilog build/block_large/ub_spares.v
+	TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/block/large/config.mk \
+	    WORK_HOME=$(CURDIR)/build/block_large NUM_CORES=$(NUM_CORES)
+	UB_RESULTS=$(BLOCK_LARGE_RESULTS) UB_SS_LIBS="$(BLOCK_SS_LIBS)" \
+	    openroad -exit -no_init -no_splash flow/block/timing_ss.tcl
+
+# Our cells beside the kit's nearest, the kit's extracted from its own GDS into build/extracted_kit
+# and characterised by our runs into build/char_kit, with the kit's Liberty as a third column. It
+# reads our cells' runs in build/char, which `make` writes.
+.PHONY: compare
+compare: build/.installed
+	signoff extract signoff/kit.toml --to build/extracted_kit
+	$(UBRIK) characterise --kit signoff/kit.toml --corner tt --jobs $(JOBS)
+	$(UBRIK) characterise --kit signoff/kit.toml --corner ss --jobs $(JOBS)
+	$(UBRIK) compare

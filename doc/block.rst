@@ -232,5 +232,60 @@ outside the library's reach. The router still reached every pin.
 Hardening run time
 ------------------
 
-The hardening check's run times on this block and on a block about three times larger, with the
-growth exponent, are to be filled from the hardening check's measurements.
+The hardening check's time grows with the block, so we also time it on a block of the same design
+about three times larger. ``ub_readout_large`` in ``flow/block/large/`` holds three ``ub_readout``
+channels, each with its own ``din`` and its own 16 bits of ``data`` and ``frame_valid``, and the
+channels share the clock, reset, ``enable``, ``clear`` and ``address``. The channels are read from
+``ub_readout.v`` with ``UB_SPARES_ABOVE`` defined, which leaves out their kept instances, and the
+top holds the one ``ub_spares`` instance, so the large block too has one kept instance of every row
+cell. Its ``config.mk`` includes the block's own, so the hooks and settings are the same, and
+changes only the design, the sources, the constraints and the floorplan. The die is 320 um square
+with the core inset by 20 um, so the core of 280 um has about three times the area of the routed
+block's 160 um.
+
+.. code-block:: console
+
+   $ make block-large NUM_CORES=6
+
+``make block-large`` runs it into ``build/block_large`` the way ``make block`` runs the block, the
+ss timing included. CI does not run it. The figures below come from one run on the 8-core
+development machine, which other jobs shared. It took 3 minutes 40 seconds, 174 s of it in the
+flow's stages (115 s of them in detailed routing).
+
+==================================  =======================================================
+Figure                              Value
+==================================  =======================================================
+cells after synthesis               2,155, with the 8 kept instances
+rows                                73
+``ub_tap_gr``                       1,234: 1,087 taps, 146 endcaps and the kept one
+filltaps                            6,295: 4,158 ``ub_filltap_4``, 1,116 ``ub_filltap_2``,
+                                    1,021 ``ub_filltap_1``, the kept ones included
+instances after routing             9,665, with 2,132 kit cells
+detailed routing violations         508, 128, 114 and 0
+worst setup slack, ss               3.400 ns
+worst hold slack, ss                0.448 ns
+==================================  =======================================================
+
+The large block passes the hardening check. HR_TAP is 4.722 um counting every guard tap, at
+(246.440, 243.700) um, and 4.722 um counting ``ub_tap_gr``'s only, at (160.040, 293.060) um, both
+in an ``sg13g2_dfrbpq_1``. HR_NP and HR_GR give the same figures as on the routed block.
+
+The check ran three times on each block, alternating between the two because the machine's speed
+drifts, on one core while the load average stood between 1.7 and 2.9:
+
+.. code-block:: console
+
+   $ time build/venv/bin/python -m ubrik.cli harden build/block_large/results/ihp-sg13g2/ub_readout_large/base/6_final.gds --scope block --taps-from ub_tap_gr
+   $ time build/venv/bin/python -m ubrik.cli harden build/block/results/ihp-sg13g2/ub_readout/base/6_final.gds --scope block --taps-from ub_tap_gr
+
+================  =========  ==========================  ========
+Block             Instances  Runs (wall clock)           Median
+================  =========  ==========================  ========
+``ub_readout``    2,927      5.72, 6.36 and 6.89 s       6.36 s
+large block       9,665      17.01, 16.97 and 19.40 s    17.01 s
+================  =========  ==========================  ========
+
+From the medians, the time grows as n^0.82 (log(17.01 / 6.36) / log(9,665 / 2,927)), and the three
+pairs of runs give exponents from 0.82 to 0.91, so the growth is no faster than linear. An
+earlier set of three alternating runs, while the load average stood between 3.5 and 5.7, gave
+medians of 6.67 s and 16.28 s, or n^0.75.

@@ -3,7 +3,8 @@ Design review
 
 The UBRIK architecture was read for faults before any design work, and a second reading added four more cases
 (R1 to R4). A third reading, of the built library at d236cc4 as a new user meets it on a fresh clone with
-an empty HOME, found the faults S1 to S10. Each row gives the failing case, its severity, the fix, and the test or run that covers
+an empty HOME, found the faults S1 to S10, and a review of the block and its budgets the findings B1
+and B2. Each row gives the failing case, its severity, the fix, and the test or run that covers
 it. Where the covering part is not built yet, the row says so and ``signoff/pending`` holds the row
 named in the last column.
 
@@ -182,3 +183,26 @@ reading, most serious first.
      - Stale words: the widths note said the decap bench was not written, rows 3 and 8 above counted three cells and no hardening faults, and the README named neither the sign-off's cell list nor that ``make check`` rebuilds everything.
      - The documents are brought up to date.
      - Read in this change, not tested.
+
+Block and budgets
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - high
+     - With filltaps as the only fillers a block holds about as many cells with guard taps as kit cells, and ``ubrik harden --scope block`` scanned every guard tap of a stripe for each corner it visited and every contact for each tie piece. Its time grew as about n^1.5 (69.2 s at 3,256 cells and 357.1 s at 9,660 for both guard sets, two runs), and the routed block took 146.7 s.
+     - Guard taps are filed by well and into 5 um squares, and each transistor meets only those that can be nearest to one of its points. Contacts are filed in one pass. Both guard sets (every guard tap, and ``ub_tap_gr``'s alone) are judged in one read, on two HR_TAP lines. The block is checked by ``make harden-block``, apart from ``make harden``, which the hardening faults run.
+     - ``make harden-block`` in CI on the routed block (6.36 s, median of three). The same run on ``make block-large`` (three channels, 9,665 instances) took 17.01 s, so the time grows as n^0.82 (``doc/block.rst``). ``tests/test_harden_geometry.py`` compares the binned search with a walk over every grid point, and every case of ``tests/test_harden.py`` gives the figures it gave before.
+   * - B2
+     - high
+     - CI's budget was stated on two cores, and its lines added up past the 60-minute limit before the block was counted.
+     - ``make check`` runs each step on its own and prints its time, and ``.ci/run`` prints the time of its own steps and the whole. The whole must stay under 40 minutes on the 8-core CI machine.
+     - ``.ci/run`` on a clean clone: CI_STEP_TIMES

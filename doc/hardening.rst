@@ -254,3 +254,9 @@ over the session, so the binned times of the synthetic blocks are medians of fiv
 alternated between the two. The routed block's time is the slowest of three runs, and its cell
 count leaves out the 5,832 via instances of its GDS. Every figure and place that the check
 printed before binning is unchanged, on these blocks as on every case of ``tests/test_harden.py``.
+
+The routed block was also timed against a routed block of three of its channels, 9,665 instances
+that ``make block-large`` builds outside CI with the same settings (see the block page). Three
+runs of ``build/venv/bin/python -m ubrik.cli harden 6_final.gds --scope block --taps-from
+ub_tap_gr`` on each block's GDS (in ``build/block`` and ``build/block_large``), in alternation,
+took 6.36 s and 17.01 s (medians), so the time grows as n^0.82 between routed blocks as well.

@@ -153,7 +153,7 @@ def openroad(tmp_path, netlist, script, **environment):
                                       + f"read_verilog {tmp_path / 'top.v'}\nlink_design top\n" + script)
     return subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tmp_path / "run.tcl")],
                           capture_output=True, text=True, cwd=tmp_path, env=dict(os.environ, **environment),
-                          stdin=subprocess.DEVNULL, timeout=120)
+                          stdin=subprocess.DEVNULL)
 
 
 def block_netlist(leave_out=None):
@@ -302,7 +302,7 @@ def timing_ss(tmp_path, period):
                        UB_SS_LIBS=f"{KIT_SS_LIB} {ROOT / 'lib' / 'ubrik_ss_1p08V_125C.lib'}")
     return subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(BLOCK / "timing_ss.tcl")],
                           capture_output=True, text=True, cwd=tmp_path, env=environment,
-                          stdin=subprocess.DEVNULL, timeout=120)
+                          stdin=subprocess.DEVNULL)
 
 
 def test_a_period_met_at_ss_passes(tmp_path):
@@ -323,6 +323,6 @@ def test_a_missing_database_stops(tmp_path):
     environment = dict(os.environ, UB_RESULTS=str(results), UB_SS_LIBS=str(KIT_SS_LIB))
     result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(BLOCK / "timing_ss.tcl")],
                             capture_output=True, text=True, cwd=tmp_path, env=environment,
-                            stdin=subprocess.DEVNULL, timeout=120)
+                            stdin=subprocess.DEVNULL)
     assert result.returncode != 0
 

@@ -73,7 +73,10 @@ module ub_readout (
     end
   end
 
-  // one kept instance of every row cell, written by make block
+  // One kept instance of every row cell, written by make block. A top of several channels
+  // defines UB_SPARES_ABOVE and holds the kept instances once, for all of them.
+`ifndef UB_SPARES_ABOVE
   ub_spares spares ();
+`endif
 
 endmodule

@@ -36,42 +36,104 @@ stops with the cell, the pin and the first state where the two differ.
 Results beside the kit
 ----------------------
 
-Figures at input slew 0.0966 ns and load 0.0234 pF, read from our ``lib/`` files and the kit's
-``sg13g2_stdcell_typ_1p20V_25C.lib`` and ``sg13g2_stdcell_slow_1p08V_125C.lib``. Delays and
-slews are in ps, capacitance in fF and leakage (the cell's mean) in pW. For the kit's
-``sg13g2_a21oi_1`` the B1 arc without a ``when`` condition is given.
+Each of our logic cells is compared with the kit's nearest cell, and both are measured by the same
+runs. ``signoff/kit.toml`` lists the kit's cells with the kit's CDL, GDS and LEF, and serves
+``signoff extract`` only. ``signoff extract signoff/kit.toml --to build/extracted_kit`` extracts
+them from the kit's GDS, ``ubrik characterise --kit signoff/kit.toml`` runs the decks described
+above on those netlists into ``build/char_kit``, and ``ubrik compare`` prints our cell, the kit's
+cell from our runs and the kit's own Liberty side by side. ``make compare`` does all of it at both
+corners.
+
+==================  ==================
+Our cell            Kit's nearest cell
+==================  ==================
+``ub_spare_nand2``  ``sg13g2_nand2_1``
+``ub_spare_aoi21``  ``sg13g2_a21oi_1``
+``ub_tielo``        ``sg13g2_tielo``
+``ub_spare_nor2``   ``sg13g2_nor2_1``
+``ub_spare_inv_2``  ``sg13g2_inv_2``
+==================  ==================
+
+A pair is compared once our cell is in the cell list and has been characterised, so the NOR and
+the inverter show up in ``make compare`` as soon as ``make`` has built them. Until then the
+command says that they are left out.
+
+We compare against the kit's cells in our own runs, not against the kit's Liberty, because that
+Liberty was not made by our bench and differs from it. In the tables below it lies up to 16 %
+above the kit's own extracted cell (the fall slew of ``sg13g2_a21oi_1`` B1 at tt, whose fall delay
+is 12 to 15 % above), and its input capacitance up to 15 % below (``sg13g2_nand2_1`` A and
+``sg13g2_a21oi_1`` B1). Our Liberty holds our runs unchanged, so a comparison of our Liberty with
+the kit's would make our cells look faster than they are.
+
+The figures are taken at input slew 0.0966 ns and load 0.0234 pF, the point the Verilog models use.
+Delays and slews are in ps, C in (the arc's input) in fF and leakage (the cell's mean over its
+input states) in pW. Each arc has three rows: our cell, the kit's cell in our runs, and the kit's
+Liberty, from its arc without a ``when`` condition. The tie cells have leakage only. Our rows are
+those of the committed ``lib/`` files, and the kit's rows come from the run of ``make compare``
+given under Run time.
 
 tt (1.20 V, 25 C):
 
-==================  ======  ==========  ==========  =========  =========  =====  =======
-Cell                Arc     Delay rise  Delay fall  Slew rise  Slew fall  C in   Leakage
-==================  ======  ==========  ==========  =========  =========  =====  =======
-``ub_spare_nand2``  A to Y  117.6       157.3       104.0      149.0      3.16   71.7
-``sg13g2_nand2_1``  A to Y  129.5       165.6       111.8      146.4      2.89   81.2
-``ub_spare_aoi21``  A1      201.6       168.1       211.5      159.8      3.01   101.6
-``sg13g2_a21oi_1``  A1      211.2       176.3       209.7      155.4      3.01   114.5
-``ub_spare_aoi21``  B1      201.4       110.0       217.6      87.8       3.35   101.6
-``sg13g2_a21oi_1``  B1      213.1       120.5       219.3      95.4       2.88   114.5
-==================  ======  ==========  ==========  =========  =========  =====  =======
+============================  =======  ==========  ==========  =========  =========  ====  =======
+Cell                          Arc      Delay rise  Delay fall  Slew rise  Slew fall  C in  Leakage
+============================  =======  ==========  ==========  =========  =========  ====  =======
+``ub_spare_nand2``            A to Y   117.6       157.3       104.0      149.0      3.16  71.7
+``sg13g2_nand2_1``, own runs  A to Y   118.3       151.3       104.6      140.9      3.31  73.7
+``sg13g2_nand2_1``, Liberty   A to Y   129.5       165.6       111.8      146.4      2.89  81.2
+``ub_spare_nand2``            B to Y   120.3       159.6       106.8      149.0      3.10  71.7
+``sg13g2_nand2_1``, own runs  B to Y   120.9       153.0       107.5      141.0      3.14  73.7
+``sg13g2_nand2_1``, Liberty   B to Y   133.5       165.1       115.4      143.8      2.98  81.2
+``ub_spare_aoi21``            A1 to Y  201.6       168.1       211.5      159.8      3.01  101.6
+``sg13g2_a21oi_1``, own runs  A1 to Y  199.3       158.9       207.8      147.8      3.12  104.7
+``sg13g2_a21oi_1``, Liberty   A1 to Y  211.2       176.3       209.7      155.4      3.01  114.5
+``ub_spare_aoi21``            A2 to Y  208.1       170.7       217.6      159.8      3.05  101.6
+``sg13g2_a21oi_1``, own runs  A2 to Y  205.3       160.7       214.3      147.9      3.01  104.7
+``sg13g2_a21oi_1``, Liberty   A2 to Y  219.6       175.6       218.3      153.2      3.05  114.5
+``ub_spare_aoi21``            B1 to Y  201.4       110.0       217.6      87.8       3.35  101.6
+``sg13g2_a21oi_1``, own runs  B1 to Y  199.1       105.2       214.4      82.3       3.25  104.7
+``sg13g2_a21oi_1``, Liberty   B1 to Y  213.1       120.5       219.3      95.4       2.88  114.5
+``ub_tielo``                  L_LO     -           -           -          -          -     59.6
+``sg13g2_tielo``, own runs    L_LO     -           -           -          -          -     54.3
+``sg13g2_tielo``, Liberty     L_LO     -           -           -          -          -     57.8
+============================  =======  ==========  ==========  =========  =========  ====  =======
 
 ss (1.08 V, 125 C):
 
-==================  ======  ==========  ==========  =========  =========  =====  =======
-Cell                Arc     Delay rise  Delay fall  Slew rise  Slew fall  C in   Leakage
-==================  ======  ==========  ==========  =========  =========  =====  =======
-``ub_spare_nand2``  A to Y  162.8       237.5       159.9      246.5      3.04   306.7
-``sg13g2_nand2_1``  A to Y  175.3       240.9       162.2      232.1      2.72   316.2
-``ub_spare_aoi21``  A1      303.3       255.6       328.9      264.3      2.89   427.4
-``sg13g2_a21oi_1``  A1      311.9       258.0       323.1      247.2      2.82   439.0
-``ub_spare_aoi21``  B1      299.3       155.6       337.8      144.3      3.24   427.4
-``sg13g2_a21oi_1``  B1      308.9       165.7       336.0      141.9      2.72   439.0
-==================  ======  ==========  ==========  =========  =========  =====  =======
+============================  =======  ==========  ==========  =========  =========  ====  =======
+Cell                          Arc      Delay rise  Delay fall  Slew rise  Slew fall  C in  Leakage
+============================  =======  ==========  ==========  =========  =========  ====  =======
+``ub_spare_nand2``            A to Y   162.8       237.5       159.9      246.5      3.04  306.7
+``sg13g2_nand2_1``, own runs  A to Y   163.9       227.2       160.8      232.8      3.19  311.8
+``sg13g2_nand2_1``, Liberty   A to Y   175.3       240.9       162.2      232.1      2.72  316.2
+``ub_spare_nand2``            B to Y   166.9       244.0       164.1      246.5      2.98  306.7
+``sg13g2_nand2_1``, own runs  B to Y   167.7       232.7       165.3      232.8      3.02  311.8
+``sg13g2_nand2_1``, Liberty   B to Y   180.7       246.0       167.5      231.5      2.79  316.2
+``ub_spare_aoi21``            A1 to Y  303.3       255.6       328.9      264.3      2.89  427.4
+``sg13g2_a21oi_1``, own runs  A1 to Y  299.5       239.8       322.8      243.9      3.00  433.6
+``sg13g2_a21oi_1``, Liberty   A1 to Y  311.9       258.0       323.1      247.2      2.82  439.0
+``ub_spare_aoi21``            A2 to Y  313.1       262.7       337.8      264.3      2.93  427.4
+``sg13g2_a21oi_1``, own runs  A2 to Y  308.2       245.5       332.4      243.9      2.89  433.6
+``sg13g2_a21oi_1``, Liberty   A2 to Y  324.2       262.9       336.0      246.7      2.83  439.0
+``ub_spare_aoi21``            B1 to Y  299.3       155.6       337.8      144.3      3.24  427.4
+``sg13g2_a21oi_1``, own runs  B1 to Y  295.2       147.4       332.4      133.9      3.13  433.6
+``sg13g2_a21oi_1``, Liberty   B1 to Y  308.9       165.7       336.0      141.9      2.72  439.0
+``ub_tielo``                  L_LO     -           -           -          -          -     12.7
+``sg13g2_tielo``, own runs    L_LO     -           -           -          -          -     11.5
+``sg13g2_tielo``, Liberty     L_LO     -           -           -          -          -     12.6
+============================  =======  ==========  ==========  =========  =========  ====  =======
 
-At this point our delays are within about 10 % of the kit's Liberty, and our input capacitance
-is up to 16 % higher (B1 of the AOI). The sign-off simulates every table again at one grid point
-and compares capacitance, leakage and energy (``signoff run``'s ``arcs``). Our own tests compare
-one arc with a run at a 1 ps step and one energy entry with a second integration of the supply
-current over the whole edge.
+On the same bench our falling edges are slower than the kit's, by 4 to 7 % in delay and 6 to 8 %
+in slew at both corners, because our nMOS are 0.70 um wide against the kit's 0.74 um. Our rising
+edges are within 2 % of the kit's, our input capacitance within 5 % (lower on the NAND's inputs and
+the AOI's A1, higher on A2 and B1) and our leakage 1 to 3 % lower. Our tie cell leaks 10 to 11 %
+more than the kit's. Its widths differ from the kit's in every device (the kit's inner pMOS and
+nMOS are 0.30 and 0.385 um, ours 1.12 and 0.70 um).
+
+The sign-off simulates every table of our Liberty again at one grid point and compares capacitance,
+leakage and energy (``signoff run``'s ``arcs``). Our own tests compare one arc with a run at a 1 ps
+step, one energy entry with a second integration of the supply current over the whole edge, and
+the tt delays of ``sg13g2_nand2_1`` A to Y from the characteriser with a deck of one cell and two
+measures of its own.
 
 Run time
 --------
@@ -80,3 +142,8 @@ A corner takes 54 ngspice runs for the five cells (15 for the NAND, 36 for the A
 run for each of the others). With ``ubrik characterise --corner tt --jobs 8`` and the same for ss,
 on the commit that adds the characteriser and on the 8-core machine that runs CI, tt took 63.7 s
 and ss 68.0 s of wall time.
+
+``make compare`` extracts the five kit cells in a few seconds and then takes 75 ngspice runs per
+corner (15 each for the NAND and the NOR, 36 for the AOI, 8 for the inverter and one for the tie
+cell). On an 8-core machine shared with other jobs, at a load average of 12 to 22, it took 4 min
+3 s of wall time (tt 96.8 s, ss 143.4 s), so it is kept out of ``make check``.

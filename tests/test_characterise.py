@@ -166,3 +166,128 @@ def test_kit_grid_from_a_broken_liberty_fails(tmp_path, text, cause):
     path.write_text(text)
     with pytest.raises(UbrikError, match=cause):
         kit_grid(path)
+
+
+# the kit's cells, from the sign-off configuration that lists them
+
+KIT_CONFIG = Path(__file__).parent.parent / "signoff" / "kit.toml"
+
+
+@pytest.fixture(scope="module")
+def kit_extracted(tmp_path_factory):
+    import subprocess
+
+    folder = tmp_path_factory.mktemp("kit")
+    done = subprocess.run(["signoff", "extract", str(KIT_CONFIG), "sg13g2_nand2_1", "sg13g2_a21oi_1", "sg13g2_tielo",
+                           "--to", str(folder / "extracted"), "--out", str(folder / "log")],
+                          cwd=KIT_CONFIG.parent.parent, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    return folder / "extracted"
+
+
+def kit_cell(name, extracted):
+    from ubrik.characterise import kit_cells, load_kit_cell
+
+    return load_kit_cell(name, kit_cells(KIT_CONFIG)[name], extracted, KIT_CONFIG)
+
+
+def test_kit_cells_take_the_kit_libertys_area_and_function(kit_extracted):
+    from ubrik.characterise import KIT_LIBERTY
+    from ubrik.liberty import read_liberty
+    from ubrik.rules import pdk_root
+
+    library = read_liberty(pdk_root() / KIT_LIBERTY)
+    for name, functions in (("sg13g2_nand2_1", {"Y": "!(A&B)"}), ("sg13g2_a21oi_1", {"Y": "!((A1&A2)|B1)"}),
+                            ("sg13g2_tielo", {"L_LO": "0"})):
+        cell = kit_cell(name, kit_extracted)
+        assert cell.area == pytest.approx(float(library.one("cell", name).attributes["area"]), abs=1e-6)
+        assert {output: expression(cell.inputs, values) for output, values in cell.functions.items()} == functions
+        assert cell.kind == ("tie" if name == "sg13g2_tielo" else "logic")
+        assert cell.netlist.parent == kit_extracted
+
+
+def test_kit_nand2_delays_against_a_direct_deck(typical, kit_extracted, tmp_path):
+    # The characteriser's tt delays of sg13g2_nand2_1 A->Y (B high) at 0.0966 ns and 0.0234 pF,
+    # against a deck of one cell, one load and two measures written here, at a 1 ps step.
+    import re
+    import subprocess
+
+    cell = kit_cell("sg13g2_nand2_1", kit_extracted)
+    run = arc_run(cell, typical, "Y", "A", {"B": 1}, 1, tmp_path / "characteriser")
+    point = arc_point(run, execute(run), 1)
+
+    vdd, load = typical.corner.vdd, typical.grid.index_2[1]
+    assert (typical.grid.index_1[1], load) == (0.0966, 0.0234)
+    ramp = 0.0966 / 0.6                                       # ns, 0 to 100 % of a 20 to 80 % slew
+    rises, falls, stop = 0.5, 3.0, 5.5                        # ns
+    wave = f"PWL(0 0 {rises}n 0 {rises + ramp}n {vdd} {falls}n {vdd} {falls + ramp}n 0)"
+    folder = tmp_path / "direct"
+    folder.mkdir()
+    deck = "\n".join([
+        "* direct delays of sg13g2_nand2_1 A->Y",
+        f'.lib "{typical.models}" {typical.section}',
+        f'.include "{cell.netlist.resolve()}"',
+        f".temp {typical.corner.temp:g}",
+        f"Vdd vdd 0 {vdd}", f"Va a 0 {wave}", f"Vb b 0 {vdd}",
+        "X1 y a b vdd 0 sg13g2_nand2_1", f"Cload y 0 {load}p",
+        ".control", *(f"pre_osdi {module}" for module in typical.osdi), "set num_threads=1",
+        f"tran 1p {stop}n",
+        f"meas tran fall trig v(a) val={vdd / 2} rise=1 targ v(y) val={vdd / 2} fall=1",
+        f"meas tran rise trig v(a) val={vdd / 2} fall=1 targ v(y) val={vdd / 2} rise=1",
+        'echo "direct $&fall $&rise"', ".endc", ".end", ""])
+    (folder / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
+    found = re.search(r"^direct (\S+) (\S+)$", done.stdout, re.M)
+    assert done.returncode == 0 and found, done.stdout[-2000:] + done.stderr[-2000:]
+    fall, rise = (float(value) * 1e9 for value in found.groups())
+    print(f"fall {point['fall']['delay']:.4f} / {fall:.4f} ns, rise {point['rise']['delay']:.4f} / {rise:.4f} ns")
+    assert point["fall"]["delay"] == pytest.approx(fall, rel=0.02)
+    assert point["rise"]["delay"] == pytest.approx(rise, rel=0.02)
+    # The edges differ by far more than the tolerance, so a swap would show.
+    assert abs(fall - rise) > 0.1 * rise
+
+
+def test_characterise_writes_a_kit_tie_into_its_own_folder(kit_extracted, tmp_path):
+    import json
+
+    from ubrik.characterise import characterise
+
+    records = characterise(["sg13g2_tielo"], "tt", 1, tmp_path / "char_kit", KIT_CONFIG, kit_extracted)
+    written = json.loads((tmp_path / "char_kit" / "tt" / "sg13g2_tielo.json").read_text())
+    assert written == records["sg13g2_tielo"]
+    assert written["kind"] == "tie" and written["area"] == pytest.approx(7.2576) and written["arcs"] == []
+    assert written["pins"] == {"L_LO": {"direction": "output", "function": "0"}}
+
+
+@pytest.mark.parametrize("text, problem", [
+    ('[library]\nschematic = "x.cdl"\nlayout = "x.gds"\n', "library.cells must list the cells"),
+    ('[library]\ncells = ["sg13g2_inv_1"]\nlayout = "x.gds"\n', "library.schematic must name one file"),
+    ('[library]\ncells = ["sg13g2_inv_1"]\nschematic = "$HOME/x.cdl"\nlayout = "x.gds"\n',
+     "holds a variable other than \\$PDK_ROOT"),
+    ('[library]\ncells = ["sg13g2_inv_1"]\nschematic = "x.cdl"\nlayout = "x.gds"\n[[cell]]\nname = "x"\n',
+     r"\[\[cell\]\] entries are not read here"),
+    ('[library\n', "not valid TOML"),
+])
+def test_broken_kit_configuration_fails(tmp_path, text, problem):
+    from ubrik.characterise import kit_cells
+
+    path = tmp_path / "kit.toml"
+    path.write_text(text)
+    with pytest.raises(UbrikError, match=problem):
+        kit_cells(path)
+
+
+def test_kit_cell_without_its_netlist_names_the_extraction(tmp_path):
+    from ubrik.characterise import kit_cells, load_kit_cell
+
+    with pytest.raises(UbrikError, match=r"sg13g2_nand2_1.spice: missing, so sg13g2_nand2_1 can't be characterised "
+                                         r"\(run signoff extract .*kit.toml --to "):
+        load_kit_cell("sg13g2_nand2_1", kit_cells(KIT_CONFIG)["sg13g2_nand2_1"], tmp_path, KIT_CONFIG)
+
+
+def test_extracted_folder_needs_the_kit(capsys):
+    from ubrik.cli import main
+
+    assert main(["characterise", "--corner", "tt", "--extracted", "build/extracted"]) == 1
+    assert "--extracted names the kit's netlists, so it needs --kit" in capsys.readouterr().err

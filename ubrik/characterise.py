@@ -19,6 +19,7 @@ from ubrik.rules import ROOT, load_toml, pdk_root
 
 LIMITS = ROOT / "signoff" / "ubrik.limits.toml"
 EXTRACTED = ROOT / "build" / "extracted"
+EXTRACTED_KIT = ROOT / "build" / "extracted_kit"
 GDS = ROOT / "build" / "gds"
 KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
@@ -300,11 +301,14 @@ class Cell:
     area: float
 
 
-def gds_area(path):
+def gds_area(path, name=None):
+    """Area of the cell's boundary (of the file's only top cell unless a cell is named), in um^2."""
     from ubrik.gds import read_gds
 
     layout = read_gds(path)
-    top = layout.top_cell()
+    top = layout.top_cell() if name is None else layout.cell(name)
+    if top is None:
+        raise UbrikError(f"{path}: no cell {name}")
     layer = layout.find_layer(*BOUNDARY)
     box = top.bbox_per_layer(layer) if layer is not None else None
     if box is None or box.empty():
@@ -350,11 +354,11 @@ def extracted_ports(path, name):
     return (header.group(1) or "").split()
 
 
-def check_fresh(extracted, gds):
+def check_fresh(extracted, gds, command="signoff extract signoff/ubrik.toml"):
     """An extracted netlist older than its GDS may belong to an earlier layout."""
     if Path(extracted).stat().st_mtime < Path(gds).stat().st_mtime:
         raise UbrikError(f"{extracted}: older than {gds}, so it may not be the netlist of this layout "
-                         f"(run signoff extract signoff/ubrik.toml)")
+                         f"(run {command})")
 
 
 def load_cell(name, entry):
@@ -367,6 +371,47 @@ def load_cell(name, entry):
     # a filler is characterised as a tap: area and leakage, no pins
     kind = "tap" if entry["drawn"] == "fill" else entry["drawn"]
     return read_cell(name, kind, schematic(name), extracted, gds_area(gds))
+
+
+# the kit's cells, from a sign-off configuration that lists them
+
+def _kit_path(value, name, config, key):
+    if not isinstance(value, str) or not value:
+        raise UbrikError(f"{config}: library.{key} must name one file")
+    text = value.replace("{cell}", name)
+    if "$PDK_ROOT" in text:
+        text = text.replace("$PDK_ROOT", str(pdk_root()))
+    if "$" in text:
+        raise UbrikError(f"{config}: library.{key} = {value!r} holds a variable other than $PDK_ROOT")
+    path = Path(text)
+    return path if path.is_absolute() else ROOT / path
+
+
+def kit_cells(config):
+    """Schematic and layout of each cell that a sign-off configuration lists, from its [library]."""
+    config = Path(config)
+    table = load_toml(config, "sign-off configuration")
+    if "cell" in table:
+        raise UbrikError(f"{config}: [[cell]] entries are not read here; give the kit's views in [library]")
+    entry = table.get("library")
+    names = entry.get("cells") if isinstance(entry, dict) else None
+    if not isinstance(names, list) or not names or not all(isinstance(name, str) and name for name in names):
+        raise UbrikError(f"{config}: library.cells must list the cells")
+    return {name: {"schematic": _kit_path(entry.get("schematic"), name, config, "schematic"),
+                   "layout": _kit_path(entry.get("layout"), name, config, "layout")} for name in names}
+
+
+def load_kit_cell(name, views, extracted, config):
+    """A kit cell from the kit's CDL and GDS, on the netlist that `signoff extract CONFIG` wrote."""
+    netlist = Path(extracted) / f"{name}.spice"
+    extract = f"signoff extract {config} --to {extracted}"
+    for path, how in ((views["schematic"], f"check library.schematic in {config}"),
+                      (views["layout"], f"check library.layout in {config}"),
+                      (netlist, f"run {extract}")):
+        if not Path(path).exists():
+            raise UbrikError(f"{path}: missing, so {name} can't be characterised ({how})")
+    check_fresh(netlist, views["layout"], extract)
+    return read_cell(name, "logic", views["schematic"], netlist, gds_area(views["layout"], name))
 
 
 # decks
@@ -736,12 +781,18 @@ def assemble(cell, setup_, runs, results):
             "runs": len(runs)}
 
 
-def characterise(cells, corner_name, jobs, out):
+def characterise(cells, corner_name, jobs, out, kit=None, extracted=None):
+    """Our cells, or with kit the cells that the sign-off configuration kit lists, on their extracted netlists."""
     folder = output_folder(Path(out) / corner_name)
-    table = library()
-    names = selected(list(cells or []), table)
+    if kit:
+        table = kit_cells(kit)
+        names = selected(list(cells or []), table, kit)
+        loaded = [load_kit_cell(name, table[name], extracted or EXTRACTED_KIT, kit) for name in names]
+    else:
+        table = library()
+        names = selected(list(cells or []), table)
+        loaded = [load_cell(name, table[name]) for name in names]
     setup_ = setup(corner_name)
-    loaded = [load_cell(name, table[name]) for name in names]
 
     # every cell's runs share the workers
     plans = [plan(cell, setup_, folder / "runs" / cell.name) for cell in loaded]
@@ -758,10 +809,13 @@ def characterise(cells, corner_name, jobs, out):
 
 def characterise_command(args):
     began = time.monotonic()
-    results = characterise(args.cells, args.corner, args.jobs, args.out)
+    if args.extracted and not args.kit:
+        raise UbrikError("--extracted names the kit's netlists, so it needs --kit")
+    out = args.out or ("build/char_kit" if args.kit else "build/char")
+    results = characterise(args.cells, args.corner, args.jobs, out, args.kit, args.extracted)
     for name, record in results.items():
         print(f"{name:16} {record['kind']:6} {record['runs']:3} runs  leakage {record['leakage_mean']:.4g} pW"
-              f"  -> {Path(args.out) / args.corner / (name + '.json')}")
+              f"  -> {Path(out) / args.corner / (name + '.json')}")
     runs = sum(record["runs"] for record in results.values())
     print(f"{args.corner}: {runs} ngspice runs on {args.jobs} workers in {time.monotonic() - began:.1f} s")
     return 0

@@ -57,12 +57,24 @@ def main(argv=None):
     characterise.add_argument("cells", nargs="*")
     characterise.add_argument("--corner", choices=["tt", "ss"], required=True)
     characterise.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, one thread each")
-    characterise.add_argument("--out", default="build/char")
+    characterise.add_argument("--out", help="default build/char, or build/char_kit with --kit")
+    characterise.add_argument("--kit", metavar="CONFIG",
+                              help="the kit's cells that this sign-off configuration lists, from its CDL and GDS")
+    characterise.add_argument("--extracted", help="with --kit, where signoff extract wrote them "
+                                                  "(default build/extracted_kit)")
 
     liberty = commands.add_parser("liberty", help="write a corner's Liberty from the characteriser's results")
     liberty.add_argument("--corner", choices=["tt", "ss"], required=True)
     liberty.add_argument("--char", default="build/char")
     liberty.add_argument("--out", default="build/lib")
+
+    compare = commands.add_parser("compare", help="our cells beside the kit's nearest, by our own runs and by "
+                                                  "the kit's Liberty")
+    compare.add_argument("cells", nargs="*", help="our cells (default: every one with a kit counterpart)")
+    compare.add_argument("--corner", action="append", choices=["tt", "ss"], help="default: tt and ss")
+    compare.add_argument("--char", default="build/char")
+    compare.add_argument("--kit-char", default="build/char_kit")
+    compare.add_argument("--kit-lib", help="folder of the kit's Liberty files (default under $PDK_ROOT)")
 
     verilog = commands.add_parser("verilog", help="write each cell's Verilog model, with delays from the tt Liberty")
     verilog.add_argument("--lib", help="the tt Liberty (default: the one in build/lib)")
@@ -103,6 +115,9 @@ def main(argv=None):
         if args.command == "liberty":
             from ubrik.liberty import liberty_command
             return liberty_command(args)
+        if args.command == "compare":
+            from ubrik.compare import compare_command
+            return compare_command(args)
         if args.command == "verilog":
             from ubrik.verilog import verilog_command
             return verilog_command(args)

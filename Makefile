@@ -44,9 +44,9 @@ lib: char
 verilog: lib
 	$(UBRIK) verilog
 
-# The decap's datasheet capacitance from large devices, beside the kit's decap
+# Each decap's datasheet capacitance from large devices, beside the kit's decap of its entry
 decap: extract
-	signoff extract signoff/ubrik.toml sg13g2_decap_4
+	signoff extract signoff/ubrik.toml sg13g2_decap_4 sg13g2_decap_8
 	$(UBRIK) decap --jobs $(JOBS)
 
 # Copy the generated views over the committed ones, after a change to the generator or a CDL

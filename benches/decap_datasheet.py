@@ -1,4 +1,4 @@
-"""ub_decap_4's simulated capacitance against its datasheet value at the run's corner."""
+"""A decap's simulated capacitance against its datasheet value at the run's corner."""
 
 import os
 import re
@@ -14,7 +14,10 @@ from ubrik.errors import UbrikError
 FIGURE = re.compile(r"^cap_ff = (\S+)\s*$", re.M)
 
 
-def main():
+def main(arguments):
+    if len(arguments) != 1:
+        raise UbrikError("usage: decap_datasheet.py CELL, the decap whose datasheet value the run is judged against")
+    cell = arguments[0]
     try:
         folder, corner = Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"]
     except KeyError as missing:
@@ -30,7 +33,7 @@ def main():
     except ValueError:
         raise UbrikError(f"{folder / 'run.log'}: can't read cap_ff = {found[0]}")
 
-    expected = datasheet_value(corner)
+    expected = datasheet_value(cell, corner)
     print(f"datasheet_ff = {expected:g}")
     print(f"cap_vs_datasheet_pct = {100 * (measured / expected - 1):.3f}")
     return 0
@@ -38,7 +41,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except UbrikError as error:
         print(f"decap_datasheet: {error}", file=sys.stderr)
         sys.exit(1)

@@ -68,9 +68,11 @@ the kit's would make our cells look faster than they are.
 The figures are taken at input slew 0.0966 ns and load 0.0234 pF, the point the Verilog models use.
 Delays and slews are in ps, C in (the arc's input) in fF and leakage (the cell's mean over its
 input states) in pW. Each arc has three rows: our cell, the kit's cell in our runs, and the kit's
-Liberty, from its arc without a ``when`` condition. The tie cells have leakage only. Our rows are
-those of the committed ``lib/`` files, and the kit's rows come from the run of ``make compare``
-given under Run time.
+Liberty, from its arc without a ``when`` condition. The kit's ``sg13g2_inv_2`` is tabled on loads
+twice those of the other cells, so its Liberty row is read between the two loads around 0.0234 pF,
+linearly, as a timing tool reads it. The tie cells have leakage only. Our rows are those of the
+committed ``lib/`` files, and the kit's rows come from the run of ``make compare`` given under Run
+time.
 
 tt (1.20 V, 25 C):
 
@@ -95,6 +97,15 @@ Cell                          Arc      Delay rise  Delay fall  Slew rise  Slew f
 ``ub_tielo``                  L_LO     -           -           -          -          -     59.6
 ``sg13g2_tielo``, own runs    L_LO     -           -           -          -          -     54.3
 ``sg13g2_tielo``, Liberty     L_LO     -           -           -          -          -     57.8
+``ub_spare_nor2``             A to Y   197.1       108.4       212.0      82.2       3.06  74.2
+``sg13g2_nor2_1``, own runs   A to Y   193.2       106.9       207.9      80.6       3.06  75.9
+``sg13g2_nor2_1``, Liberty    A to Y   204.0       123.2       208.4      93.2       3.04  82.9
+``ub_spare_nor2``             B to Y   195.3       106.1       211.9      79.7       3.19  74.2
+``sg13g2_nor2_1``, own runs   B to Y   192.4       104.9       207.9      78.3       3.18  75.9
+``sg13g2_nor2_1``, Liberty    B to Y   203.2       119.8       209.5      89.8       2.92  82.9
+``ub_spare_inv_2``            A to Y   84.0        77.9        61.6       48.5       6.08  113.4
+``sg13g2_inv_2``, own runs    A to Y   81.9        76.0        59.6       47.2       5.98  116.0
+``sg13g2_inv_2``, Liberty     A to Y   79.2        74.8        66.4       54.2       5.67  126.0
 ============================  =======  ==========  ==========  =========  =========  ====  =======
 
 ss (1.08 V, 125 C):
@@ -120,10 +131,21 @@ Cell                          Arc      Delay rise  Delay fall  Slew rise  Slew f
 ``ub_tielo``                  L_LO     -           -           -          -          -     12.7
 ``sg13g2_tielo``, own runs    L_LO     -           -           -          -          -     11.5
 ``sg13g2_tielo``, Liberty     L_LO     -           -           -          -          -     12.6
+``ub_spare_nor2``             A to Y   296.3       152.8       329.3      134.3      2.95  395.4
+``sg13g2_nor2_1``, own runs   A to Y   289.9       150.2       322.9      131.3      2.95  404.7
+``sg13g2_nor2_1``, Liberty    A to Y   301.2       170.0       321.1      138.7      2.84  408.9
+``ub_spare_nor2``             B to Y   289.7       149.0       329.3      130.0      3.07  395.4
+``sg13g2_nor2_1``, own runs   B to Y   285.0       147.0       322.9      127.4      3.06  404.7
+``sg13g2_nor2_1``, Liberty    B to Y   294.5       165.0       321.0      133.4      2.76  408.9
+``ub_spare_inv_2``            A to Y   110.2       102.1       87.0       70.3       5.85  592.9
+``sg13g2_inv_2``, own runs    A to Y   106.7       99.0        83.2       67.3       5.74  606.8
+``sg13g2_inv_2``, Liberty     A to Y   107.9       102.9       92.3       77.5       5.34  612.9
 ============================  =======  ==========  ==========  =========  =========  ====  =======
 
-On the same bench our falling edges are slower than the kit's, by 4 to 7 % in delay and 6 to 8 %
-in slew at both corners, because our nMOS are 0.70 um wide against the kit's 0.74 um. Our rising
+On the same bench the falling edges of our NAND and AOI are slower than the kit's, by 4 to 7 % in
+delay and 6 to 8 % in slew at both corners, because their nMOS are 0.70 um wide against the kit's
+0.74 um. The NOR and the inverter, sized as described below, lie within 2.3 % and 4.6 % of the
+kit's cells at this point. Our rising
 edges are within 2 % of the kit's, our input capacitance within 5 % (lower on the NAND's inputs and
 the AOI's A1, higher on A2 and B1) and our leakage 1 to 3 % lower. Our tie cell leaks 10 to 11 %
 more than the kit's. Its widths differ from the kit's in every device (the kit's inner pMOS and
@@ -134,6 +156,43 @@ leakage and energy (``signoff run``'s ``arcs``). Our own tests compare one arc w
 step, one energy entry with a second integration of the supply current over the whole edge, and
 the tt delays of ``sg13g2_nand2_1`` A to Y from the characteriser with a deck of one cell and two
 measures of its own.
+
+Sizing the NOR and the inverter
+-------------------------------
+
+An nMOS and the pMOS above it may be 1.82 um wide together under HR_NP, while the kit's
+``sg13g2_nor2_1`` uses 0.74 and 1.12 um and ``sg13g2_inv_2`` two fingers of the same. We keep the
+whole 1.82 um and chose the split on the 5 nm grid by running ``ubrik characterise`` at tt and ss
+on both our cell and the kit's extracted cell at each size, in a scratch tree. The worst difference
+of our delay from the kit's cell's was:
+
+===============  ==========================  ==========================
+nMOS / pMOS      ``ub_spare_nor2``, rise /   ``ub_spare_inv_2``, rise /
+(um per finger)  fall, worst over the grid   fall, worst at 23.4 fF or more
+===============  ==========================  ==========================
+0.70 / 1.12      -6.4 % / +9.1 %             +2.8 % / +8.4 %
+0.72 / 1.10      +1.9 % / +3.2 %             +4.5 % / +5.5 %
+0.725 / 1.095    +2.3 % / +2.3 %             +4.9 % / +4.9 %
+0.74 / 1.08      +4.4 % / +0.2 %             +6.2 % / +2.9 %
+===============  ==========================  ==========================
+
+0.725 / 1.095 um balances the two edges in both cells and is what the CDLs hold. The NOR then lies
+within 2.3 % of the kit's NOR over the whole 7 by 7 grid at tt and ss. The inverter lies within
+4.9 % wherever the load is 23.4 fF or more, but is 8 to 19 % slower at the 1 fF column. That part
+is set by the layout, not the sizes. The Euler search puts Y on both outer slots of each row
+(``Y VSS Y``), which gives about 1.8 times the kit's output diffusion and 2.2 times its A to Y
+coupling (0.25 against 0.11 fF). The other order (``VSS Y VSS``, the output shared in the middle
+as in the kit's cell) routes at the same six sites and passes drc, lvs, lef, abutment, original,
+``ubrik harden`` and ``ubrik access`` when forced in a scratch tree, and it brings the 1 fF column
+to within 3.2 %. The builder has no way to prefer it without possibly reordering the other cells,
+so the inverter keeps the search's order, and the 1 fF column is a listed miss of the 5 % aim.
+
+``ub_spare_inv_2`` is six sites wide, as are the NAND and the NOR. Five sites were tried and can't
+hold it: each side edge needs 0.70 um to the device Activ (0.19 um keep-out, a 0.30 um guard tap
+and Act.b), and three contacted slots and two gates take 1.32 um between them, 2.72 um or 5.67
+sites in all. With the width forced to five sites the builder stops with ``no Metal1 routing with
+2 access points on every signal pin up to 5 sites``. One finger per row (1.45 / 2.19 um) breaks
+the pMOS band of 1.24 um.
 
 Run time
 --------

@@ -205,4 +205,4 @@ Block and budgets
      - high
      - CI's budget was stated on two cores, and its lines added up past the 60-minute limit before the block was counted.
      - ``make check`` runs each step on its own and prints its time, and ``.ci/run`` prints the time of its own steps and the whole. The whole must stay under 40 minutes on the 8-core CI machine.
-     - ``.ci/run`` on a clean clone: CI_STEP_TIMES
+     - ``.ci/run`` on a clean clone of 356b9d9 with an empty HOME, on the 8-core machine while other jobs ran on it: tests 486 s, build and characterisation 146 s, block 123 s, sign-off 246 s, pin access 0 s, ``make kitlvs`` 21 s, ``make harden`` 6 s, ``make block-access`` 1 s, ``make harden-block`` 4 s, 1,049 s (17.5 minutes) in all.

@@ -13,7 +13,13 @@ Cell                Sites  Area (um^2)  Nearest kit cell    Sites
 ``ub_spare_aoi21``  8      14.515       ``sg13g2_a21oi_1``  5
 ``ub_tielo``        7      12.701       ``sg13g2_tielo``    4
 ``ub_decap_4``      6      10.886       ``sg13g2_decap_4``  4
-``ub_tap_gr``       2      3.6288       none                
+``ub_spare_nor2``   6      10.886       ``sg13g2_nor2_1``   4
+``ub_spare_inv_2``  6      10.886       ``sg13g2_inv_2``    4
+``ub_decap_8``      8      14.515       ``sg13g2_decap_8``  7
+``ub_tap_gr``       2      3.6288       none
+``ub_filltap_1``    1      1.8144       ``sg13g2_fill_1``   1
+``ub_filltap_2``    2      3.6288       ``sg13g2_fill_2``   2
+``ub_filltap_4``    4      7.2576       ``sg13g2_fill_4``   4
 ==================  =====  ===========  ==================  =====
 
 The extra width comes from the hardening rules. Every ``ub_`` cell with transistors carries a

@@ -7,6 +7,7 @@ import pytest
 
 from ubrik.access import (MIN_POINTS, Grid, Placement, access_command, count, enclosures, kit_tracks,
                           period, platform_placements, platform_tracks, read_macros, routing_layers, survey)
+from ubrik.build import library
 from ubrik.cli import main
 from ubrik.errors import UbrikError
 from ubrik.rules import Row, RuleTable
@@ -286,7 +287,9 @@ def test_command_one_cell_on_platform_tracks(capsys):
 def test_cli_access_on_committed_lefs(capsys):
     assert main(["access", *map(str, UB_LEFS)]) == 0
     out = capsys.readouterr().out
-    assert "No signal pins: ub_decap_4 ub_filltap_1 ub_filltap_2 ub_filltap_4 ub_tap_gr" in out
+    pinless = sorted(name for name, entry in library().items() if entry["drawn"] != "logic")
+    assert "ub_decap_8" in pinless and "ub_filltap_1" in pinless
+    assert f"No signal pins: {' '.join(pinless)}" in out
     assert out.splitlines()[-1].startswith("access: pass, all ")
 
 

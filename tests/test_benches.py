@@ -9,6 +9,7 @@ from ubrik.rules import ROOT
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 TAPS = ["ub_tap_gr", "ub_filltap_1", "ub_filltap_2", "ub_filltap_4"]
+DECAPS = {"ub_decap_4": "sg13g2_decap_4", "ub_decap_8": "sg13g2_decap_8"}
 
 
 def _run(tmp_path, deck, netlist, vdd=1.2):
@@ -32,8 +33,55 @@ def test_decap_deck_against_hand_values(tmp_path):
     assert figures["leak_pw"] == pytest.approx(1200.0, rel=1e-4)
 
 
+def test_decap_8_deck_against_hand_values(tmp_path):
+    # 40 fF and 1.5 Gohm at 1.08 V: 40 fF, and 0.72 nA at 1.08 V is 777.6 pW
+    netlist = ".subckt ub_decap_8 VDD VSS\nC1 VDD VSS 40f\nR1 VDD VSS 1.5g\n.ends ub_decap_8"
+    figures = _run(tmp_path, "decap_8.sp", netlist, 1.08)
+    assert figures["cap_ff"] == pytest.approx(40.0, rel=1e-4)
+    assert figures["leak_pw"] == pytest.approx(777.6, rel=1e-4)
+
+
 def _deck(cell):
     return cell.removeprefix("ub_") + ".sp"
+
+
+def _decap_rows(cell):
+    config = tomllib.loads((ROOT / "signoff" / "ubrik.toml").read_text())
+    benches = [bench for bench in config.get("bench", []) if bench.get("deck") == f"benches/{_deck(cell)}"]
+    assert len(benches) == 1, f"{cell}: {len(benches)} [[bench]] entries run benches/{_deck(cell)}"
+    name = benches[0]["name"]
+    rows = {row["figure"].removeprefix(f"{name}."): row for row in config.get("spec", [])
+            if row.get("figure", "").startswith(f"{name}.")}
+    return benches[0], rows
+
+
+@pytest.mark.parametrize("cell", DECAPS)
+def test_decap_rows_bind_their_cell_and_its_datasheet(cell):
+    bench, rows = _decap_rows(cell)
+    assert bench["post"].split()[-2:] == ["benches/decap_datasheet.py", cell]
+    assert sorted(rows) == ["cap_vs_datasheet_pct", "leak_pw"]
+    assert all(row["cell"] == cell and "corners" not in row for row in rows.values())
+    assert (rows["cap_vs_datasheet_pct"]["min"], rows["cap_vs_datasheet_pct"]["max"]) == (-10, 10)
+
+
+def _leakage_at_tt(cell):
+    from ubrik.decap import DATASHEETS, read_table
+
+    return {row["cell"]: float(row["leakage pW"]) for row in
+            read_table(DATASHEETS / f"{cell}_capacitance.rst", f"{cell}-kit") if row["corner"] == "tt"}
+
+
+# The leakage limit lies at or below the kit cell's leakage at tt as ubrik decap measures it.
+@pytest.mark.parametrize("cell", DECAPS)
+def test_decap_leakage_limit_lies_at_or_below_the_kit_cell(cell):
+    limit = _decap_rows(cell)[1]["leak_pw"]["max"]
+    assert 0 < limit <= _leakage_at_tt(cell)[DECAPS[cell]]
+
+
+@pytest.mark.parametrize("cell", list(DECAPS))
+def test_decap_leaks_no_more_than_its_kit_cell_at_tt(cell):
+    leakage = _leakage_at_tt(cell)
+    assert leakage[cell] <= leakage[DECAPS[cell]]
 
 
 def _rail_row(cell):
@@ -84,6 +132,17 @@ def test_tap_deck_around_the_row_limit(tmp_path, cell, factor):
 @pytest.mark.parametrize("cell", TAPS)
 def test_tap_deck_needs_its_own_cell(tmp_path, cell):
     others = "\n".join(f".subckt {other} VDD VSS\nR1 VDD VSS 1meg\n.ends {other}" for other in TAPS if other != cell)
+    lines = (ROOT / "benches" / _deck(cell)).read_text().splitlines()
+    (tmp_path / "run.sp").write_text("\n".join([lines[0], ".param vdd=1.2", others] + lines[1:]) + "\n")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          env=dict(os.environ, HOME=str(tmp_path)))
+    assert done.returncode != 0 and f"unknown subckt: xdut vdd 0 {cell}" in done.stdout + done.stderr
+    assert not FIGURE.findall(done.stdout)
+
+
+@pytest.mark.parametrize("cell", DECAPS)
+def test_decap_deck_needs_its_own_cell(tmp_path, cell):
+    others = "\n".join(f".subckt {other} VDD VSS\nC1 VDD VSS 10f\n.ends {other}" for other in DECAPS if other != cell)
     lines = (ROOT / "benches" / _deck(cell)).read_text().splitlines()
     (tmp_path / "run.sp").write_text("\n".join([lines[0], ".param vdd=1.2", others] + lines[1:]) + "\n")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,

@@ -217,3 +217,31 @@ def test_command_line_names_a_missing_result(tmp_path, capsys):
     code = main(["compare", "ub_spare_nand2", "--corner", "tt", "--char", str(tmp_path / "none")])
     assert code == 1
     assert "ubrik: " in capsys.readouterr().err
+
+
+# the kit's Liberty on other index values
+
+def kit_cell_rise_index(cases, index):
+    path = cases / LIBERTY
+    text = path.read_text()
+    old = '        cell_rise (TIMING_DELAY_2x2) {\n          values ("0.05, 0.07", "0.14, 0.196");'
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, '        cell_rise (TIMING_DELAY_2x2) {\n          index_2 ("' + index
+                                 + '");\n          values ("0.05, 0.07", "0.14, 0.196");'))
+
+
+def test_liberty_between_its_loads_is_read_linearly(cases):
+    # 0.0234 pF lies a third of the way from 0.0156 to 0.039: 140 + (196 - 140) / 3 ps
+    kit_cell_rise_index(cases, "0.0156, 0.039")
+    assert rows(run(cases))["``sg13g2_nand2_1``, Liberty", "A to Y"][0] == "158.7"
+
+
+def test_liberty_on_its_load_needs_no_reading_between(cases):
+    kit_cell_rise_index(cases, "0.0234, 0.05")
+    assert rows(run(cases))["``sg13g2_nand2_1``, Liberty", "A to Y"][0] == "140.0"
+
+
+def test_liberty_whose_loads_miss_the_point_fails(cases):
+    kit_cell_rise_index(cases, "0.03, 0.039")
+    with pytest.raises(UbrikError, match=r"load 0.0234 lies outside the table's index"):
+        run(cases)

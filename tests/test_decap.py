@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -7,18 +8,43 @@ from pathlib import Path
 import pytest
 
 from ubrik.characterise import execute, setup
-from ubrik.decap import (DATASHEETS, EPSILON_0, Bench, cell_bench, datasheet_value, gate_areas, large_device,
-                         oxide_capacitance, read_table, wiring_capacitance)
+from ubrik.decap import (DATASHEETS, EPSILON_0, Bench, cell_bench, datasheet_value, decaps, gate_areas,
+                         large_device, oxide_capacitance, read_table, wiring_capacitance)
 from ubrik.errors import UbrikError
 from ubrik.rules import ROOT
 
 CASES = Path(__file__).parent / "cases" / "decap"
-COMMITTED = DATASHEETS / "ub_decap_4_capacitance.rst"
+PAIRS = {"ub_decap_4": "sg13g2_decap_4", "ub_decap_8": "sg13g2_decap_8"}
 
 
 @pytest.fixture(scope="module")
 def typical():
     return setup("tt")
+
+
+# the decaps and their kit cells
+
+def test_decaps_pair_each_decap_of_the_library_with_its_kit_cell():
+    assert decaps() == PAIRS
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no_kit.toml", "ub_decap_8 names no kit cell"),
+    ("kit_number.toml", "ub_decap_8 names no kit cell"),
+    ("unknown_kit.toml", "ub_decap_8 stands beside nokit_decap_8, which the kit's LEF"),
+    ("no_decap.toml", "no cell is drawn as a decap"),
+])
+def test_decaps_fail_without_a_known_kit_cell(case, message):
+    with pytest.raises(UbrikError, match=message):
+        decaps(CASES / case)
+
+
+def test_make_decap_extracts_every_kit_cell():
+    recipe = re.search(r"^decap:.*\n((?:\t.*\n)+)", (ROOT / "Makefile").read_text(), re.M)
+    assert recipe, "no decap target in the Makefile"
+    extract = [line.split() for line in recipe.group(1).splitlines() if "signoff extract" in line]
+    assert len(extract) == 1
+    assert sorted(extract[0][3:]) == sorted(set(decaps().values()))
 
 
 # drawn gate areas
@@ -136,15 +162,45 @@ def test_cell_bench_refuses_a_cell_that_is_no_decap(typical, tmp_path):
 
 # the datasheet table
 
-def test_committed_datasheet_values_and_their_hand_check():
-    rows = {row["corner"]: row for row in read_table(COMMITTED, "ub_decap_4-datasheet")}
+@pytest.mark.parametrize("cell", PAIRS)
+def test_committed_datasheet_values_and_their_hand_check(cell):
+    rows = {row["corner"]: row for row in read_table(DATASHEETS / f"{cell}_capacitance.rst", f"{cell}-datasheet")}
     assert set(rows) == {"tt", "ss"}
     for corner, row in rows.items():
-        value = datasheet_value(corner)
+        value = datasheet_value(cell, corner)
         gates = float(row["nMOS gate um2"]) * float(row["nMOS fF/um2"]) + \
             float(row["pMOS gate um2"]) * float(row["pMOS fF/um2"])
         assert value == pytest.approx(gates + float(row["wiring fF"]), abs=0.01)
         assert 0.6 < value / float(row["W L Cox fF"]) < 0.9
+
+
+def _kit_table(cell):
+    rows = read_table(DATASHEETS / f"{cell}_capacitance.rst", f"{cell}-kit")
+    return {(row["cell"], row["corner"]): row for row in rows}
+
+
+@pytest.mark.parametrize("cell", PAIRS)
+def test_committed_kit_table_holds_the_decap_beside_its_kit_cell(cell):
+    rows = _kit_table(cell)
+    assert sorted(rows) == sorted((name, corner) for name in (cell, PAIRS[cell]) for corner in ("tt", "ss"))
+    for row in rows.values():
+        assert float(row["C fF"]) / float(row["area um2"]) == pytest.approx(float(row["fF/um2"]), abs=0.002)
+        assert float(row["leakage pW"]) / float(row["C fF"]) == pytest.approx(float(row["pW/fF"]), abs=0.01)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_wider_decap_stores_more_per_um2_of_cell(corner):
+    # The eight-site decap shares its guard taps among more gate than the six-site one.
+    narrow = float(_kit_table("ub_decap_4")[("ub_decap_4", corner)]["fF/um2"])
+    wide = float(_kit_table("ub_decap_8")[("ub_decap_8", corner)]["fF/um2"])
+    assert wide > narrow
+
+
+@pytest.mark.parametrize("cell", PAIRS)
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_decap_leaks_less_per_ff_than_its_kit_cell(cell, corner):
+    rows = _kit_table(cell)
+    assert float(rows[(cell, corner)]["pW/fF"]) < float(rows[(PAIRS[cell], corner)]["pW/fF"])
 
 
 @pytest.mark.parametrize("case, corner, message", [
@@ -157,27 +213,40 @@ def test_committed_datasheet_values_and_their_hand_check():
 ])
 def test_datasheet_value_fails_on_bad_tables(case, corner, message):
     with pytest.raises(UbrikError, match=message):
-        datasheet_value(corner, CASES / case)
+        datasheet_value("ub_decap_4", corner, CASES / case)
 
 
 # the bench's post script
 
-def _post(tmp_path, log, corner="tt"):
+def _post(tmp_path, log, corner="tt", cell=("ub_decap_4",)):
     folder = tmp_path / "run"
     folder.mkdir()
     if log is not None:
         (folder / "run.log").write_text(log)
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner)
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "decap_datasheet.py")], cwd=ROOT,
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "decap_datasheet.py"), *cell], cwd=ROOT,
                           env=environment, capture_output=True, text=True)
 
 
-def test_post_prints_the_offset_from_the_datasheet(tmp_path):
-    expected = datasheet_value("tt")
-    done = _post(tmp_path, f"leak_pw = 300\ncap_ff = {expected * 1.1:.6f}\n")
+@pytest.mark.parametrize("cell", PAIRS)
+@pytest.mark.parametrize("corner, factor, offset", [("tt", 1.1, "10.000"), ("ss", 0.95, "-5.000")])
+def test_post_prints_the_offset_from_the_datasheet(tmp_path, cell, corner, factor, offset):
+    expected = datasheet_value(cell, corner)
+    done = _post(tmp_path, f"leak_pw = 300\ncap_ff = {expected * factor:.6f}\n", corner, (cell,))
     assert done.returncode == 0, done.stderr
     assert f"datasheet_ff = {expected:g}" in done.stdout
-    assert "cap_vs_datasheet_pct = 10.000" in done.stdout
+    assert f"cap_vs_datasheet_pct = {offset}" in done.stdout
+
+
+@pytest.mark.parametrize("cell, message", [
+    ((), "usage: decap_datasheet.py CELL"),
+    (("ub_decap_4", "ub_decap_8"), "usage: decap_datasheet.py CELL"),
+    (("nokit_decap",), "can't read the datasheet"),
+])
+def test_post_fails_without_one_cell_with_a_datasheet(tmp_path, cell, message):
+    done = _post(tmp_path, "cap_ff = 17\n", cell=cell)
+    assert done.returncode != 0
+    assert message in done.stderr
 
 
 @pytest.mark.parametrize("log, corner, message", [

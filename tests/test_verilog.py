@@ -200,11 +200,15 @@ COMMITTED = Path(__file__).parents[1] / "verilog"
 TT_LIBERTY = Path(__file__).parents[1] / "lib" / "ubrik_tt_1p20V_25C.lib"
 
 
-def edited_liberty(tmp_path, old, new):
-    lib = write_liberty([RESULTS / f"{cell}.json" for cell in library()], tmp_path / "edited.lib")
+def edited_liberty(tmp_path, old, new, cell=None):
+    """The test Liberty with one text changed, in the named cell's group where one is named."""
+    lib = write_liberty([RESULTS / f"{name}.json" for name in library()], tmp_path / "edited.lib")
     text = lib.read_text()
-    assert text.count(old) == 1, old
-    lib.write_text(text.replace(old, new))
+    start = text.index(f"cell ({cell})") if cell else 0
+    end = text.find("\n  cell (", start + 1) if cell else len(text)
+    end = len(text) if end < 0 else end
+    assert text[start:end].count(old) == 1, old
+    lib.write_text(text[:start] + text[start:end].replace(old, new) + text[end:])
     return lib
 
 
@@ -267,7 +271,8 @@ def test_unreadable_function_is_refused(tmp_path, new, says):
 
 
 def test_output_that_the_schematic_calls_an_input(tmp_path):
-    lib = edited_liberty(tmp_path, "pin (A) {\n      direction : input;", "pin (A) {\n      direction : output;")
+    lib = edited_liberty(tmp_path, "pin (A) {\n      direction : input;", "pin (A) {\n      direction : output;",
+                         cell="ub_spare_nand2")
     with pytest.raises(UbrikError, match=rf"^{re.escape(str(lib))}: ub_spare_nand2 pin A is an output "):
         run_verilog(lib, tmp_path / "verilog")
 

@@ -80,7 +80,7 @@ def main(argv=None):
     verilog.add_argument("--lib", help="the tt Liberty (default: the one in build/lib)")
     verilog.add_argument("--out", default="build/verilog")
 
-    decap = commands.add_parser("decap", help="the decap's datasheet capacitance, and the decaps beside the kit's")
+    decap = commands.add_parser("decap", help="each decap's datasheet capacitance, and the decaps beside the kit's")
     decap.add_argument("--corner", action="append", choices=["tt", "ss"], help="default: tt and ss")
     decap.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, one thread each")
     decap.add_argument("--runs", default="build/decap", help="run folders")

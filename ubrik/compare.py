@@ -32,6 +32,18 @@ def _position(values, wanted, what, where):
     raise UbrikError(f"{where}: {what} {wanted} is not on the table's index ({', '.join(map(str, values))})")
 
 
+def _bracket(values, wanted, what, where):
+    """The index entries on either side of a value and its share of the way from the first to the
+    second. A value on the index gives that entry twice."""
+    for position, value in enumerate(values):
+        if abs(value - wanted) <= RELATIVE * max(1.0, abs(wanted)):
+            return position, position, 0.0
+    for position, (low, high) in enumerate(zip(values, values[1:])):
+        if low < wanted < high:
+            return position, position + 1, (wanted - low) / (high - low)
+    raise UbrikError(f"{where}: {what} {wanted} lies outside the table's index ({', '.join(map(str, values))})")
+
+
 def _label(related, output):
     return f"{related} to {output}"
 
@@ -119,14 +131,21 @@ def liberty_figures(library, cell):
                 table = timing.one(kind)
                 if table is None:
                     raise UbrikError(f"{label}: no {kind}")
+                # A table on other index values (a cell of higher drive) is read between its
+                # entries, linearly in slew and load, as a timing tool reads it.
                 index_1, index_2, values = table_values(library, table)
-                line = _position([value * units["time"] / 1e3 for value in index_1], SPECIFY_SLEW, "slew", label)
-                column = _position([value * units["capacitance"] / 1e3 for value in index_2], SPECIFY_LOAD,
-                                   "load", label)
+                low_line, high_line, down = _bracket([value * units["time"] / 1e3 for value in index_1],
+                                                     SPECIFY_SLEW, "slew", label)
+                low_column, high_column, across = _bracket([value * units["capacitance"] / 1e3 for value in index_2],
+                                                           SPECIFY_LOAD, "load", label)
                 try:
-                    row[figure] = values[line][column] * units["time"]
+                    corners = [[values[line][column] for column in (low_column, high_column)]
+                               for line in (low_line, high_line)]
                 except IndexError:
                     raise UbrikError(f"{label}: {kind} is smaller than its index") from None
+                upper = corners[0][0] + (corners[0][1] - corners[0][0]) * across
+                lower = corners[1][0] + (corners[1][1] - corners[1][0]) * across
+                row[figure] = (upper + (lower - upper) * down) * units["time"]
             row["capacitance"] = _number(source.attributes.get("capacitance"), f"capacitance of {related}",
                                          where) * units["capacitance"]
             row["leakage"] = leakage

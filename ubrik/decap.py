@@ -17,13 +17,34 @@ MOS_PARAMETERS = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib"
 MOS_CORNERS = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
 DATASHEETS = ROOT / "doc" / "datasheets"
 
-CELL = "ub_decap_4"
-KIT_CELL = "sg13g2_decap_4"
 LARGE = 10.0                # um, width and length of the large devices
 FREQUENCY = 1e6             # Hz
 EPSILON_0 = 8.8541878128e-12
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 ACTIV, GATPOLY, NWELL = (1, 0), (5, 0), (31, 0)
+
+
+# the decaps and their kit cells
+
+def decaps(path=None, kit_lef=None):
+    """Each decap of the library with the kit cell it is measured beside (its entry's kit key)."""
+    from ubrik.access import read_macros
+    from ubrik.build import LIBRARY, library
+
+    path = Path(path) if path else LIBRARY
+    pairs = {name: entry.get("kit") for name, entry in library(path).items() if entry["drawn"] == "decap"}
+    if not pairs:
+        raise UbrikError(f"{path}: no cell is drawn as a decap")
+    for name, kit_cell in pairs.items():
+        if not isinstance(kit_cell, str) or not kit_cell:
+            raise UbrikError(f'{path}: {name} names no kit cell to be measured beside (kit = "CELL")')
+
+    kit_lef = Path(kit_lef) if kit_lef else pdk_root() / KIT_LEF
+    known = {macro.name for macro in read_macros(kit_lef)}
+    for name, kit_cell in pairs.items():
+        if kit_cell not in known:
+            raise UbrikError(f"{path}: {name} stands beside {kit_cell}, which the kit's LEF ({kit_lef}) doesn't hold")
+    return pairs
 
 
 # drawn and extracted figures
@@ -207,45 +228,57 @@ class Measured:
         return self.leak / self.cap
 
 
-def study(corners, jobs=1, out="build/decap", cell=CELL, kit_cell=KIT_CELL):
-    gds = GDS / f"{cell}.gds"
-    lef = ROOT / "lef" / f"{cell}.lef"
-    netlists = {cell: EXTRACTED / f"{cell}.spice", kit_cell: EXTRACTED / f"{kit_cell}.spice"}
-    for path in (gds, lef, *netlists.values()):
-        if not path.exists():
-            raise UbrikError(f"{path}: missing (run make extract, and signoff extract signoff/ubrik.toml {kit_cell})")
-    check_fresh(netlists[cell], gds)
-    gate = gate_areas(gds, cell)
-    wiring = wiring_capacitance(netlists[cell], cell)
-    areas = {cell: cell_area(lef, cell), kit_cell: cell_area(pdk_root() / KIT_LEF, kit_cell)}
+def study(corners, jobs=1, out="build/decap", pairs=None):
+    """Datasheet estimates and simulated figures of each decap and its kit cell, by decap."""
+    pairs = pairs if pairs is not None else decaps()
+    netlists, gates, wiring, areas = {}, {}, {}, {}
+    for cell, kit_cell in pairs.items():
+        gds = GDS / f"{cell}.gds"
+        lef = ROOT / "lef" / f"{cell}.lef"
+        netlists |= {cell: EXTRACTED / f"{cell}.spice", kit_cell: EXTRACTED / f"{kit_cell}.spice"}
+        for path in (gds, lef, netlists[cell], netlists[kit_cell]):
+            if not path.exists():
+                raise UbrikError(f"{path}: missing (run make extract, and signoff extract signoff/ubrik.toml "
+                                 f"{kit_cell})")
+        check_fresh(netlists[cell], gds)
+        gates[cell] = gate_areas(gds, cell)
+        wiring[cell] = wiring_capacitance(netlists[cell], cell)
+        areas |= {cell: cell_area(lef, cell), kit_cell: cell_area(pdk_root() / KIT_LEF, kit_cell)}
 
+    # the large devices once a corner, then every decap and kit cell
     plans = []
-    for name in corners:
-        chosen = setup(name)
-        folder = Path(out) / name
+    cells = list(dict.fromkeys(name for pair in pairs.items() for name in pair))
+    for corner in corners:
+        chosen = setup(corner)
+        folder = Path(out) / corner
         plans.append((chosen, [large_device(chosen, "nmos", folder / "large_nmos"),
                                large_device(chosen, "pmos", folder / "large_pmos"),
-                               cell_bench(chosen, cell, netlists[cell], folder / cell),
-                               cell_bench(chosen, kit_cell, netlists[kit_cell], folder / kit_cell)]))
+                               *(cell_bench(chosen, cell, netlists[cell], folder / cell) for cell in cells)]))
     results = execute_all([bench for _, benches in plans for bench in benches], jobs)
 
-    estimates, measured = [], []
+    found = {cell: ([], []) for cell in pairs}
     for chosen, benches in plans:
         values, results = results[:len(benches)], results[len(benches):]
         large = {"nmos": values[0], "pmos": values[1]}
         square = LARGE * LARGE
-        for polarity, value in large.items():
-            if value["cap"] <= 0:
-                raise UbrikError(f"{benches[0].where()}: the large {polarity} has no capacitance ({value['cap']:g} fF)")
-        estimates.append(Estimate(chosen.corner.name, chosen.corner.vdd, chosen.corner.temp, gate,
-                                  {p: large[p]["cap"] / square for p in DEVICES},
-                                  {p: large[p]["leak"] / square for p in DEVICES},
-                                  oxide_capacitance(chosen.corner.process), wiring))
-        for name, value in zip((cell, kit_cell), values[2:]):
+        for polarity, bench in zip(DEVICES, benches):
+            if large[polarity]["cap"] <= 0:
+                raise UbrikError(f"{bench.where()}: the large {polarity} has no capacitance "
+                                 f"({large[polarity]['cap']:g} fF)")
+        simulated = {bench.title: value for bench, value in zip(benches[2:], values[2:])}
+        for name, value in simulated.items():
             if value["cap"] <= 0:
                 raise UbrikError(f"{name} at {chosen.corner.name}: no capacitance ({value['cap']:g} fF)")
-            measured.append(Measured(name, chosen.corner.name, value["cap"], value["leak"], areas[name]))
-    return estimates, measured
+
+        oxide = oxide_capacitance(chosen.corner.process)
+        for cell, kit_cell in pairs.items():
+            estimates, measured = found[cell]
+            estimates.append(Estimate(chosen.corner.name, chosen.corner.vdd, chosen.corner.temp, gates[cell],
+                                      {p: large[p]["cap"] / square for p in DEVICES},
+                                      {p: large[p]["leak"] / square for p in DEVICES}, oxide, wiring[cell]))
+            measured += [Measured(name, chosen.corner.name, simulated[name]["cap"], simulated[name]["leak"],
+                                  areas[name]) for name in (cell, kit_cell)]
+    return found
 
 
 # the datasheet table
@@ -265,7 +298,7 @@ def _simple_table(caption, name, header, rows):
             *(line(row) for row in cells[1:]), border, ""]
 
 
-def render(estimates, measured, cell=CELL):
+def render(estimates, measured, cell):
     lines = [f".. Generated by ubrik decap from the kit's models, build/gds/{cell}.gds and the extracted "
              "netlists; do not edit.", ""]
     rows = [(e.corner, f"{e.vdd:g}", f"{e.temp:g}", f"{e.gate['nmos']:.4f}", f"{e.gate['pmos']:.4f}",
@@ -309,7 +342,7 @@ def read_table(path, name):
     return rows
 
 
-def datasheet_value(corner, path=None, cell=CELL):
+def datasheet_value(cell, corner, path=None):
     """The datasheet capacitance (fF) of a decap at one corner."""
     path = Path(path) if path else DATASHEETS / f"{cell}_capacitance.rst"
     rows = [row for row in read_table(path, f"{cell}-{DATASHEET_TABLE}") if row.get("corner") == corner]
@@ -326,17 +359,19 @@ def datasheet_value(corner, path=None, cell=CELL):
 
 def decap_command(args):
     out, runs = check_folder(args.out), check_folder(args.runs)
+    pairs = decaps()
     output_folder(out)
     output_folder(runs)
-    estimates, measured = study(args.corner or ["tt", "ss"], args.jobs, runs)
-    path = out / f"{CELL}_capacitance.rst"
-    text = render(estimates, measured)
-    write_files({path: text})
-    for estimate in estimates:
-        print(f"{CELL} {estimate.corner}: datasheet {estimate.datasheet:.2f} fF, W L Cox {estimate.wlcox:.2f} fF "
-              f"(ratio {estimate.datasheet / estimate.wlcox:.2f})")
-    for item in measured:
-        print(f"{item.cell:16} {item.corner}: {item.cap:.2f} fF, {item.per_area:.3f} fF/um2, "
-              f"{item.leak:.1f} pW, {item.leak_per_cap:.2f} pW/fF")
-    print(f"-> {path}")
+    found = study(args.corner or ["tt", "ss"], args.jobs, runs, pairs)
+    pages = {out / f"{cell}_capacitance.rst": render(*found[cell], cell) for cell in pairs}
+    write_files(pages)
+    for cell, (estimates, measured) in found.items():
+        for estimate in estimates:
+            print(f"{cell} {estimate.corner}: datasheet {estimate.datasheet:.2f} fF, W L Cox {estimate.wlcox:.2f} fF "
+                  f"(ratio {estimate.datasheet / estimate.wlcox:.2f})")
+        for item in measured:
+            print(f"{item.cell:16} {item.corner}: {item.cap:.2f} fF, {item.per_area:.3f} fF/um2, "
+                  f"{item.leak:.1f} pW, {item.leak_per_cap:.2f} pW/fF")
+    for path in pages:
+        print(f"-> {path}")
     return 0

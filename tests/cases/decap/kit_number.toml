@@ -1,0 +1,4 @@
+[ub_decap_8]
+drawn = "decap"
+sites = 8
+kit = 8

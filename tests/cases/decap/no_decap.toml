@@ -1,0 +1,3 @@
+[ub_tap_gr]
+drawn = "tap"
+sites = 2

@@ -75,8 +75,9 @@ and `ubrik pairing CDL...` prints the thesis's pairing rule beside the exact mod
 (`doc/pairing.rst`).
 
 Cells without logic get DC benches instead of a logic comparison. `ubrik decap` (`make decap`)
-computes the decap's datasheet capacitance from large devices and its drawn gate areas, and
-simulates it beside the kit's decap (`doc/datasheets/ub_decap_4.rst`). `ubrik kitlvs GDS CDL
+computes each decap's datasheet capacitance from large devices and its drawn gate areas, and
+simulates it beside the kit decap that its `kit` key in `cells/library.toml` names
+(`doc/datasheets/ub_decap_4.rst`, `ub_decap_8.rst`). `ubrik kitlvs GDS CDL
 --cell NAME` (`make kitlvs`) runs the kit's KLayout LVS deck on the tap cell and the three
 filltaps, each against a schematic that holds its `ptap1` and `ntap1`, which `signoff` does not
 judge (`doc/datasheets/ub_tap_gr.rst`).
@@ -86,3 +87,18 @@ on one cell or, with `--scope block`, on a placed row or block (`doc/hardening.r
 runs it on every cell, on a tap row of kit cells between `ub_tap_gr`, and on a longer row of kit
 cells with `ub_filltap_4` in its middle, and fails on a violation. The same longer row without
 the filltap must fail HR_TAP, and the target fails if it doesn't.
+
+## The block
+
+`make block` places and routes `ub_readout`, a read-out channel of kit logic with one kept
+instance of every row cell listed in `signoff/ubrik.toml`, `ub_tap_gr` as its tap cell and the
+filltaps as its only fillers, with the OpenROAD flow scripts into `build/block/` (`doc/block.rst`).
+The sign-off's `routed` check reads it, so `make check` builds it before the sign-off. `make
+block-access` prints the miss list of every placed signal pin with fewer than two on-grid Via1
+landings and fails on a `ub_` pin, and `make harden-block` runs the hardening check on the routed
+GDS, counting every guard tap and `ub_tap_gr`'s alone. `make block-large` builds a three-channel
+variant outside CI, for the hardening check's run time.
+
+`make compare` extracts the kit's nearest cells with `signoff/kit.toml`, characterises them with
+our own runs and prints our cells, the kit's cells and the kit's Liberty side by side
+(`doc/characterisation.rst`). It takes a few minutes and is not part of `make check`.

@@ -72,12 +72,13 @@ access: build/.installed
 	$(UBRIK) access lef/*.lef
 	$(UBRIK) access lef/*.lef --tracks platform
 
-# The kit's KLayout LVS of the tap cell and the filltaps, whose ties signoff does not judge. It runs
-# Magic itself, because signoff's faults run it in a copy of the project. Every cell is run, and a
-# cell whose Magic run fails is not judged on an older GDS.
+# The kit's KLayout LVS of the tap cell, the filltaps and the antenna cell, whose ties signoff does
+# not judge, nor the antenna diode's perimeter. It runs Magic itself, because signoff's faults run it
+# in a copy of the project. Every cell is run, and a cell whose Magic run fails is not judged on an
+# older GDS.
 kitlvs: build/.installed
 	status=0; \
-	for cell in ub_tap_gr ub_filltap_1 ub_filltap_2 ub_filltap_4; do echo "== $$cell"; \
+	for cell in ub_tap_gr ub_filltap_1 ub_filltap_2 ub_filltap_4 ub_antenna; do echo "== $$cell"; \
 	    $(UBRIK) magic $$cell && \
 	    $(UBRIK) kitlvs build/gds/$$cell.gds cells/$$cell/$${cell}_ties.cdl --cell $$cell || status=1; done; \
 	exit $$status

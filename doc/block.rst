@@ -157,7 +157,12 @@ Results
 -------
 
 The figures below come from one run of ``make block NUM_CORES=4`` on the 8-core development
-machine, with TERM unset, unless a row names another run. The run took 2 minutes 20 seconds. A
+machine, with TERM unset, unless a row names another run. That run held the eight row cells of its
+day. The list now holds thirteen (the NOR, the inverter, the eight-site decap, the tie-high cell
+and the antenna cell were added later), each with its kept instance, and ``make check`` runs the
+block, ``routed``, ``make block-access`` and ``make harden-block`` on every CI run with all of them.
+The spare inputs are tied to ``ub_tielo`` and ``ub_tiehi`` in turn, and ``ub_antenna``'s A sits
+on the tie-low net. The run took 2 minutes 20 seconds. A
 second run after the last edit of the hook scripts' messages and comments wrote the same database
 at every stage (the checksums in the flow's table) in 2 minutes 30 seconds.
 

@@ -94,7 +94,7 @@ Cell                          Arc      Delay rise  Delay fall  Slew rise  Slew f
 ``ub_spare_aoi21``            B1 to Y  201.4       110.0       217.6      87.8       3.35  101.6
 ``sg13g2_a21oi_1``, own runs  B1 to Y  199.1       105.2       214.4      82.3       3.25  104.7
 ``sg13g2_a21oi_1``, Liberty   B1 to Y  213.1       120.5       219.3      95.4       2.88  114.5
-``ub_tielo``                  L_LO     -           -           -          -          -     59.6
+``ub_tielo``                  L_LO     -           -           -          -          -     64.8
 ``sg13g2_tielo``, own runs    L_LO     -           -           -          -          -     54.3
 ``sg13g2_tielo``, Liberty     L_LO     -           -           -          -          -     57.8
 ``ub_spare_nor2``             A to Y   197.1       108.4       212.0      82.2       3.06  74.2
@@ -128,7 +128,7 @@ Cell                          Arc      Delay rise  Delay fall  Slew rise  Slew f
 ``ub_spare_aoi21``            B1 to Y  299.3       155.6       337.8      144.3      3.24  427.4
 ``sg13g2_a21oi_1``, own runs  B1 to Y  295.2       147.4       332.4      133.9      3.13  433.6
 ``sg13g2_a21oi_1``, Liberty   B1 to Y  308.9       165.7       336.0      141.9      2.72  439.0
-``ub_tielo``                  L_LO     -           -           -          -          -     12.7
+``ub_tielo``                  L_LO     -           -           -          -          -     13.1
 ``sg13g2_tielo``, own runs    L_LO     -           -           -          -          -     11.5
 ``sg13g2_tielo``, Liberty     L_LO     -           -           -          -          -     12.6
 ``ub_spare_nor2``             A to Y   296.3       152.8       329.3      134.3      2.95  395.4
@@ -147,9 +147,11 @@ delay and 6 to 8 % in slew at both corners, because their nMOS are 0.70 um wide 
 0.74 um. The NOR and the inverter, sized as described below, lie within 2.3 % and 4.6 % of the
 kit's cells at this point. Our rising
 edges are within 2 % of the kit's, our input capacitance within 5 % (lower on the NAND's inputs and
-the AOI's A1, higher on A2 and B1) and our leakage 1 to 3 % lower. Our tie cell leaks 10 to 11 %
-more than the kit's. Its widths differ from the kit's in every device (the kit's inner pMOS and
-nMOS are 0.30 and 0.385 um, ours 1.12 and 0.70 um).
+the AOI's A1, higher on A2 and B1) and our leakage 1 to 3 % lower. Our tie cell leaks 14 to 19 % more than the kit's. Its output nMOS is 0.94 um wide, against
+the kit's 0.88 um, so that it holds its level under load (Design review, B3), and its other
+devices differ from the kit's too (the kit's inner pMOS and nMOS are 0.30 and 0.385 um, ours
+0.88 and 0.70 um). Its row comes from the ``lib/`` files of the commit that widened it, beside
+the kit's rows of the earlier ``make compare`` run, which do not depend on our cell.
 
 The sign-off simulates every table of our Liberty again at one grid point and compares capacitance,
 leakage and energy (``signoff run``'s ``arcs``). Our own tests compare one arc with a run at a 1 ps

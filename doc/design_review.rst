@@ -3,8 +3,8 @@ Design review
 
 The UBRIK architecture was read for faults before any design work, and a second reading added four more cases
 (R1 to R4). A third reading, of the built library at d236cc4 as a new user meets it on a fresh clone with
-an empty HOME, found the faults S1 to S10, and a review of the block and its budgets the findings B1
-and B2. Each row gives the failing case, its severity, the fix, and the test or run that covers
+an empty HOME, found the faults S1 to S10, and a review of the block and its budgets the findings B1,
+B2 and B3. Each row gives the failing case, its severity, the fix, and the test or run that covers
 it. Where the covering part is not built yet, the row says so and ``signoff/pending`` holds the row
 named in the last column.
 
@@ -106,7 +106,7 @@ column stays until the part is built and the case is shown.
      - medium
      - A Verilog model of ub_antenna with supply ports only has no port for the diode pin that the routed netlist connects, so gate-level simulation stops at elaboration.
      - Every Verilog module has all the signal pins of its CDL and LEF. ub_antenna's diode pin is an input with no logic behind it.
-     - ``brief:view:verilog``, ``brief:cell:ub_antenna``
+     - Built, so no row is pending: ``verilog/ub_antenna.v`` declares A as an input beside its supply ports, and ``signoff``'s ``routed`` passes with the cell on the block's tied spare-input net.
    * - R3
      - high
      - A filler tap that lost every tie contact passes every stated check, because no check looks at a filltap's ties.
@@ -206,3 +206,8 @@ Block and budgets
      - CI's budget was stated on two cores, and its lines added up past the 60-minute limit before the block was counted.
      - ``make check`` runs each step on its own and prints its time, and ``.ci/run`` prints the time of its own steps and the whole. The whole must stay under 40 minutes on the 8-core CI machine.
      - ``.ci/run`` on a clean clone of 356b9d9 with an empty HOME, on the 8-core machine while other jobs ran on it: tests 486 s, build and characterisation 146 s, block 123 s, sign-off 246 s, pin access 0 s, ``make kitlvs`` 21 s, ``make harden`` 6 s, ``make block-access`` 1 s, ``make harden-block`` 4 s, 1,049 s (17.5 minutes) in all.
+   * - B3
+     - medium
+     - A DC bench drawing 100 uA through the tie's output measured ``ub_tielo`` at 117.9 mV above VSS against ``sg13g2_tielo``'s 88.0 mV at tt, and 251.9 against 160.7 mV at ss. At ss with 150 uA it lost its level (1215 mV against 368 mV). Its output nMOS was 0.70 um wide against the kit's 0.88 um.
+     - The output nMOS of ``ub_tielo`` fills the nMOS device band at 0.94 um (0.96 um does not fit it), and the two pMOS, which only hold gates, drop to 0.88 um for HR_NP. The cell keeps its seven sites. The output pMOS of ``ub_tiehi`` fills the pMOS device band at 1.24 um. Both tie cells have a DC bench (``benches/tielo.sp``, ``benches/tiehi.sp``) with a row for each current and corner, whose limit is the kit cell's level from the same deck on its extracted netlist.
+     - Rows ``tielo_level_*`` and ``tiehi_level_*`` of the sign-off's spec check. ``signoff sim`` of both benches on the netlists extracted from this change's layouts gave, at 100 and 150 uA, ``ub_tielo`` 81.1 and 130.5 mV at tt and 144.3 and 298.9 mV at ss (``sg13g2_tielo`` 88.0, 143.1, 160.7, 368.1 mV), and ``ub_tiehi`` 179.0 and 305.9 mV at tt and 335.9 and 1096.1 mV at ss (``sg13g2_tiehi`` 194.5, 340.2, 383.5, 1474.0 mV). ``tests/test_benches.py::test_tie_holds_the_kit_cells_level`` extracts each tie cell and judges it against its rows. On the 0.70 um cell it failed all four (117.9 and 203.1 mV at tt, 251.9 and 1215.1 mV at ss).

@@ -6,21 +6,23 @@ beside the kit's nearest cell. Our widths are the ones that ``ubrik build`` prin
 runs, and the areas are the ``area_um2`` figures of ``signoff run signoff/ubrik.toml`` on the same
 build. The kit's widths are the ``SIZE`` lines of ``sg13g2_stdcell.lef``.
 
-==================  =====  ===========  ==================  =====
-Cell                Sites  Area (um^2)  Nearest kit cell    Sites
-==================  =====  ===========  ==================  =====
-``ub_spare_nand2``  6      10.886       ``sg13g2_nand2_1``  4
-``ub_spare_aoi21``  8      14.515       ``sg13g2_a21oi_1``  5
-``ub_tielo``        7      12.701       ``sg13g2_tielo``    4
-``ub_decap_4``      6      10.886       ``sg13g2_decap_4``  4
-``ub_spare_nor2``   6      10.886       ``sg13g2_nor2_1``   4
-``ub_spare_inv_2``  6      10.886       ``sg13g2_inv_2``    4
-``ub_decap_8``      8      14.515       ``sg13g2_decap_8``  7
+==================  =====  ===========  ====================  =====
+Cell                Sites  Area (um^2)  Nearest kit cell      Sites
+==================  =====  ===========  ====================  =====
+``ub_spare_nand2``  6      10.886       ``sg13g2_nand2_1``    4
+``ub_spare_aoi21``  8      14.515       ``sg13g2_a21oi_1``    5
+``ub_tielo``        7      12.701       ``sg13g2_tielo``      4
+``ub_decap_4``      6      10.886       ``sg13g2_decap_4``    4
+``ub_spare_nor2``   6      10.886       ``sg13g2_nor2_1``     4
+``ub_spare_inv_2``  6      10.886       ``sg13g2_inv_2``      4
+``ub_decap_8``      8      14.515       ``sg13g2_decap_8``    7
+``ub_tiehi``        7      12.701       ``sg13g2_tiehi``      4
+``ub_antenna``      4      7.2576       ``sg13g2_antennanp``  3
 ``ub_tap_gr``       2      3.6288       none
-``ub_filltap_1``    1      1.8144       ``sg13g2_fill_1``   1
-``ub_filltap_2``    2      3.6288       ``sg13g2_fill_2``   2
-``ub_filltap_4``    4      7.2576       ``sg13g2_fill_4``   4
-==================  =====  ===========  ==================  =====
+``ub_filltap_1``    1      1.8144       ``sg13g2_fill_1``     1
+``ub_filltap_2``    2      3.6288       ``sg13g2_fill_2``     2
+``ub_filltap_4``    4      7.2576       ``sg13g2_fill_4``     4
+==================  =====  ===========  ====================  =====
 
 The extra width comes from the hardening rules. Every ``ub_`` cell with transistors carries a
 substrate and a well guard tap at both side edges (HR_GR), each 0.30 um wide and at least 0.19 um
@@ -49,7 +51,15 @@ inner nodes, so each gate pad is wired in Metal1 to a diffusion contact, and the
 the output's landings must not cross. The shared search's own column order (the two single-row
 gates at the ends) can't be wired that way, so the builder takes another order of the same three
 columns (nMOS-only, pMOS-only, shared), which it tries when the search's order and its
-orientations fail.
+orientations fail. ``ub_tiehi`` is the same circuit with the rows swapped and is drawn the same
+way at seven sites, from the fifth of its nine variants.
+
+The builder gives the variants of a cell (the search's order, its turned diffusion runs and the
+other column orders) one layout attempt each in turn, at one width before the next. An attempt
+that can't be wired usually runs the shape search to its limit (``SEARCH_LIMIT``, 5000 shape
+options), and ``CELL_LIMIT`` (100000) is checked between rounds only. A variant whose every
+attempt fails therefore can't use up the cell's limit before a later variant is tried, which
+``ub_tiehi`` and the kit's tie cells below need.
 
 The generator on the kit's netlists
 -----------------------------------
@@ -63,8 +73,8 @@ uses 1.86 um), so for that column the wider fingers are narrowed to the bands fi
 giving up the width where a pair is over the budget, as our own netlists are sized. Both columns
 keep the rule of two on-grid Via1 landings per signal pin. The decaps use the decap template,
 with the least number of sites whose gate is as long as the kit's (with the kit's fingers laid
-end to end). The figures come from ``ubrik widths`` on the commit that adds the ``widths``
-command.
+end to end). The figures are printed by ``build/venv/bin/python -m ubrik.cli widths`` with the
+builder's search taking its variants in rounds.
 
 ==================  ===  ==============  ==============  =========================================
 Kit cell            Kit  Kit rules       Hardened        Note
@@ -73,11 +83,8 @@ Kit cell            Kit  Kit rules       Hardened        Note
 ``sg13g2_nor2_1``   4    4               6               pMOS narrowed from 1.12 to 1.08 um
 ``sg13g2_a21oi_1``  5    5               8               pMOS narrowed from 1.12 to 1.08 um
 ``sg13g2_inv_2``    4    4               6               pMOS narrowed from 1.12 to 1.08 um
-``sg13g2_tielo``    4    none            7               kit rules: the layout search passes its
-                                                         limit up to five sites; hardened: MP1
-                                                         narrowed from 1.045 to 0.94 um
-``sg13g2_tiehi``    4    5               none            hardened: the layout search passes its
-                                                         limit up to seven sites
+``sg13g2_tielo``    4    5               7               MP1 narrowed from 1.045 to 0.94 um
+``sg13g2_tiehi``    4    5               7               MP1 narrowed from 1.155 to 1.025 um
 ``sg13g2_decap_4``  4    4               7               gates 1.03 um (kit rules) and 1.28 um
                                                          (hardened) for the kit's 1 um
 ``sg13g2_decap_8``  7    7               9               gates 2.47 um and 2.24 um for 2 um
@@ -89,5 +96,4 @@ most of our extra width is the cost of hardening. The two guard taps and their k
 Act.b on each side) against 0.21 um under the kit's rules, so 1.19 um more, about two and a half
 sites. A test checks the generator's kit-rules width of ``sg13g2_nand2_1`` against a count by
 hand: two columns and no gap, 2 * 0.105 + 2 * 0.34 + 2 * 0.13 + 0.38 = 1.53 um, so four sites.
-The builder's search can't wire the kit's tie cells in one of the two modes within its limit;
-these are listed misses of the builder, not figures.
+Under the kit's rules both tie cells come out one site wider than the kit's.

@@ -43,31 +43,31 @@ box 3.04um -0.08um 3.2um 0.08um
 paint psc
 box 3.04um 3.7um 3.2um 3.86um
 paint nsc
-box 0.81um 0.48um 1.62um 1.18um
+box 0.81um 0.48um 1.62um 1.42um
 paint ndiff
-box 1.15um 0.48um 1.28um 1.18um
+box 1.15um 0.48um 1.28um 1.42um
 paint nmos
 box 1.83um 0.48um 2.64um 1.18um
 paint ndiff
 box 2.17um 0.48um 2.3um 1.18um
 paint nmos
-box 1.12um 2.18um 2.64um 3.3um
+box 1.12um 2.42um 2.64um 3.3um
 paint pdiff
-box 1.46um 2.18um 1.59um 3.3um
+box 1.46um 2.42um 1.59um 3.3um
 paint pmos
-box 2.17um 2.18um 2.3um 3.3um
+box 2.17um 2.42um 2.3um 3.3um
 paint pmos
 box 1.15um 0.3um 1.28um 0.48um
 paint poly
-box 1.15um 1.18um 1.28um 1.36um
+box 1.15um 1.42um 1.28um 1.6um
 paint poly
-box 1.46um 2um 1.59um 2.18um
+box 1.46um 2.24um 1.59um 2.42um
 paint poly
 box 1.46um 3.3um 1.59um 3.48um
 paint poly
 box 2.17um 0.3um 2.3um 0.48um
 paint poly
-box 2.17um 1.18um 2.3um 2.18um
+box 2.17um 1.18um 2.3um 2.42um
 paint poly
 box 2.17um 3.3um 2.3um 3.48um
 paint poly
@@ -117,47 +117,47 @@ box 2.94um 2.15um 3.1um 3.78um
 paint metal1
 box 0.855um 0.695um 1.065um 1.405um
 paint metal1
-box 0.99um 1.83um 1.2um 2.09um
+box 0.99um 1.79um 1.2um 2.05um
 paint metal1
-box 0.945um 1.81um 1.28um 2.11um
+box 0.945um 1.77um 1.28um 2.07um
 paint poly
-box 1.15um 1.36um 1.28um 2.11um
+box 1.15um 1.6um 1.28um 2.07um
 paint poly
-box 1.015um 1.88um 1.175um 2.04um
+box 1.015um 1.84um 1.175um 2um
 paint pc
 box 0.99um 1.995um 1.375um 2.205um
 paint metal1
-box 1.165um 1.995um 1.375um 2.53um
+box 1.165um 1.995um 1.375um 2.82um
 paint metal1
-box 1.54um 1.27um 1.75um 1.53um
+box 1.54um 1.51um 1.75um 1.77um
 paint metal1
-box 1.46um 1.25um 1.795um 1.55um
+box 1.46um 1.49um 1.795um 1.79um
 paint poly
-box 1.46um 1.25um 1.59um 2um
+box 1.46um 1.49um 1.59um 2.24um
 paint poly
-box 1.565um 1.32um 1.725um 1.48um
+box 1.565um 1.56um 1.725um 1.72um
 paint pc
 box 1.54um 1.155um 2.085um 1.365um
 paint metal1
 box 1.875um 0.87um 2.085um 1.365um
 paint metal1
-box 2.13um 1.55um 2.34um 1.81um
+box 1.54um 1.155um 1.75um 1.51um
 paint metal1
-box 2.085um 1.53um 2.385um 1.83um
+box 2.13um 1.79um 2.34um 2.05um
+paint metal1
+box 2.085um 1.77um 2.385um 2.07um
 paint poly
-box 2.155um 1.6um 2.315um 1.76um
+box 2.155um 1.84um 2.315um 2um
 paint pc
 box 2.13um 1.995um 2.595um 2.205um
 paint metal1
-box 2.385um 1.995um 2.595um 2.53um
+box 2.385um 1.995um 2.595um 2.82um
 paint metal1
-box 2.13um 1.81um 2.34um 2.205um
+box 0.855um 0.65um 1.065um 1.25um
 paint metal1
-box 0.855um 0.53um 1.065um 1.13um
-paint metal1
-box 0.88um 0.58um 1.04um 0.74um
+box 0.88um 0.7um 1.04um 0.86um
 paint ndc
-box 0.88um 0.92um 1.04um 1.08um
+box 0.88um 1.04um 1.04um 1.2um
 paint ndc
 box 1.875um 0.53um 2.085um 1.13um
 paint metal1
@@ -165,25 +165,21 @@ box 1.9um 0.58um 2.06um 0.74um
 paint ndc
 box 1.9um 0.92um 2.06um 1.08um
 paint ndc
-box 1.165um 2.27um 1.375um 3.21um
+box 1.165um 2.56um 1.375um 3.16um
 paint metal1
-box 1.19um 2.32um 1.35um 2.48um
+box 1.19um 2.61um 1.35um 2.77um
 paint pdc
-box 1.19um 2.66um 1.35um 2.82um
+box 1.19um 2.95um 1.35um 3.11um
 paint pdc
-box 1.19um 3um 1.35um 3.16um
-paint pdc
-box 2.385um 2.27um 2.595um 3.21um
+box 2.385um 2.56um 2.595um 3.16um
 paint metal1
-box 2.41um 2.32um 2.57um 2.48um
+box 2.41um 2.61um 2.57um 2.77um
 paint pdc
-box 2.41um 2.66um 2.57um 2.82um
+box 2.41um 2.95um 2.57um 3.11um
 paint pdc
-box 2.41um 3um 2.57um 3.16um
-paint pdc
-box 1.39um 0um 1.55um 0.79um
+box 1.39um 0um 1.55um 0.91um
 paint metal1
-box 1.39um 0.58um 1.55um 0.74um
+box 1.39um 0.7um 1.55um 0.86um
 paint ndc
 box 2.41um 0um 2.57um 1.13um
 paint metal1
@@ -191,13 +187,11 @@ box 2.41um 0.58um 2.57um 0.74um
 paint ndc
 box 2.41um 0.92um 2.57um 1.08um
 paint ndc
-box 1.8um 2.27um 1.96um 3.78um
+box 1.8um 2.56um 1.96um 3.78um
 paint metal1
-box 1.8um 3um 1.96um 3.16um
+box 1.8um 2.95um 1.96um 3.11um
 paint pdc
-box 1.8um 2.66um 1.96um 2.82um
-paint pdc
-box 1.8um 2.32um 1.96um 2.48um
+box 1.8um 2.61um 1.96um 2.77um
 paint pdc
 box 0um 3.56um 3.36um 4um
 label VDD c metal1

@@ -287,7 +287,7 @@ def test_command_one_cell_on_platform_tracks(capsys):
 def test_cli_access_on_committed_lefs(capsys):
     assert main(["access", *map(str, UB_LEFS)]) == 0
     out = capsys.readouterr().out
-    pinless = sorted(name for name, entry in library().items() if entry["drawn"] != "logic")
+    pinless = sorted(name for name, entry in library().items() if entry["drawn"] not in ("logic", "antenna"))
     assert "ub_decap_8" in pinless and "ub_filltap_1" in pinless
     assert f"No signal pins: {' '.join(pinless)}" in out
     assert out.splitlines()[-1].startswith("access: pass, all ")

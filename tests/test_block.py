@@ -48,15 +48,28 @@ def test_one_kept_instance_of_every_listed_cell():
     assert all(master == name for master, name in kept)
 
 
-def test_the_tie_cell_drives_every_spare_input():
+def test_the_tie_cells_drive_every_spare_input_in_turn():
     text = row_cells.spares_verilog(CONFIG)
     assert re.search(r"ub_tielo keep_ub_tielo \(\.L_LO\(tie_low\)\);", text)
-    for cell in ("ub_spare_nand2", "ub_spare_aoi21"):
+    assert re.search(r"ub_tiehi keep_ub_tiehi \(\.L_HI\(tie_high\)\);", text)
+    wires, used = [], set()
+    for cell in listed_cells():
         model = (ROOT / "verilog" / f"{cell}.v").read_text()
         inputs = re.findall(r"^\s*input (\w+);", model, re.M)
         line = re.search(rf"^.*keep_{cell} \((.*)\);$", text, re.M).group(1)
-        assert line == ", ".join(f".{name}(tie_low)" for name in inputs)
-        assert "Y" not in re.findall(r"\.(\w+)\(", line)
+        if cell in ("ub_tielo", "ub_tiehi"):
+            continue
+        found = re.findall(r"\.(\w+)\((\w+)\)", line)
+        assert [name for name, _ in found] == inputs, cell
+        wires += [wire for _, wire in found]
+    assert wires == [("tie_low", "tie_high")[index % 2] for index in range(len(wires))]
+    assert len(wires) >= 2
+
+
+def test_a_list_without_the_tie_high_cell_ties_every_input_low(tmp_path):
+    path = write_config(tmp_path, ["ub_tielo", "ub_spare_nand2"])
+    text = row_cells.spares_verilog(path)
+    assert "keep_ub_spare_nand2 (.A(tie_low), .B(tie_low));" in text
 
 
 def test_cells_without_pins_have_no_connections():

@@ -20,7 +20,8 @@ RULES = ROOT / "rules" / "hardening.toml"
 RULE_NAMES = ["HR_NP", "HR_TAP", "HR_GR"]
 WORDS = {"pass", "FAIL", "n/a"}
 LIBRARY = ["ub_tap_gr", "ub_decap_4", "ub_spare_nand2", "ub_tielo", "ub_spare_aoi21",
-           "ub_filltap_1", "ub_filltap_2", "ub_filltap_4", "ub_spare_nor2", "ub_spare_inv_2", "ub_decap_8"]
+           "ub_filltap_1", "ub_filltap_2", "ub_filltap_4", "ub_spare_nor2", "ub_spare_inv_2", "ub_decap_8",
+           "ub_tiehi", "ub_antenna"]
 
 
 def load(name):

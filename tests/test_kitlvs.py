@@ -220,9 +220,9 @@ def test_filltap_planted_fault_fails(filltap_gds, tmp_path):
 
 
 @pytest.mark.parametrize("failing, judged", [
-    (None, ["ub_tap_gr", *FILLTAPS]),
-    ("magic ub_tap_gr", list(FILLTAPS)),
-    ("kitlvs build/gds/ub_filltap_4.gds", ["ub_tap_gr", *FILLTAPS]),
+    (None, ["ub_tap_gr", *FILLTAPS, "ub_antenna"]),
+    ("magic ub_tap_gr", [*FILLTAPS, "ub_antenna"]),
+    ("kitlvs build/gds/ub_filltap_4.gds", ["ub_tap_gr", *FILLTAPS, "ub_antenna"]),
 ])
 def test_make_kitlvs_runs_every_cell(failing, judged, tmp_path):
     folder = tmp_path / "project"
@@ -245,7 +245,7 @@ def test_make_kitlvs_runs_every_cell(failing, judged, tmp_path):
                             stdin=subprocess.DEVNULL)
     assert (result.returncode == 0) == (failing is None), result.stdout + result.stderr
     logged = calls.read_text().splitlines()
-    assert [line.split()[1] for line in logged if line.startswith("magic")] == ["ub_tap_gr", *FILLTAPS]
+    assert [line.split()[1] for line in logged if line.startswith("magic")] == ["ub_tap_gr", *FILLTAPS, "ub_antenna"]
     assert [line for line in logged if line.startswith("kitlvs")] == [
         f"kitlvs build/gds/{cell}.gds cells/{cell}/{cell}_ties.cdl --cell {cell}" for cell in judged]
 

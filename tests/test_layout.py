@@ -6,14 +6,16 @@ from ubrik.layout import Context
 from ubrik.magic import run_magic, write_tcl
 
 # Magic types that give each GDS layer, as the kit's Magic output rules write them
-ACTIV = {"ndiff", "pdiff", "nmos", "pmos", "ndc", "pdc", "psd", "psc", "nsd", "nsc", "ptap", "ptapc"}
+ACTIV = {"ndiff", "pdiff", "nmos", "pmos", "ndc", "pdc", "psd", "psc", "nsd", "nsc", "ptap", "ptapc", "ndiode",
+         "ndiodec"}
 GATPOLY = {"poly", "nmos", "pmos", "pc"}
-METAL1 = {"metal1", "ndc", "pdc", "psc", "nsc", "ptapc", "pc"}
+METAL1 = {"metal1", "ndc", "pdc", "psc", "nsc", "ptapc", "pc", "ndiodec"}
 LAYERS = {"Activ": ((1, 0), ACTIV), "GatPoly": ((5, 0), GATPOLY), "Metal1": ((8, 0), METAL1)}
 PSD, SUBSTRATE, TEXT = (14, 0), (40, 0), (63, 0)
 
-# cells with ties only, each drawn with the Substrate marker and the deck's texts
-TIE_DRAWINGS = ("tap", "fill")
+# cells with ties and no transistor (the antenna's diode sits in its tie ring), each drawn with the
+# Substrate marker and the deck's texts
+TIE_DRAWINGS = ("tap", "fill", "antenna")
 TIE_CELLS = [name for name, entry in library().items() if entry["drawn"] in TIE_DRAWINGS]
 
 
@@ -65,7 +67,7 @@ def test_no_buried_layer(built, name):
 def test_tap_carries_substrate_marker_and_text(built, name):
     layout = built[name][1]
     marker = region(layout, (40, 0))
-    ptap = region(layout, (1, 0)) & db.Region(db.Box(-1000, -1000, 2000, 1750))
+    ptap = region(layout, (1, 0)) & region(layout, PSD) & db.Region(db.Box(-1000, -1000, 3000, 1750))
     assert (ptap - marker).is_empty()
     texts = {shape.text.string: shape.text.trans.disp
              for shape in layout.top_cells()[0].shapes(layout.find_layer(63, 0)).each()}
@@ -80,7 +82,7 @@ def test_tap_carries_substrate_marker_and_text(built, name):
 
 
 def test_only_the_tie_cells_have_a_substrate_marker(built):
-    assert TIE_CELLS == ["ub_tap_gr", "ub_filltap_1", "ub_filltap_2", "ub_filltap_4"]
+    assert TIE_CELLS == ["ub_tap_gr", "ub_filltap_1", "ub_filltap_2", "ub_filltap_4", "ub_antenna"]
     for name, (_, layout) in built.items():
         if name not in TIE_CELLS:
             assert region(layout, SUBSTRATE).is_empty(), name

@@ -60,8 +60,9 @@ def test_single_row_column_shares_the_gate_poly(ctx):
     assert len(nmos) == 2 and len(pmos) == 1
 
 
-@pytest.mark.xfail(strict=True, reason="the layout search passes CELL_LIMIT before it finds a layout; "
-                                        "about 1.3 million shape options reach one at eight sites")
+@pytest.mark.xfail(strict=True, reason="the layout search passes CELL_LIMIT before it finds a layout; every "
+                                        "variant runs out of attempts at seven sites after about 1.3 million "
+                                        "shape options, and the first attempt at eight sites draws it")
 def test_breaks_in_both_rows_build(ctx, record_property):
     record_property("note", "listed miss: tests/cases/logic/apart.cdl (breaks in both rows) passes the "
                             "builder's CELL_LIMIT before a layout is found")
@@ -72,9 +73,66 @@ def test_breaks_in_both_rows_build(ctx, record_property):
 def test_a_search_past_its_limit_stops_by_name(ctx, monkeypatch):
     import ubrik.logic
 
+    monkeypatch.setattr(ubrik.logic, "SEARCH_LIMIT", 500)
     monkeypatch.setattr(ubrik.logic, "CELL_LIMIT", 2000)
     with pytest.raises(UbrikError, match=r"apart\.cdl: apart: the layout search passed CELL_LIMIT, 2000 shape options"):
         build(ctx, "apart")
+
+
+def logged_draws(monkeypatch):
+    """Every layout attempt as its plan, the shape options spent so far and its outcome."""
+    import ubrik.logic
+
+    drawn = []
+    draw = ubrik.logic.Plan.draw
+
+    def logged(plan, *args):
+        try:
+            cell = draw(plan, *args)
+        except ubrik.logic.RoutingFailure as error:
+            drawn.append((plan, plan.spent[0], str(error)))
+            raise
+        drawn.append((plan, plan.spent[0], "drawn"))
+        return cell
+
+    monkeypatch.setattr(ubrik.logic.Plan, "draw", logged)
+    return drawn
+
+
+def test_a_late_variant_is_reached_when_earlier_ones_use_their_whole_search(ctx, monkeypatch):
+    import ubrik.logic
+
+    # Each of the first five variants fails at SEARCH_LIMIT on its first attempt, and the first
+    # two together pass CELL_LIMIT. Drawn one variant after the other, the first alone would
+    # pass it before the sixth is tried.
+    monkeypatch.setattr(ubrik.logic, "SEARCH_LIMIT", 500)
+    monkeypatch.setattr(ubrik.logic, "CELL_LIMIT", 1000)
+    drawn = logged_draws(monkeypatch)
+    cell = build(ctx, "late_order")
+    assert cell.width == 7 * ctx.row.site
+    assert "another column order" in cell.note
+    assert len({plan for plan, _, _ in drawn}) == 6
+    assert [outcome for _, _, outcome in drawn] == ["the shape search passed 500 tries"] * 5 + ["drawn"]
+
+
+def test_cell_limit_ends_the_search_between_rounds(ctx, monkeypatch):
+    import ubrik.logic
+
+    monkeypatch.setattr(ubrik.logic, "SEARCH_LIMIT", 500)
+    drawn = logged_draws(monkeypatch)
+    rounds = {}
+    # the first round's shape options, then one fewer and exactly as many
+    for case in ("none", "just under", "at"):
+        limit = 0 if case == "none" else rounds["none"][-1][1] - (case == "just under")
+        monkeypatch.setattr(ubrik.logic, "CELL_LIMIT", limit)
+        with pytest.raises(UbrikError, match=rf"apart: the layout search passed CELL_LIMIT, {limit} shape options"):
+            build(ctx, "apart")
+        rounds[case] = list(drawn)
+        drawn.clear()
+    plans = {plan for plan, _, _ in rounds["none"]}
+    assert len(rounds["none"]) == len(plans) > 1
+    assert len(rounds["just under"]) == len(plans)
+    assert len(rounds["at"]) > len(plans)
 
 
 # signal pins
@@ -151,12 +209,14 @@ def test_off_grid_width_stops_with_file_and_line(ctx):
         build(ctx, "nand2_off_grid")
 
 
-def test_tielo_wires_each_gate_from_its_diffusion():
+@pytest.mark.parametrize("name", ["ub_tielo", "ub_tiehi"])
+def test_tie_cell_wires_each_gate_from_its_diffusion(name):
     import klayout.db as db
     from ubrik.build import library
 
     ctx = Context()
-    cell = generate("ub_tielo", library()["ub_tielo"], ctx)
+    cell = generate(name, library()[name], ctx)
+    assert cell.width == 7 * ctx.row.site
     for net in ("net1", "net2", "net3"):
         metal = db.Region([db.Box(box.x1, box.y1, box.x2, box.y2) for box in cell.shapes("metal1") if box.net == net])
         contacts = {layer: [box for box in cell.shapes(layer) if box.net == net] for layer in ("pc", "ndc", "pdc")}

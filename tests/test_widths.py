@@ -54,6 +54,14 @@ def test_command_prints_both_generator_columns(capsys):
     assert rows["sg13g2_decap_4"] == ["4", "4", "7"]
 
 
+def test_command_draws_the_kit_tie_cells_in_both_modes(capsys):
+    # Each needs a variant late in the builder's list, under the kit's rules and under ours.
+    assert main(["widths", "sg13g2_tielo", "sg13g2_tiehi"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    rows = {line.split()[0]: line.split()[1:4] for line in lines if line.startswith("sg13g2_")}
+    assert rows == {"sg13g2_tielo": ["4", "5", "7"], "sg13g2_tiehi": ["4", "5", "7"]}
+
+
 def test_decap_takes_the_least_sites_for_its_gate(kit_rules, hardened):
     subckt = kit_cell("sg13g2_decap_4")
     assert decap_sites(kit_rules, subckt)[0] == 4

@@ -10,7 +10,7 @@ from ubrik.rules import ROOT, load_toml
 LIBRARY = ROOT / "cells" / "library.toml"
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 RAILS = ("VDD", "VSS")
-DRAWINGS = ("tap", "fill", "decap", "logic")
+DRAWINGS = ("tap", "fill", "decap", "antenna", "logic")
 
 
 def library(path=None):
@@ -69,21 +69,23 @@ def generate(name, entry, ctx=None, path=None):
     from ubrik.logic import logic
     from ubrik.netlist import read_subckt
     from ubrik.rules import check_bands
-    from ubrik.templates import decap, fill, tap_gr
+    from ubrik.templates import antenna, decap, fill, tap_gr
 
     ctx = ctx or Context()
     path = Path(path) if path else schematic(name)
     subckt = read_subckt(path, name)
     spelled = rails(subckt)
     subckt = _with_rails(subckt, spelled)
-    check_bands(subckt, ctx.bands, ctx.rules)
     drawn = entry["drawn"]
+    check_bands(subckt, ctx.bands, ctx.rules, drawn)
     if drawn in ("tap", "fill"):
         if subckt.devices:
             raise UbrikError(f"{subckt.path}: a tap or filler cell's schematic holds no device")
         cell = tap_gr(ctx, name, entry.get("sites", 2)) if drawn == "tap" else fill(ctx, name, entry.get("sites", 1))
     elif drawn == "decap":
         cell = decap(ctx, subckt, entry["sites"])
+    elif drawn == "antenna":
+        cell = antenna(ctx, subckt, entry.get("sites"))
     else:
         cell = logic(ctx, subckt, place(subckt))
     for label in cell.labels:

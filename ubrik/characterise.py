@@ -23,6 +23,7 @@ EXTRACTED_KIT = ROOT / "build" / "extracted_kit"
 GDS = ROOT / "build" / "gds"
 KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+DIODES = "ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib"
 OSDI = ("ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi", "ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi")
 TEMPLATE = "TIMING_DELAY_7x7ds1"
 BOUNDARY = (189, 4)
@@ -35,6 +36,8 @@ SETTLE_BASE = 1e-9          # s after the edge, plus SETTLE_PER_FARAD times the 
 SETTLE_PER_FARAD = 4e4      # 40 ns per pF, about five time constants of 0.3 pF at ss
 SETTLED = 0.02              # share of vdd an output may sit off its rail at the end of a window
 DC_LEVEL = 0.1              # share of vdd a DC output may sit off its rail
+CAPACITANCE_BIASES = (0, 0.5, 1)    # shares of vdd where a pin without an output is measured
+CAPACITANCE_FREQUENCY = 1e6         # Hz
 
 # ngspice prints these when an analysis gives up
 NO_CONVERGENCE = ("timestep too small", "no convergence", "singular matrix", "iteration limit reached",
@@ -116,15 +119,16 @@ def thresholds(grid):
     return found
 
 
-def model_section(process, path=None):
-    """The MOS section of the kit's corner library for a process corner, checked against the file."""
-    path = Path(path) if path else pdk_root() / MODELS
+def model_section(process, path=None, kind="mos"):
+    """The MOS (or with kind "dio", the diode) section of the kit's corner library for a process
+    corner, checked against the file."""
+    path = Path(path) if path else pdk_root() / (DIODES if kind == "dio" else MODELS)
     try:
         text = path.read_text()
     except OSError as error:
         raise UbrikError(f"{path}: can't read the kit's corner models ({error.strerror})")
     sections = re.findall(r"^\s*\.lib\s+(\S+)", text, re.M | re.I)
-    name = f"mos_{process}"
+    name = f"{kind}_{process}"
     if name not in sections:
         raise UbrikError(f"{path}: no section {name} (it has {', '.join(sections)})")
     return path, name
@@ -505,6 +509,32 @@ def dc_run(cell, setup_, folder):
     return run
 
 
+def capacitance_run(cell, setup_, pin, folder):
+    """Small-signal capacitance of a pin that drives no output, held at 0, vdd/2 and vdd, each
+    bias in its own copy of the cell; the other inputs are held low.
+
+    The kit's dantenna model stalls ngspice's transient (its transit time with the soft
+    breakdown cuts the time step without end), so the charge of a swing is taken from these
+    three points by Simpson's rule in assemble instead of from an edge.
+    """
+    vdd = setup_.corner.vdd
+    run = Run(cell, setup_, f"{pin} capacitance", Path(folder) / f"{pin}_capacitance", pin=pin)
+    others = [name for name in cell.inputs if name != pin]
+    body = []
+    lines = [f"ac lin 1 {CAPACITANCE_FREQUENCY:g} {CAPACITANCE_FREQUENCY:g}"]
+    for copy, share in enumerate(CAPACITANCE_BIASES):
+        nets = {cell.vdd: f"vdd{copy}", pin: f"in{copy}",
+                **{name: f"{name}_{copy}" for name in others + cell.outputs}}
+        body += [f"Vdd{copy} vdd{copy} 0 {vdd:g}", f"Vin{copy} in{copy} 0 dc {vdd * share:g} ac 1",
+                 *(f"V{name}_{copy} {name}_{copy} 0 0" for name in others), _instance(cell, copy, nets)]
+        name = f"cap{copy}"
+        lines += [f"let {name} = abs(imag(i(vin{copy}))) / (2 * pi * {CAPACITANCE_FREQUENCY:g})",
+                  f"echo ubrik {name} $&{name}"]
+        run.names.append(name)
+    run.body, run.lines = body, lines
+    return run
+
+
 def arc_run(cell, setup_, output, pin, side, slew_index, folder, step=None):
     """One input slew through pin, side inputs held, a copy of the cell for each load of the grid.
 
@@ -697,9 +727,15 @@ def _sig(value, digits=6):
 
 
 def plan(cell, setup_, folder):
-    """The cell's runs: one DC run, and one transient for each arc, side state and input slew."""
+    """The cell's runs: one DC run, and one transient for each arc, side state and input slew.
+    An antenna cell's pin drives no output, so it gets a run of its own for its capacitance."""
     folder = Path(folder)
     runs = [dc_run(cell, setup_, folder / "dc")]
+    if cell.kind == "antenna":
+        runs += [capacitance_run(cell, setup_, pin, folder) for pin in cell.inputs]
+        models, section = model_section(setup_.corner.process, kind="dio")
+        for run in runs:
+            run.body.insert(0, f'.lib "{models}" {section}')
     for output in cell.outputs:
         for pin in cell.inputs:
             _, sides = sense(cell.inputs, cell.functions[output], pin)
@@ -763,6 +799,11 @@ def assemble(cell, setup_, runs, results):
                     raise UbrikError(f"{cell.name} {pin}->{output} at {corner.name}: table {key} is incomplete")
                 tables[key] = [[_sig(entry) for entry in line] for line in table]
             arcs.append({"related": pin, "pin": output, "sense": unate, **tables})
+    for run, values in zip(runs[1:], results[1:]):
+        if run.arc == f"{run.pin} capacitance":
+            low, middle, high = (values[f"cap{copy}"] * 1e12 for copy in range(len(CAPACITANCE_BIASES)))
+            swing = _sig((low + 4 * middle + high) / 6)
+            pins[run.pin].update(capacitance=swing, rise_capacitance=swing, fall_capacitance=swing)
     for pin in cell.inputs:
         if "capacitance" not in pins[pin]:
             raise UbrikError(f"{cell.name} at {corner.name}: input {pin} drives no output, "

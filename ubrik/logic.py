@@ -16,7 +16,7 @@ WIDEN_STEP = 50            # nm added beside a column whose pad finds no place
 WIDEN_LIMIT = 8            # widening steps per cell width and orientation before the next is tried
 EXTRA_SITES = 3            # sites tried past the narrowest placement
 SEARCH_LIMIT = 5000        # shape options tried per layout attempt
-CELL_LIMIT = 100000        # shape options tried per cell over every attempt
+CELL_LIMIT = 100000        # shape options per cell, checked before each round of attempts
 PAD_REACH = 720            # nm, how far a gate's pad may sit from the gate centre
 INNER_STEP = 120           # nm between the places tried for a pad that is no pin
 VARIANT_LIMIT = 48         # column orders and orientations tried per cell width
@@ -211,8 +211,8 @@ def logic(ctx, subckt, symbolic):
     Every signal pin must hold two Via1 landings on the technology LEF's tracks, so input pads are
     bars centred on a Metal2 track, and an output whose metal has too few landings gets a bar on one.
     We search shape options for a layout with no two shapes closer than their spacing rule, on the
-    placed cell and on other orientations of its diffusion runs, widen the slots beside a pad that
-    finds no place, and then try a wider cell.
+    placed cell, on other orientations of its diffusion runs and on other column orders, one attempt
+    of each in turn, widen the slots beside a pad that finds no place, and then try a wider cell.
     """
     plans = []
     for variant in variants(symbolic):
@@ -226,30 +226,26 @@ def logic(ctx, subckt, symbolic):
         plan.spent = spent
     narrowest = min(plan.narrowest_sites() for plan in plans)
     for sites in range(narrowest, narrowest + EXTRA_SITES + 1):
-        for plan in plans:
-            count = len(plan.columns)
-            extra = [0] * (count + 1)
-            failures = [0] * count
-            for _ in range(WIDEN_LIMIT):
-                left = plan.place_columns(extra, sites)
-                if left is None:
-                    break
-                failure = None
-                for shift in plan.shifts(left, sites):
-                    if spent[0] > CELL_LIMIT:
-                        raise UbrikError(f"{subckt.path}: {subckt.name}: the layout search passed CELL_LIMIT, "
-                                         f"{CELL_LIMIT} shape options, up to {sites} sites ({last})")
-                    try:
-                        cell = plan.draw(left, shift, sites)
-                        cell.note = plan.describe()
-                        return cell
-                    except RoutingFailure as error:
-                        failure = error
-                        last = str(error)
-                last = str(failure)
-                # room beside the column whose shapes found no place, right and left in turn
-                failures[failure.column] += 1
-                extra[failure.column + failures[failure.column] % 2] += WIDEN_STEP
+        # Variants take one layout attempt each in rounds, so that one whose attempts all run to
+        # SEARCH_LIMIT can't use up CELL_LIMIT before a later variant has drawn. CELL_LIMIT is
+        # checked between rounds only, so every variant draws as often as the others.
+        turns = [(plan, plan.attempts(sites)) for plan in plans]
+        while turns:
+            if spent[0] > CELL_LIMIT:
+                raise UbrikError(f"{subckt.path}: {subckt.name}: the layout search passed CELL_LIMIT, "
+                                 f"{CELL_LIMIT} shape options, up to {sites} sites ({last})")
+            for plan, attempts in list(turns):
+                shift = next(attempts, None)
+                if shift is None:
+                    turns.remove((plan, attempts))
+                    continue
+                try:
+                    cell = plan.draw(plan.left, shift, sites)
+                    cell.note = plan.describe()
+                    return cell
+                except RoutingFailure as error:
+                    plan.failure = error
+                    last = str(error)
     raise UbrikError(f"{subckt.path}: {subckt.name}: no Metal1 routing with {MIN_POINTS} access points on every "
                      f"signal pin up to {narrowest + EXTRA_SITES} sites ({last})")
 
@@ -360,6 +356,21 @@ class Plan:
                     + extra[last + 1] > right_limit:
                 return None
         return left
+
+    def attempts(self, sites):
+        """The shifts to draw at this width, each with the column places in self.left. Once every
+        shift has failed, the slots beside the column whose shapes found no place are widened,
+        right and left in turn."""
+        extra = [0] * (len(self.columns) + 1)
+        failures = [0] * len(self.columns)
+        for _ in range(WIDEN_LIMIT):
+            self.left = self.place_columns(extra, sites)
+            if self.left is None:
+                return
+            yield from self.shifts(self.left, sites)
+            column = self.failure.column
+            failures[column] += 1
+            extra[column + failures[column] % 2] += WIDEN_STEP
 
     def _first(self, polarity):
         return next((index for index in range(len(self.columns)) if self.device(polarity, index)), None)

@@ -244,8 +244,10 @@ def check_grid(subckt):
                                  f"{value * 1e9:.4g} nm, off the 5 nm layout grid")
 
 
-# The builder draws thin-oxide MOS only; each model's minimum gate length is a rule of the table.
+# The builder draws thin-oxide MOS, each model's minimum gate length a rule of the table, and
+# the antenna template draws its one N+ diode.
 GATE_LENGTH_RULES = {"sg13_lv_nmos": "Gat.a1", "sg13_lv_pmos": "Gat.a2"}
+DIODES_DRAWN = {"antenna": ("dantenna",)}
 
 
 def least_contacted_width(rules):
@@ -253,13 +255,17 @@ def least_contacted_width(rules):
     return rules.nm("Cnt.a") + 2 * rules.nm("Cnt.c")
 
 
-def check_devices(subckt, rules):
-    """Stop on a device the builder can't draw: a model other than the thin-oxide MOS, a gate
-    under the model's minimum length, or a finger too narrow for a diffusion contact."""
+def check_devices(subckt, rules, drawing=None):
+    """Stop on a device the builder can't draw: a model other than the thin-oxide MOS (or the
+    drawing's own diode), a gate under the model's minimum length, or a finger too narrow for a
+    diffusion contact."""
+    diodes = DIODES_DRAWN.get(drawing, ())
     drawn = " and ".join(GATE_LENGTH_RULES)
     contacted = least_contacted_width(rules)
     for device in subckt.devices:
         where = f"{subckt.path}:{device.line}: {device.name}"
+        if device.kind == "diode" and device.model in diodes:
+            continue
         rule = GATE_LENGTH_RULES.get(device.model)
         if rule is None:
             raise UbrikError(f"{where}: model {device.model} is not drawn by the builder, "
@@ -279,11 +285,11 @@ def check_devices(subckt, rules):
                              f"Cnt.c {um(rules.nm('Cnt.c'))} um of Activ on both sides)")
 
 
-def check_bands(subckt, bands, rules=None):
+def check_bands(subckt, bands, rules=None, drawing=None):
     """Stop before placement on a size off the grid, a device the builder can't draw, a device
     that can't fit its band or a pair that breaks HR_NP."""
     check_grid(subckt)
-    check_devices(subckt, rules or RuleTable.load())
+    check_devices(subckt, rules or RuleTable.load(), drawing)
     widest = {"nmos": None, "pmos": None}
     for device in subckt.devices:
         if device.kind != "mos":

@@ -1,4 +1,4 @@
-"""Cells without a transistor chain: the taps, the filler and the decap, drawn from the rule table."""
+"""Cells without a transistor chain: taps, filler, decap and antenna diode, drawn from the rule table."""
 
 from ubrik.errors import UbrikError
 from ubrik.layout import Box, Label, contact_column, frame, guard_tap
@@ -48,6 +48,112 @@ def tie_texts(ctx, cell, substrate, well):
         y = (low + high) // 2
         y -= y % 5
         cell.labels.append(Label(text, "text", (x, y, x, y)))
+
+
+def antenna_diode(subckt):
+    """The cell's one dantenna and the signal port it protects, from substrate (VSS) to the pin."""
+    signals = [port for port in subckt.ports if port not in ("VDD", "VSS")]
+    if len(signals) != 1 or len(subckt.devices) != 1:
+        raise UbrikError(f"{subckt.path}: an antenna cell holds one dantenna on its one signal port")
+    diode = subckt.devices[0]
+    where = f"{subckt.path}:{diode.line}: {diode.name}"
+    if diode.model != "dantenna":
+        raise UbrikError(f"{where}: model {diode.model}, where an antenna cell takes a dantenna")
+    if diode.terminals != ("VSS", signals[0]):
+        raise UbrikError(f"{where}: the diode must run from VSS (anode) to {signals[0]} (cathode)")
+    if not diode.w or not diode.l:
+        raise UbrikError(f"{where}: the diode needs its w and l, which the builder draws")
+    return diode, signals[0]
+
+
+def antenna(ctx, subckt, sites):
+    """An N+ diode from the signal pin to the substrate, inside a substrate tap ring.
+
+    The ring is the VSS strip, a guard tap at each edge and a bar across the top of the substrate.
+    The bar has no contacts, so the pin's Metal1 can cross it; it is tied through the guard taps.
+    The NWell holds no device, but gets guard taps at both edges as well, for the rows around it.
+    """
+    from ubrik.access import enclosures
+    from ubrik.rules import on_grid, to_grid, um
+
+    diode, pin = antenna_diode(subckt)
+    where = f"{subckt.path}:{diode.line}: {diode.name}"
+    if sites is None:
+        raise UbrikError(f"{subckt.path}: an antenna cell needs its sites in the cell list")
+    if not ctx.hardened:
+        raise UbrikError(f"{subckt.path}: the antenna cell is drawn with its guard ring, under the hardening rules")
+    for value, what in ((diode.w, "w"), (diode.l, "l")):
+        if not on_grid(value):
+            raise UbrikError(f"{where}: {what} gives {value * 1e9:.4g} nm, off the 5 nm layout grid")
+    width, length = to_grid(diode.w * 1e6), to_grid(diode.l * 1e6)
+
+    cell = frame(ctx, subckt.name, sites, substrate="ptap")
+    row, rules = ctx.row, ctx.rules
+    edge, guard = row.keep_out, ctx.hardening.guard_width
+
+    # guard taps, and the ring's top bar up to the substrate guard tap's top
+    straps = []
+    for x1 in (edge, cell.width - edge - guard):
+        straps.append(guard_tap(ctx, cell, x1, x1 + guard, "p", ctx.ptap_guard_top, substrate="ptap"))
+        guard_tap(ctx, cell, x1, x1 + guard, "n", ctx.ntap_guard_bottom)
+    bar_bottom = ctx.ptap_guard_top - guard
+    cell.add("ptap", edge, bar_bottom, cell.width - edge, ctx.ptap_guard_top, "VSS")
+
+    # room for the diode: Act.b to the ring's Activ, and pSD.d to its pSD (grown by pSD.c1)
+    gap = max(ctx.active_space, rules.nm("pSD.c1") + rules.nm("pSD.d"))
+    room_x = (ctx.device_edge, cell.width - ctx.device_edge)
+    room_y = (row.tie_half + gap, bar_bottom - gap)
+    least = ctx.cont + 2 * ctx.cont_enclosure
+    for size, (low, high), what in ((width, room_x, "w"), (length, room_y, "l")):
+        if size < least:
+            raise UbrikError(f"{where}: {what}={um(size)} um, under the {um(least)} um that a diffusion "
+                             f"contact needs (Cnt.a with Cnt.c on both sides)")
+        if size > high - low:
+            raise UbrikError(f"{where}: {what}={um(size)} um, over the {um(high - low)} um that {sites} sites "
+                             f"leave inside the guard ring (Act.b and pSD.d to the ring)")
+    x1 = (room_x[0] + room_x[1] - width) // 2
+    x1 -= x1 % 5
+    y1 = (room_y[0] + room_y[1] - length) // 2
+    y1 -= y1 % 5
+    cell.add("ndiode", x1, y1, x1 + width, y1 + length, pin)
+
+    # contacts, with M1.c1 of Metal1 on every side of the contact area
+    enclosure = ctx.cont_enclosure
+    columns = contact_column(ctx, x1 + enclosure, x1 + width - enclosure)
+    rows = contact_column(ctx, y1 + enclosure, y1 + length - enclosure)
+    for x in columns:
+        for y in rows:
+            cell.add("ndiodec", x, y, x + ctx.cont, y + ctx.cont, pin)
+    plate = (columns[0] - ctx.metal_end, rows[0] - ctx.metal_end,
+             columns[-1] + ctx.cont + ctx.metal_end, rows[-1] + ctx.cont + ctx.metal_end)
+
+    # pin bar on the Metal2 track nearest the contacts, across the lowest two Metal1 tracks clear of VSS
+    (long, short), _ = enclosures(rules)
+    left, right = straps[0][1] + ctx.metal_space, straps[1][0] - ctx.metal_space
+    centre = (plate[0] + plate[2]) // 2
+    tracks = [x for x in range(0, cell.width + 1, row.metal2_pitch) if left + short <= x <= right - short]
+    if not tracks:
+        raise UbrikError(f"{subckt.path}: {sites} sites leave no Metal2 track for pin {pin} between the guard "
+                         f"taps' straps (M1.b), from {um(left)} to {um(right)} um")
+    track = min(tracks, key=lambda x: (abs(x - centre), x))
+    lowest = row.rail // 2 + ctx.metal_space + long
+    first = -(-lowest // row.metal1_pitch) * row.metal1_pitch
+    second = first + row.metal1_pitch
+    if second + long > row.height - row.rail // 2 - ctx.metal_space:
+        raise UbrikError(f"{subckt.path}: no two Metal1 tracks between the rails for pin {pin}")
+    bar = (track - short, first - long, track + short, second + long)
+    metal = (min(plate[0], bar[0]), min(plate[1], bar[1]), max(plate[2], bar[2]), max(plate[3], bar[3]))
+    if metal[0] < left or metal[2] > right:
+        raise UbrikError(f"{subckt.path}: the Metal1 of pin {pin} comes closer than M1.b to a guard tap's "
+                         f"strap; the diode's contacts need to sit nearer the cell's middle")
+    cell.add("metal1", *metal, pin)
+
+    ports = {port: number for number, port in enumerate(subckt.ports)}
+    for label in cell.labels:
+        label.port = ports[label.text] if label.port is not None else None
+    cell.labels.append(Label(pin, "metal1", metal, ports[pin]))
+    tie_texts(ctx, cell, (-row.tie_half, row.tie_half), (row.height - row.tie_half, row.height + row.tie_half))
+    return cell
 
 
 def mos_caps(subckt):

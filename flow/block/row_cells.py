@@ -13,6 +13,9 @@ from ubrik.rules import load_toml  # noqa: E402
 
 TIE_CELL = "ub_tielo"
 TIE_PIN = "L_LO"
+# the tie-high cell, where the list holds one, takes every other spare input
+TIE_HIGH_CELL = "ub_tiehi"
+TIE_HIGH_PIN = "L_HI"
 MODULE = "ub_spares"
 
 
@@ -67,7 +70,7 @@ def _ports(path, cell):
 
 
 def spares_verilog(config_path):
-    """A module with one kept instance of each row cell; the tie cell drives every input."""
+    """A module with one kept instance of each row cell; the tie cells drive every input, in turn."""
     cells, library = row_cells(config_path)
     if TIE_CELL not in cells:
         raise UbrikError(f"{config_path}: {TIE_CELL}, which drives the spare inputs, is not listed")
@@ -75,20 +78,30 @@ def spares_verilog(config_path):
     if not pattern:
         raise UbrikError(f"{config_path}: library.verilog is not set")
 
+    ties = {TIE_CELL: (TIE_PIN, "tie_low")}
+    if TIE_HIGH_CELL in cells:
+        ties[TIE_HIGH_CELL] = (TIE_HIGH_PIN, "tie_high")
+    wires = [wire for _, wire in ties.values()]
     lines = [f"// Kept instances of the row cells of {Path(config_path).name}, written by flow/block/row_cells.py.",
-             f"module {MODULE} ();", "  wire tie_low;", ""]
+             f"module {MODULE} ();", f"  wire {', '.join(wires)};", ""]
+    taken = 0
     for cell in cells:
         for key in ("layout", "lef"):
             for view in [library.get(key)] if isinstance(library.get(key), str) else library.get(key, []):
                 if not (ROOT / view.format(cell=cell)).is_file():
                     raise UbrikError(f"{view.format(cell=cell)}: {cell} has no such {key} view for the block")
         ports = _ports(ROOT / pattern.format(cell=cell), cell)
-        if cell == TIE_CELL:
-            if ("output", TIE_PIN) not in ports:
-                raise UbrikError(f"{pattern.format(cell=cell)}: {cell} has no output {TIE_PIN}")
-            connections = [f".{TIE_PIN}(tie_low)"]
+        if cell in ties:
+            pin, wire = ties[cell]
+            if ("output", pin) not in ports:
+                raise UbrikError(f"{pattern.format(cell=cell)}: {cell} has no output {pin}")
+            connections = [f".{pin}({wire})"]
         else:
-            connections = [f".{name}(tie_low)" for direction, name in ports if direction == "input"]
+            connections = []
+            for direction, name in ports:
+                if direction == "input":
+                    connections.append(f".{name}({wires[taken % len(wires)]})")
+                    taken += 1
         lines.append(f"  (* keep *) {cell} keep_{cell} ({', '.join(connections)});")
     lines += ["", "endmodule", ""]
     return "\n".join(lines)

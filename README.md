@@ -74,7 +74,9 @@ prints its widths beside the kit's, under the kit's rules alone and with ours (`
 and `ubrik pairing CDL...` prints the thesis's pairing rule beside the exact mode for every row
 (`doc/pairing.rst`).
 
-Cells without logic get DC benches instead of a logic comparison. `ubrik decap` (`make decap`)
+Cells without logic get DC benches instead of a logic comparison, and the tie cells a bench of
+their output level with 100 and 150 uA drawn, held to the kit's tie cells' levels at tt and ss
+(`benches/tielo.sp`, `benches/tiehi.sp`). `ubrik decap` (`make decap`)
 computes each decap's datasheet capacitance from large devices and its drawn gate areas, and
 simulates it beside the kit decap that its `kit` key in `cells/library.toml` names
 (`doc/datasheets/ub_decap_4.rst`, `ub_decap_8.rst`). `ubrik kitlvs GDS CDL

@@ -44,7 +44,7 @@ Results
 -------
 
 Counts from ``make access`` (``ubrik access lef/*.lef`` on both track sets) on the commit that
-adds ``ub_tielo`` and ``ub_spare_aoi21``, and from ``ubrik access`` on the kit's ``sg13g2_stdcell.lef`` with ``--cell``
+adds ``ub_tiehi`` and ``ub_antenna``, and from ``ubrik access`` on the kit's ``sg13g2_stdcell.lef`` with ``--cell``
 for each kit cell. The platform columns give the least and the most over one period of both grids
 (7 site offsets and 8 rows, N and FN in even rows, FS and S in odd rows).
 
@@ -58,7 +58,14 @@ Cell                Pin   Kit tracks   Platform least   Platform most
 ``ub_spare_aoi21``  A2    2            0                1
 ``ub_spare_aoi21``  B1    2            0                1
 ``ub_spare_aoi21``  Y     3            0                1
-``ub_tielo``        L_LO  2            0                2
+``ub_tielo``        L_LO  2            0                1
+``ub_tiehi``        L_HI  2            0                1
+``ub_spare_nor2``   A     2            0                1
+``ub_spare_nor2``   B     2            0                1
+``ub_spare_nor2``   Y     4            0                4
+``ub_spare_inv_2``  A     2            0                1
+``ub_spare_inv_2``  Y     8            0                7
+``ub_antenna``      A     2            0                2
 ``sg13g2_nand2_1``  A     1            0                1
 ``sg13g2_nand2_1``  B     1            0                1
 ``sg13g2_nand2_1``  Y     5            0                4
@@ -75,7 +82,7 @@ Cell                Pin   Kit tracks   Platform least   Platform most
 ``sg13g2_tiehi``    L_HI  1            0                1
 ==================  ====  ===========  ===============  ===============
 
-``ub_tap_gr`` and ``ub_decap_4`` have no signal pins.
+``ub_tap_gr``, the filltaps and both decaps have no signal pins.
 
 The platform's tracks
 ---------------------

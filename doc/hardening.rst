@@ -223,9 +223,9 @@ with both guard sets, on one core of an 8-core machine. The check before binning
 
 .. code-block:: text
 
-   $ build/venv/bin/python tests/cases/harden/block.py /tmp/block_3k.gds --rows 41 --width 155.04
-   $ build/venv/bin/python tests/cases/harden/block.py /tmp/block_9k.gds --rows 70 --width 269.76
-   $ time build/venv/bin/python -m ubrik.cli harden /tmp/block_3k.gds --scope block --taps-from ub_tap_gr
+   $ build/venv/bin/python tests/cases/harden/block.py build/harden/block_3k.gds --rows 41 --width 155.04
+   $ build/venv/bin/python tests/cases/harden/block.py build/harden/block_9k.gds --rows 70 --width 269.76
+   $ time build/venv/bin/python -m ubrik.cli harden build/harden/block_3k.gds --scope block --taps-from ub_tap_gr
 
 .. list-table::
    :header-rows: 1

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from ubrik.errors import UbrikError
 from ubrik.liberty import THRESHOLDS, read_liberty, read_result, table_values
-from ubrik.verilog import SPECIFY_LOAD, SPECIFY_SLEW
+from ubrik.verilog import SPECIFY_LOAD, SPECIFY_SLEW, index_position
 
 # our cell -> the kit's nearest cell
 PAIRS = {
@@ -23,13 +23,6 @@ FIGURES = (*TIMING, "capacitance", "leakage")
 HEADINGS = ("Cell", "Arc", "Delay rise", "Delay fall", "Slew rise", "Slew fall", "C in", "Leakage")
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 RELATIVE = 1e-9
-
-
-def _position(values, wanted, what, where):
-    for position, value in enumerate(values):
-        if abs(value - wanted) <= RELATIVE * max(1.0, abs(wanted)):
-            return position
-    raise UbrikError(f"{where}: {what} {wanted} is not on the table's index ({', '.join(map(str, values))})")
 
 
 def _bracket(values, wanted, what, where):
@@ -55,8 +48,8 @@ def run_figures(data, where):
 
     A cell without arcs (a tie) has one row, named after its outputs, that holds leakage only.
     """
-    line = _position(data["index_1"], SPECIFY_SLEW, "slew", where)
-    column = _position(data["index_2"], SPECIFY_LOAD, "load", where)
+    line = index_position(data["index_1"], SPECIFY_SLEW, "slew", where)
+    column = index_position(data["index_2"], SPECIFY_LOAD, "load", where)
     rows = {}
     for arc in data["arcs"]:
         row = {figure: arc[table][line][column] * 1e3 for figure, table in TIMING.items()}

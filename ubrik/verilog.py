@@ -169,7 +169,7 @@ def _balanced(text):
 
 # Liberty values of one cell
 
-def _position(values, wanted, what, where):
+def index_position(values, wanted, what, where):
     for position, value in enumerate(values):
         if abs(value - wanted) <= 1e-9 * max(1.0, abs(wanted)):
             return position
@@ -196,8 +196,8 @@ def cell_values(library, cell):
                 if table is None:
                     raise UbrikError(f"{where}: no {kind}")
                 index_1, index_2, rows = table_values(library, table)
-                line = _position(index_1, SPECIFY_SLEW, "slew", where)
-                column = _position(index_2, SPECIFY_LOAD, "load", where)
+                line = index_position(index_1, SPECIFY_SLEW, "slew", where)
+                column = index_position(index_2, SPECIFY_LOAD, "load", where)
                 try:
                     delays[kind] = rows[line][column]
                 except IndexError:

@@ -67,7 +67,8 @@ DC bench
 The ``antenna`` bench (``benches/antenna.sp``) runs two copies of the extracted cell. In one, A is
 held at VDD and the bench prints the reverse current into A. In the other, 1 uA is drawn out of A,
 and the bench prints how far A falls below VSS. The same deck on the kit's extracted
-``sg13g2_antennanp`` gives the reference figures.
+``sg13g2_antennanp`` gives the reference figures. The table comes from
+``signoff sim signoff/ubrik.toml antenna`` on both extracted cells of the commit that adds the cell.
 
 ===================  ======  ==========  ==========  ===================
 Figure               Corner  ub_antenna  antennanp   Row
@@ -91,7 +92,8 @@ The Liberty entry has the cell's area, its leakage in both states of A, and A's 
 kit's ``dantenna`` model stalls ngspice's transient analysis, so the characteriser takes A's
 capacitance from an AC analysis at 1 MHz with A biased at 0, VDD/2 and VDD, and averages the three
 by Simpson's rule, which gives the charge of a full swing. The leakage with A high is the diode's
-reverse current times VDD.
+reverse current times VDD. The table comes from ``ubrik characterise`` at tt and ss as ``make lib``
+runs it on the commit that adds the cell.
 
 ======  ================  ====================
 Corner  A capacitance     Leakage with A high

@@ -40,7 +40,8 @@ The sign-off's ``tielo`` bench (``benches/tielo.sp``) pushes a DC current into L
 the level of L_LO above VSS at 100 uA and at 150 uA. A spec row for each current and corner holds
 the extracted cell at or below ``sg13g2_tielo``'s level, which is the same deck run by
 ``signoff sim`` on the kit cell's extracted netlist. The limits are the kit's figures rounded
-down to 0.1 mV.
+down to 0.1 mV. The figures below come from ``signoff sim signoff/ubrik.toml tielo`` on our
+extracted cell of the commit that widened MN1 and on the kit's extracted cell.
 
 ======  ========  ===============  =================  ==============
 Corner  Current   ``ub_tielo``     ``sg13g2_tielo``   Row limit
@@ -51,7 +52,7 @@ ss      100 uA    144.3 mV         160.7 mV           160.7 mV
 ss      150 uA    298.9 mV         368.1 mV           368.0 mV
 ======  ========  ===============  =================  ==============
 
-The first drawing had a 0.70 um MN1 and 1.12 um pMOS. It gave 117.9 and 203.1 mV at tt and 251.9
+The first drawing had a 0.70 um MN1 and 1.12 um pMOS. The same deck on its extracted cell gave 117.9 and 203.1 mV at tt and 251.9
 mV at ss with 100 uA, and at ss with 150 uA MN1 saturated and L_LO rose to 1215 mV.
 
 The spare inputs that the tie drives draw no DC current, so these currents only stand for a
